@@ -1,0 +1,41 @@
+# Builds, benches and checks of the 40 GHz phase rotator
+CONFIG  := signoff/rotator.toml
+PYTHON  ?= python3
+BUILD   := build
+
+.PHONY: all rtl test sim check signoff pending clean
+
+all: rtl
+
+# RTL
+$(BUILD)/rtl/rot_cal.vvp: rtl/rot_cal.sv tests/rtl/rot_cal_tb.sv
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -Wall -o $@ rtl/rot_cal.sv tests/rtl/rot_cal_tb.sv
+
+rtl: $(BUILD)/rtl/rot_cal.vvp
+
+# UNIT TESTS
+test: rtl
+	$(PYTHON) -m pytest -q tests
+	vvp -n $(BUILD)/rtl/rot_cal.vvp | tee $(BUILD)/rtl/rot_cal_tb.log
+	grep -q "^rot_cal_tb failures = 0$$" $(BUILD)/rtl/rot_cal_tb.log
+
+# WHOLE ROTATOR AT THE TYPICAL CORNER
+sim:
+	signoff sim $(CONFIG) states --corner tt
+
+# SIGN-OFF
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "--- signoff/pending ---"
+	@cat signoff/pending
+
+check: test
+	$(MAKE) --no-print-directory pending
+	signoff run $(CONFIG)
+	$(MAKE) --no-print-directory pending
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,29 @@
+// Co-simulation wrapper of the calibration controller, with one input and one output vector for d_cosim.
+`timescale 1ns / 1ps
+
+module rot_cal_cosim #(
+    parameter int SETTLE = 4
+) (
+    input  logic [15:0] pins,                   // clk rst_n cal_req i_pin q_pin cmp, clk at bit 15
+    output logic [21:0] controls                // i_word q_word trim det_en sample strobe chk cal_done cal_fail
+);
+
+    rot_cal #(.SETTLE(SETTLE)) controller (
+        .clk      (pins[15]),
+        .rst_n    (pins[14]),
+        .cal_req  (pins[13]),
+        .i_pin    (pins[12:7]),
+        .q_pin    (pins[6:1]),
+        .cmp      (pins[0]),
+        .i_word   (controls[21:16]),
+        .q_word   (controls[15:10]),
+        .trim     (controls[9:6]),
+        .det_en   (controls[5]),
+        .sample   (controls[4]),
+        .strobe   (controls[3]),
+        .chk      (controls[2]),
+        .cal_done (controls[1]),
+        .cal_fail (controls[0])
+    );
+
+endmodule

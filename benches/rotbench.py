@@ -1,0 +1,110 @@
+"""Shared parts of the rotator's command benches: the corner, the deck head, the top instance and ngspice."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+
+import rotmeas  # noqa: E402
+
+FREQUENCY = 40e9
+SOURCE_OHM = 100.0
+LEVELS = ["circuits/rot_vm.sp", "circuits/rotator.sp"]
+
+# Pins of the analog top, in its port order after the supplies and bias
+WORD_PINS = ["isgn", "im4", "im3", "im2", "im1", "im0", "qsgn", "qm4", "qm3", "qm2", "qm1", "qm0"]
+TRIM_PINS = ["trim3", "trim2", "trim1", "trim0"]
+CONTROL_PINS = ["det_en", "sample", "strobe", "chk"]
+
+
+class Corner:
+    """The corner that signoff sets in the environment."""
+
+    def __init__(self):
+        try:
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.vddd = float(os.environ["SIGNOFF_VDDD"])
+        except KeyError as missing:
+            raise rotmeas.MeasurementError(f"not run by signoff: {missing} is not set") from missing
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise rotmeas.MeasurementError(f"missing {path}")
+
+
+def head(corner, title):
+    lines = [title, f".include {corner.header}", f".include {corner.netlist}"]
+    lines += [f".include {ROOT / level}" for level in LEVELS]
+    lines += [".option method=gear reltol=1e-4", ""]
+    return lines
+
+
+def top_instance():
+    pins = ["inp", "inn", "outp", "outn", "vdd", "vddd", "0", "ibias"] + WORD_PINS + TRIM_PINS
+    pins += CONTROL_PINS + ["cmp"]
+    return "xrot " + " ".join(pins) + " rotator"
+
+
+def supplies(corner):
+    return [
+        f"vsupply vdd 0 {corner.vdd}",
+        f"vdigital vddd 0 {corner.vddd}",
+        "ibench vdd ibias 100u",
+    ]
+
+
+def load():
+    # Next stage: its own noise is its own, so the resistor is noiseless.
+    return [
+        "rnext outp outn 1k noisy=0",
+        "cnextp outp 0 100f",
+        "cnextn outn 0 100f",
+    ]
+
+
+def dc_pins(levels, corner):
+    """DC sources for the digital pins, from a mapping pin -> 0/1."""
+    return [f"v{pin} {pin} 0 dc {corner.vddd if level else 0}" for pin, level in levels.items()]
+
+
+def state_levels(k, trim_code):
+    i_sign, i_mag, q_sign, q_mag = rotmeas.state_word(k)
+    bits = rotmeas.word_bits(i_sign, i_mag) + rotmeas.word_bits(q_sign, q_mag)
+    levels = dict(zip(WORD_PINS, bits))
+    levels.update({pin: (trim_code >> (3 - n)) & 1 for n, pin in enumerate(TRIM_PINS)})
+    return levels
+
+
+def run(deck_text, name, folder, timeout_s=3600):
+    """Runs one ngspice deck in the bench's folder; fails on any sign that the simulation went wrong."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                                timeout=timeout_s)
+    except subprocess.TimeoutExpired as error:
+        raise rotmeas.MeasurementError(f"{name}: ngspice did not finish in {timeout_s} s") from error
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise rotmeas.MeasurementError(f"{name}: ngspice exited {result.returncode}")
+    rotmeas.check_log(log)
+    return log
+
+
+def main(measure):
+    """Runs a bench's measure(corner) and prints its figures; any failure exits non-zero."""
+    try:
+        figures = measure(Corner())
+    except rotmeas.MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

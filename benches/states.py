@@ -1,0 +1,264 @@
+"""Whole rotator: start-up calibration and eight stepped states in transient, then 64 states by .ac and .noise."""
+
+import math
+import subprocess
+
+import numpy as np
+
+import rotbench
+from rotbench import rotmeas
+
+SETTLE = 4                                   # shortened settle count, see the RTL parameter
+CLOCK_NS = 2.0
+RESET_NS = 6.0                                 # the detector needs about 12 ns from det_en to the first hold
+STEPPED = [0, 1, 15, 16, 31, 32, 47, 63]
+STATE_NS = 1.5
+WINDOW_NS = 0.5
+TONE_DBM = -20.0
+K_BOLTZMANN = 1.380649e-23
+T0 = 290.0
+
+
+def emf_peak(power_dbm):
+    """Differential EMF of the 100 ohm source that delivers power_dbm into a matched load."""
+    power = 1e-3 * 10 ** (power_dbm / 10)
+    return math.sqrt(8 * rotbench.SOURCE_OHM * power)
+
+
+def calibration_cycles():
+    return SETTLE + 2 + 2 + 2 + 4 * 2
+
+
+def timeline():
+    done_ns = RESET_NS + 1.0 + CLOCK_NS * (calibration_cycles() - 1) + CLOCK_NS
+    starts = [done_ns + 1.0 + STATE_NS * n for n in range(len(STEPPED))]
+    return done_ns, starts, starts[-1] + STATE_NS
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.4g}n {v:.4g}" for t, v in points) + ")"
+
+
+def pin_sources(corner, starts):
+    """Beamformer pins: state 0 until the first step, then the stepped states, 20 ps edges."""
+    lines = []
+    for bit in range(12):
+        points = [(0.0, 0.0)]
+        level = 0
+        for start, k in zip(starts, STEPPED):
+            i_sign, i_mag, q_sign, q_mag = rotmeas.state_word(k)
+            new = (rotmeas.word_bits(i_sign, i_mag) + rotmeas.word_bits(q_sign, q_mag))[bit]
+            if new != level:
+                points += [(start, level * corner.vddd), (start + 0.02, new * corner.vddd)]
+                level = new
+        lines.append(f"vpin{bit} pin{bit} 0 {pwl(points)}")
+    return lines
+
+
+def transient_deck(corner, vvp):
+    done_ns, starts, stop_ns = timeline()
+    amplitude = emf_peak(TONE_DBM) / 2
+    vddd = corner.vddd
+    controls = rotbench.WORD_PINS + rotbench.TRIM_PINS + rotbench.CONTROL_PINS + ["cal_done", "cal_fail"]
+    lines = rotbench.head(corner, "states: calibration and stepped states in transient")
+    lines += rotbench.supplies(corner) + rotbench.load()
+    lines += [
+        "* SOURCE",
+        f"vtonep sp 0 sin(0 {amplitude:.6g} {rotbench.FREQUENCY:g})",
+        f"vtonen sn 0 sin(0 {-amplitude:.6g} {rotbench.FREQUENCY:g})",
+        "rsourcep sp inp 50",
+        "rsourcen sn inn 50",
+        "",
+        "* ROTATOR",
+        rotbench.top_instance(),
+        "",
+        "* CONTROLLER",
+        f"vclock clock 0 pulse(0 {vddd} 1n 20p 20p 0.98n {CLOCK_NS}n)",
+        f"vreset reset 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.02}n {vddd})",
+        "vrequest request 0 0",
+    ]
+    lines += pin_sources(corner, starts)
+    analog_in = ["clock", "reset", "request"] + [f"pin{bit}" for bit in range(12)] + ["cmp"]
+    digital_in = ["d_" + name for name in analog_in]
+    digital_out = ["d_" + name for name in controls]
+    lines += [
+        f"ain [{' '.join(analog_in)}] [{' '.join(digital_in)}] tocontroller",
+        f".model tocontroller adc_bridge in_low={vddd * 0.4:.4g} in_high={vddd * 0.6:.4g} rise_delay=5p fall_delay=5p",
+        f"acontroller [{' '.join(digital_in)}] [{' '.join(digital_out)}] controller",
+        f".model controller d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"]",
+        f"aout [{' '.join(digital_out)}] [{' '.join(controls)}] fromcontroller",
+        f".model fromcontroller dac_bridge out_low=0 out_high={vddd} t_rise=20p t_fall=20p",
+        "",
+        ".save v(outp) v(outn) v(inp) v(inn) " + " ".join(f"v({pin})" for pin in rotbench.TRIM_PINS)
+        + " v(cal_done) v(cal_fail)",
+        ".control",
+        f"tran 0.5p {stop_ns:.4g}n 0 0.5p",
+        "wrdata transient.txt v(outp) v(outn) v(inp) v(inn) "
+        + " ".join(f"v({pin})" for pin in rotbench.TRIM_PINS) + " v(cal_done) v(cal_fail)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def ac_deck(corner, trim_codes):
+    lines = rotbench.head(corner, "states: 64 states by .ac")
+    lines += rotbench.supplies(corner) + rotbench.load()
+    lines += [
+        "vin d 0 dc 0 ac 1",
+        "esourcep sp 0 d 0 0.5",
+        "esourcen sn 0 d 0 -0.5",
+        "rsourcep sp inp 50",
+        "rsourcen sn inn 50",
+        rotbench.top_instance(),
+    ]
+    lines += rotbench.dc_pins(rotbench.state_levels(0, trim_codes[0]), corner)
+    lines += rotbench.dc_pins({pin: 0 for pin in rotbench.CONTROL_PINS}, corner)
+    lines += [".control"]
+    for code in trim_codes:
+        for k in range(rotmeas.STATES):
+            for pin, level in rotbench.state_levels(k, code).items():
+                lines.append(f"alter v{pin} dc={corner.vddd if level else 0}")
+            lines += [
+                "ac lin 1 40G 40G",
+                "let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))",
+                f"let re_{code}_{k} = real(gain)",
+                f"let im_{code}_{k} = imag(gain)",
+                f"print re_{code}_{k} im_{code}_{k}",
+                "destroy",
+            ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def noise_deck(corner, k, trim_code):
+    lines = rotbench.head(corner, "states: noise at the highest-gain state")
+    lines += rotbench.supplies(corner) + rotbench.load()
+    lines += [
+        "vin d 0 dc 0 ac 1",
+        "esourcep sp 0 d 0 0.5",
+        "esourcen sn 0 d 0 -0.5",
+        "* The source's own noise is added at 290 K below, so its resistors are noiseless here.",
+        "rsourcep sp inp 50 noisy=0",
+        "rsourcen sn inn 50 noisy=0",
+        rotbench.top_instance(),
+    ]
+    lines += rotbench.dc_pins(rotbench.state_levels(k, trim_code), corner)
+    lines += rotbench.dc_pins({pin: 0 for pin in rotbench.CONTROL_PINS}, corner)
+    lines += [
+        ".control",
+        "noise v(outp,outn) vin lin 1 40G 40G 1",
+        "setplot noise1",
+        "let input_noise = inoise_spectrum",
+        "print input_noise",
+        "print all > contributions.txt",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def compile_controller(folder):
+    vvp = folder / "rot_cal_cosim"
+    command = ["iverilog", "-g2012", f"-Prot_cal_cosim.SETTLE={SETTLE}", "-o", str(vvp),
+               str(rotbench.ROOT / "rtl/rot_cal.sv"), str(rotbench.ROOT / "benches/cosim/rot_cal_cosim.sv")]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise rotmeas.MeasurementError("iverilog: " + result.stderr.strip())
+    return vvp.name
+
+
+def measure_transient(corner):
+    vvp = compile_controller(corner.folder)
+    rotbench.run(transient_deck(corner, vvp), "transient", corner.folder)
+    time, values = rotmeas.read_table(corner.folder / "transient.txt", 10)
+    output = values[:, 0] - values[:, 1]
+    source = values[:, 2] - values[:, 3]
+    done_ns, starts, stop_ns = timeline()
+    at_end = values[-1]
+    trim_code = sum(int(at_end[4 + n] > corner.vddd / 2) << (3 - n) for n in range(4))
+    done = at_end[8] > corner.vddd / 2
+    failed = at_end[9] > corner.vddd / 2
+    gains = []
+    for start in starts:
+        window = ((start + STATE_NS - WINDOW_NS) * 1e-9, (start + STATE_NS) * 1e-9)
+        out = rotmeas.tone_phasor(time, output, rotbench.FREQUENCY, *window)
+        ref = rotmeas.tone_phasor(time, source, rotbench.FREQUENCY, *window)
+        gains.append(out / ref)
+    figures = {
+        "calibrated": int(done and not failed),
+        "trim_code": trim_code,
+        "calibration_ns": done_ns - RESET_NS,
+        "rotation_error_max_deg": rotmeas.rotation_error_max(np.array(gains), STEPPED),
+    }
+    return figures, trim_code
+
+
+def measure_ac(corner, trim_code):
+    codes = [trim_code] if trim_code == 8 else [trim_code, 8]
+    log = rotbench.run(ac_deck(corner, codes), "ac", corner.folder)
+    results = {}
+    for code in codes:
+        names = [f"{part}_{code}_{k}" for k in range(rotmeas.STATES) for part in ("re", "im")]
+        values = rotmeas.read_figures(log, names)
+        gains = np.array([complex(values[f"re_{code}_{k}"], values[f"im_{code}_{k}"])
+                          for k in range(rotmeas.STATES)])
+        results[code] = gains
+    return results
+
+
+def noise_shares(path):
+    """Share of the output noise power of each block of the top level, from the per-device densities."""
+    power = {}
+    total = None
+    for line in path.read_text().splitlines():
+        if " = " not in line:
+            continue
+        name, value = line.rsplit(" = ", 1)
+        name = name.strip()
+        if name == "onoise_spectrum":
+            total = float(value) ** 2
+            continue
+        # Only the device totals: no suffix after the device name.
+        if not name.startswith("onoise_") or " " in name or name.endswith(("_thermal", "_1overf")):
+            continue
+        path_parts = name[len("onoise_"):].split(".")
+        block = next((part for part in path_parts[2:] if part.startswith("x")), path_parts[-1])
+        if len(path_parts) > 2 and path_parts[1] == "xrot":
+            block = path_parts[2]
+        power[block] = power.get(block, 0.0) + float(value) ** 2
+    if not total:
+        raise rotmeas.MeasurementError("no output noise total in the noise contributions")
+    return {block: 100 * value / total for block, value in power.items()}
+
+
+def noise_figure(corner, k, trim_code):
+    log = rotbench.run(noise_deck(corner, k, trim_code), "noise", corner.folder)
+    input_noise = rotmeas.read_figures(log, ["input_noise"])["input_noise"]
+    source = 4 * K_BOLTZMANN * T0 * rotbench.SOURCE_OHM
+    shares = noise_shares(corner.folder / "contributions.txt")
+    return 10 * math.log10(1 + input_noise ** 2 / source), shares
+
+
+def measure(corner):
+    figures, trim_code = measure_transient(corner)
+    gains = measure_ac(corner, trim_code)
+    trimmed = rotmeas.constellation(gains[trim_code])
+    untrimmed = rotmeas.constellation(gains[8])
+    highest = int(np.argmax(np.abs(gains[trim_code])))
+    figures.update({
+        "gain_avg_db": trimmed["gain_avg_db"],
+        "rms_phase_deg": trimmed["rms_phase_deg"],
+        "rms_gain_db": trimmed["rms_gain_db"],
+        "untrimmed_rms_phase_deg": untrimmed["rms_phase_deg"],
+        "untrimmed_rms_gain_db": untrimmed["rms_gain_db"],
+        "highest_gain_state": highest,
+    })
+    figures["nf_db"], shares = noise_figure(corner, highest, trim_code)
+    for block, share in sorted(shares.items(), key=lambda item: -item[1])[:6]:
+        figures[f"noise_share_{block}_pct"] = share
+    return figures
+
+
+if __name__ == "__main__":
+    raise SystemExit(rotbench.main(measure))

@@ -1,0 +1,109 @@
+"""Device stress of the whole rotator at 0 dBm input: every npn13G2 VCE and every sg13_lv terminal pair."""
+
+import itertools
+from pathlib import Path
+
+import numpy as np
+
+import rotbench
+from rotbench import rotmeas
+from netlist import devices, parse_subcircuits
+
+INPUT_DBM = 0.0
+STEP_NS = 0.75
+# state, detector enabled: both signs of each path, both cells on, all magnitudes zero
+SEQUENCE = [(0, 1), (32, 1), (16, 1), (48, 1), (8, 0), (40, 0), (None, 0)]
+TRIM_CODE = 15                               # the top trim code gives the largest swing
+
+
+def kit_devices(corner):
+    text = corner.netlist.read_text()
+    text += "\n".join(Path(rotbench.ROOT / level).read_text() for level in rotbench.LEVELS)
+    top_nets = rotbench.top_instance().split()[1:-1]
+    found = devices(parse_subcircuits(text), "rotator", top_nets, "xrot")
+    if not any(kind == "npn13g2" for _, kind, _ in found):
+        raise rotmeas.MeasurementError("no npn13G2 found in the netlist")
+    if not any(kind.startswith("sg13_lv") for _, kind, _ in found):
+        raise rotmeas.MeasurementError("no sg13_lv device found in the netlist")
+    return found
+
+
+def levels_at(entry):
+    state, detector = entry
+    if state is None:
+        levels = {pin: 0 for pin in rotbench.WORD_PINS}
+        levels.update({pin: 1 for pin in rotbench.TRIM_PINS})
+    else:
+        levels = rotbench.state_levels(state, TRIM_CODE)
+    levels["det_en"] = detector
+    return levels
+
+
+def pin_sources(corner):
+    lines = []
+    pins = rotbench.WORD_PINS + rotbench.TRIM_PINS + ["det_en"]
+    for pin in pins:
+        points = []
+        for n, entry in enumerate(SEQUENCE):
+            level = levels_at(entry)[pin] * corner.vddd
+            start = n * STEP_NS
+            points += [(start + (0.02 if n else 0.0), level), (start + STEP_NS, level)]
+        lines.append(f"v{pin} {pin} 0 pwl(" + " ".join(f"{t:.4g}n {v:.4g}" for t, v in points) + ")")
+    for pin in ("sample", "strobe", "chk"):
+        lines.append(f"v{pin} {pin} 0 0")
+    return lines
+
+
+def deck(corner, nets):
+    amplitude = np.sqrt(8 * rotbench.SOURCE_OHM * 1e-3 * 10 ** (INPUT_DBM / 10)) / 2
+    stop_ns = STEP_NS * len(SEQUENCE)
+    lines = rotbench.head(corner, "stress: 0 dBm, both signs, extreme codes, sign changes and idle")
+    lines += rotbench.supplies(corner) + rotbench.load()
+    lines += [
+        f"vtonep sp 0 sin(0 {amplitude:.6g} {rotbench.FREQUENCY:g})",
+        f"vtonen sn 0 sin(0 {-amplitude:.6g} {rotbench.FREQUENCY:g})",
+        "rsourcep sp inp 50",
+        "rsourcen sn inn 50",
+        rotbench.top_instance(),
+    ]
+    lines += pin_sources(corner)
+    saved = " ".join(f"v({net})" for net in nets)
+    lines += [
+        f".save {saved}",
+        ".control",
+        f"tran 0.5p {stop_ns:.4g}n 0 0.5p",
+        f"wrdata stress.txt {saved}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def worst(found, waveform):
+    """Largest VCE of the npn13G2 and largest terminal-pair voltage of the sg13_lv devices, with their names."""
+    def v(net):
+        return 0.0 if net == "0" else waveform[net]
+
+    vce = max(((np.max(v(t["c"]) - v(t["e"])), path) for path, kind, t in found if kind == "npn13g2"))
+    pairs = []
+    for path, kind, terminals in found:
+        if not kind.startswith("sg13_lv"):
+            continue
+        for a, b in itertools.combinations(("d", "g", "s", "b"), 2):
+            pairs.append((np.max(np.abs(v(terminals[a]) - v(terminals[b]))), f"{path} {a}{b}"))
+    return vce, max(pairs)
+
+
+def measure(corner):
+    found = kit_devices(corner)
+    nets = sorted({net for _, _, terminals in found for net in terminals.values() if net != "0"})
+    rotbench.run(deck(corner, nets), "stress", corner.folder)
+    _, values = rotmeas.read_table(corner.folder / "stress.txt", len(nets))
+    waveform = {net: values[:, n] for n, net in enumerate(nets)}
+    (vce, vce_device), (lv, lv_device) = worst(found, waveform)
+    (corner.folder / "worst.txt").write_text(f"vce {vce:.4f} {vce_device}\nlv {lv:.4f} {lv_device}\n")
+    return {"vce_max_v": vce, "lv_max_v": lv, "devices": len(found)}
+
+
+if __name__ == "__main__":
+    raise SystemExit(rotbench.main(measure))

@@ -1,0 +1,30 @@
+.subckt rot_bias ibias vbn iref_i iref_q vptat vdd vddd vss
+* NPN REFERENCE
+xrin ibias vbn vss rppd w=2u l=2u             ; keeps the pin apart from the diode node
+xq0 vbn vbn e0 vss npn13G2 Nx=1
+xr0 e0 vss vss rppd w=0.5u l=5u
+
+* PMOS MIRROR REFERENCE
+* Wide PMOS keeps the source-gate drop near threshold, so Q1 stays out of saturation at slow_cold.
+xq1 pref vbn e1 vss npn13G2 Nx=1
+xr1 e1 vss vss rppd w=0.5u l=5u
+xmp0 pref pref vddd vddd sg13_lv_pmos w=40u l=0.5u ng=8
+
+* DAC REFERENCES
+xmp1 iref_i pref vddd vddd sg13_lv_pmos w=40u l=0.5u ng=8
+xmp2 iref_q pref vddd vddd sg13_lv_pmos w=40u l=0.5u ng=8
+
+* PTAT CORE
+* Q3 has eight times the emitter area of Q2 at the same 20 uA, so its 2.7 kohm sees
+* about VT*ln(8). The branch is open loop and needs no start-up.
+xmp3 na pref vddd vddd sg13_lv_pmos w=8u l=0.5u ng=2
+xq2 na na vss vss npn13G2 Nx=1
+xq3 pptat na e3 vss npn13G2 Nx=8
+xr3 e3 vss vss rppd w=0.5u l=5u
+xmp4 pptat pptat vddd vddd sg13_lv_pmos w=8u l=0.5u ng=2
+
+* PTAT BIAS VOLTAGE
+xmp5 vptat pptat vddd vddd sg13_lv_pmos w=8u l=0.5u ng=2
+xq4 vptat vptat vss vss npn13G2 Nx=4          ; Nx=4 at 20 uA sets 10 uA per Nx=2 copy
+xcv vptat vss cap_cmim w=10u l=10u
+.ends rot_bias

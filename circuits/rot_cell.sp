@@ -1,0 +1,63 @@
+.subckt rot_cell rfp rfn outp outn tail4 tail3 tail2 tail1 tail0 bleed4 bleed3 bleed2 bleed1 bleed0 sgnp sgnn vcas vdd vss
+* BIT PAIRS
+* Degeneration brings gm*RE to 1.3 counting the internal emitter resistance.
+xq4p xa rfp e4p vss npn13G2 Nx=4
+xq4n xb rfn e4n vss npn13G2 Nx=4
+xr4p e4p t4 vss rppd w=10u l=0.466u        ; 19 ohm
+xr4n e4n t4 vss rppd w=10u l=0.466u
+
+xq3p xa rfp e3p vss npn13G2 Nx=2
+xq3n xb rfn e3n vss npn13G2 Nx=2
+xr3p e3p t3 vss rppd w=6u l=0.613u         ; 38 ohm
+xr3n e3n t3 vss rppd w=6u l=0.613u
+
+xq2p xa rfp e2p vss npn13G2 Nx=1
+xq2n xb rfn e2n vss npn13G2 Nx=1
+xr2p e2p t2 vss rppd w=3u l=0.615u         ; 77 ohm
+xr2n e2n t2 vss rppd w=3u l=0.615u
+
+xq1p xa rfp e1p vss npn13G2 Nx=1
+xq1n xb rfn e1n vss npn13G2 Nx=1
+xr1p e1p t1 vss rppd w=1.5u l=0.781u       ; 182 ohm, half density
+xr1n e1n t1 vss rppd w=1.5u l=0.781u
+
+xq0p xa rfp e0p vss npn13G2 Nx=1
+xq0n xb rfn e0n vss npn13G2 Nx=1
+xr0p e0p t0 vss rppd w=1u l=1.244u         ; 392 ohm, quarter density
+xr0n e0n t0 vss rppd w=1u l=1.244u
+
+* FEEDTHROUGH CANCELLATION
+* Matches the collector-base capacitance of nine emitters on each side.
+xnp rfp xb cap_cmim w=3.3u l=3.3u
+xnn rfn xa cap_cmim w=3.3u l=3.3u
+
+* TAIL CASCODES
+xc4 t4 vcas tail4 vss npn13G2 Nx=4
+xc3 t3 vcas tail3 vss npn13G2 Nx=2
+xc2 t2 vcas tail2 vss npn13G2 Nx=1
+xc1 t1 vcas tail1 vss npn13G2 Nx=1
+xc0 t0 vcas tail0 vss npn13G2 Nx=1
+
+* BLEED CASCODES
+xb4 xa vcas bleed4 vss npn13G2 Nx=4
+xb3 xb vcas bleed3 vss npn13G2 Nx=2
+xb2 xb vcas bleed2 vss npn13G2 Nx=1
+xb1 xa vcas bleed1 vss npn13G2 Nx=1
+xb0 xb vcas bleed0 vss npn13G2 Nx=1
+
+* SIGN QUAD
+xqa1 outp sgnp xa vss npn13G2 Nx=4
+xqa2 outn sgnn xa vss npn13G2 Nx=4
+xqb1 outn sgnp xb vss npn13G2 Nx=4
+xqb2 outp sgnn xb vss npn13G2 Nx=4
+xdp sgnp vdd cap_cmim w=20u l=20u          ; RF ground at the quad bases
+xdn sgnn vdd cap_cmim w=20u l=20u
+
+* WIRING
+xwip rfp vss cparasitic c=5f
+xwin rfn vss cparasitic c=5f
+xwxa xa vss cparasitic c=4f
+xwxb xb vss cparasitic c=4f
+xwop outp vss cparasitic c=5f
+xwon outn vss cparasitic c=5f
+.ends

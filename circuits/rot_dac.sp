@@ -1,0 +1,81 @@
+.subckt rot_dac m4 m3 m2 m1 m0 t3 t2 t1 t0 tail4 tail3 tail2 tail1 tail0 bleed4 bleed3 bleed2 bleed1 bleed0 iref vddd vss
+* TRIM
+* The unit current follows (65 + c)/(30 - c) for trim code c. Behind the degeneration that
+* gives even 0.2 dB gain steps, which a linear current trim would not. Segments are whole
+* fingers (8 um input, 2 um output) so the ratios hold despite narrow-width effects.
+xmd iref iref vss vss sg13_lv_nmos w=120u l=1u ng=15
+xmd0 nd0 iref vss vss sg13_lv_nmos w=8u l=1u ng=1
+xmd1 nd1 iref vss vss sg13_lv_nmos w=16u l=1u ng=2
+xmd2 nd2 iref vss vss sg13_lv_nmos w=32u l=1u ng=4
+xmd3 nd3 iref vss vss sg13_lv_nmos w=64u l=1u ng=8
+xsd0 iref t0b nd0 vss sg13_lv_nmos w=2u l=0.13u
+xsd1 iref t1b nd1 vss sg13_lv_nmos w=2u l=0.13u
+xsd2 iref t2b nd2 vss sg13_lv_nmos w=4u l=0.13u
+xsd3 iref t3b nd3 vss sg13_lv_nmos w=8u l=0.13u
+
+xmn pg iref vss vss sg13_lv_nmos w=130u l=1u ng=65
+xmn0 nn0 iref vss vss sg13_lv_nmos w=2u l=1u ng=1
+xmn1 nn1 iref vss vss sg13_lv_nmos w=4u l=1u ng=2
+xmn2 nn2 iref vss vss sg13_lv_nmos w=8u l=1u ng=4
+xmn3 nn3 iref vss vss sg13_lv_nmos w=16u l=1u ng=8
+xsn0 pg t0 nn0 vss sg13_lv_nmos w=1u l=0.13u
+xsn1 pg t1 nn1 vss sg13_lv_nmos w=1u l=0.13u
+xsn2 pg t2 nn2 vss sg13_lv_nmos w=2u l=0.13u
+xsn3 pg t3 nn3 vss sg13_lv_nmos w=2u l=0.13u
+
+* MASTER MIRROR
+xmp1 pg pg vddd vddd sg13_lv_pmos w=24u l=1u ng=4
+xmp2 bg pg vddd vddd sg13_lv_pmos w=24u l=1u ng=4
+xmm bg bg vss vss sg13_lv_nmos w=15.4u l=1u ng=1 ; about 83 uA in, 160 uA units out
+
+* UNIT SOURCES
+* 32 um per unit keeps them saturated with the 0.25 V left under the cascodes.
+xs4 ns4 bg vss vss sg13_lv_nmos w=512u l=1u ng=16
+xs3 ns3 bg vss vss sg13_lv_nmos w=256u l=1u ng=8
+xs2 ns2 bg vss vss sg13_lv_nmos w=128u l=1u ng=4
+xs1 ns1 bg vss vss sg13_lv_nmos w=64u l=1u ng=2
+xs0 ns0 bg vss vss sg13_lv_nmos w=32u l=1u ng=1
+
+* STEERING
+xst4 tail4 m4p ns4 vss sg13_lv_nmos w=96u l=0.13u ng=8
+xsb4 bleed4 m4n ns4 vss sg13_lv_nmos w=96u l=0.13u ng=8
+xst3 tail3 m3p ns3 vss sg13_lv_nmos w=48u l=0.13u ng=4
+xsb3 bleed3 m3n ns3 vss sg13_lv_nmos w=48u l=0.13u ng=4
+xst2 tail2 m2p ns2 vss sg13_lv_nmos w=24u l=0.13u ng=2
+xsb2 bleed2 m2n ns2 vss sg13_lv_nmos w=24u l=0.13u ng=2
+xst1 tail1 m1p ns1 vss sg13_lv_nmos w=12u l=0.13u
+xsb1 bleed1 m1n ns1 vss sg13_lv_nmos w=12u l=0.13u
+xst0 tail0 m0p ns0 vss sg13_lv_nmos w=6u l=0.13u
+xsb0 bleed0 m0n ns0 vss sg13_lv_nmos w=6u l=0.13u
+
+* SWITCH DRIVERS
+xi4a m4n m4 vddd vddd sg13_lv_pmos w=4u l=0.13u
+xi4b m4n m4 vss vss sg13_lv_nmos w=2u l=0.13u
+xi4c m4p m4n vddd vddd sg13_lv_pmos w=4u l=0.13u
+xi4d m4p m4n vss vss sg13_lv_nmos w=2u l=0.13u
+xi3a m3n m3 vddd vddd sg13_lv_pmos w=4u l=0.13u
+xi3b m3n m3 vss vss sg13_lv_nmos w=2u l=0.13u
+xi3c m3p m3n vddd vddd sg13_lv_pmos w=4u l=0.13u
+xi3d m3p m3n vss vss sg13_lv_nmos w=2u l=0.13u
+xi2a m2n m2 vddd vddd sg13_lv_pmos w=2u l=0.13u
+xi2b m2n m2 vss vss sg13_lv_nmos w=1u l=0.13u
+xi2c m2p m2n vddd vddd sg13_lv_pmos w=2u l=0.13u
+xi2d m2p m2n vss vss sg13_lv_nmos w=1u l=0.13u
+xi1a m1n m1 vddd vddd sg13_lv_pmos w=2u l=0.13u
+xi1b m1n m1 vss vss sg13_lv_nmos w=1u l=0.13u
+xi1c m1p m1n vddd vddd sg13_lv_pmos w=2u l=0.13u
+xi1d m1p m1n vss vss sg13_lv_nmos w=1u l=0.13u
+xi0a m0n m0 vddd vddd sg13_lv_pmos w=2u l=0.13u
+xi0b m0n m0 vss vss sg13_lv_nmos w=1u l=0.13u
+xi0c m0p m0n vddd vddd sg13_lv_pmos w=2u l=0.13u
+xi0d m0p m0n vss vss sg13_lv_nmos w=1u l=0.13u
+
+xj3a t3b t3 vddd vddd sg13_lv_pmos w=1u l=0.13u
+xj3b t3b t3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xj2a t2b t2 vddd vddd sg13_lv_pmos w=1u l=0.13u
+xj2b t2b t2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xj1a t1b t1 vddd vddd sg13_lv_pmos w=1u l=0.13u
+xj1b t1b t1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xj0a t0b t0 vddd vddd sg13_lv_pmos w=1u l=0.13u
+xj0b t0b t0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+.ends

@@ -1,0 +1,63 @@
+.subckt rot_det outp outn det_en vdet vref vdd vddd vss vptat
+* ENABLE
+xmi1 den_b det_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmi2 den_b det_en vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* TAIL BIAS GATE
+* Wide gate because the tail Miller current pulls vtail while e slews down at turn-on.
+xmg1 vptat det_en vtail vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmg2 vptat den_b vtail vddd sg13_lv_pmos w=8u l=0.13u ng=2
+xmg3 vtail den_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* LOCAL RAIL
+* One VBE below vdd caps every collector, so no squarer device sees more than 1.6 V while on.
+xqr vdd vdd rail vss npn13G2 Nx=2
+
+* BASE BIAS
+xrs rail vbs vss rppd w=0.5u l=40u
+xqb vbs vbs eb vss npn13G2 Nx=1
+xrbe eb ebs vss rppd w=0.5u l=40u
+xmbe ebs det_en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xcbs vbs vss cap_cmim w=3u l=3u
+
+* INPUT TAPS
+xcp outp b1 cap_cmim w=5.2u l=5.2u
+xcn outn b2 cap_cmim w=5.2u l=5.2u
+xcp3 vdd b3 cap_cmim w=5.2u l=5.2u                 ; replica taps see the same divider
+xcn4 vdd b4 cap_cmim w=5.2u l=5.2u
+xrb1 vbs b1 vss rppd w=0.5u l=10u
+xrb2 vbs b2 vss rppd w=0.5u l=10u
+xrb3 vbs b3 vss rppd w=0.5u l=10u
+xrb4 vbs b4 vss rppd w=0.5u l=10u
+xw1 b1 vss cparasitic c=2f                     ; tap wiring
+xw2 b2 vss cparasitic c=2f
+xw3 b3 vss cparasitic c=2f
+xw4 b4 vss cparasitic c=2f
+
+* SQUARER
+* Q1 and Q2 take the tone, Q3 and Q4 are the no-signal replica on the same tail.
+* The tone steers tail current from y to x.
+xq1 x b1 e vss npn13G2 Nx=1
+xq2 x b2 e vss npn13G2 Nx=1
+xq3 y b3 e vss npn13G2 Nx=1
+xq4 y b4 e vss npn13G2 Nx=1
+xce e vss cap_cmim w=4u l=4u
+xqt1 e vtail vss vss npn13G2 Nx=8
+xqt2 e vtail vss vss npn13G2 Nx=8
+
+* LOADS AND FILTER
+xrx rail x vss rppd w=0.5u l=19u
+xry rail y vss rppd w=0.5u l=19u
+xcfx x rail cap_cmim w=5u l=5u                 ; about 0.35 ns with the load
+xcfy y rail cap_cmim w=5u l=5u
+xw5 x vss cparasitic c=3f
+xw6 y vss cparasitic c=3f
+
+* LEVEL SHIFT
+xqe1 rail x vdet vss npn13G2 Nx=1
+xqe2 rail y vref vss npn13G2 Nx=1
+xre1 vdet se1 vss rppd w=0.5u l=20u
+xre2 vref se2 vss rppd w=0.5u l=20u
+xmse1 se1 det_en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmse2 se2 det_en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+.ends rot_det
