@@ -13,6 +13,9 @@ import rotmeas  # noqa: E402
 FREQUENCY = 40e9
 SOURCE_OHM = 100.0
 LEVELS = ["circuits/rot_vm.sp", "circuits/rotator.sp"]
+# A start for the bias reference: without it some mismatch draws lose the operating point to the
+# HBT self-heating model, which returns NaN on a wild Newton step.
+NODESET = ".nodeset v(ibias)=1.1 v(xrot.xbias.vbn)=1.05"
 
 # Pins of the analog top, in its port order after the supplies and bias
 WORD_PINS = ["isgn", "im4", "im3", "im2", "im1", "im0", "qsgn", "qm4", "qm3", "qm2", "qm1", "qm0"]
@@ -41,7 +44,7 @@ class Corner:
 def head(corner, title):
     lines = [title, f".include {corner.header}", f".include {corner.netlist}"]
     lines += [f".include {ROOT / level}" for level in LEVELS]
-    lines += [".option method=gear reltol=1e-4", ""]
+    lines += [".option method=gear reltol=1e-4", NODESET, ""]
     return lines
 
 

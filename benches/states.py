@@ -10,9 +10,9 @@ from rotbench import rotmeas
 
 SETTLE = 4                                   # shortened settle count, see the RTL parameter
 CLOCK_NS = 2.0
-RESET_NS = 6.0                                 # the detector needs about 12 ns from det_en to the first hold
+RESET_NS = 6.5                                 # the detector needs about 12 ns from det_en to the first hold
 STEPPED = [0, 1, 15, 16, 31, 32, 47, 63]
-STATE_NS = 1.5
+STATE_NS = 2.0
 WINDOW_NS = 0.5
 TONE_DBM = -20.0
 K_BOLTZMANN = 1.380649e-23
@@ -35,27 +35,30 @@ def timeline():
     return done_ns, starts, starts[-1] + STATE_NS
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{t:.4g}n {v:.4g}" for t, v in points) + ")"
+def stimulus(starts, stop_ns):
+    """Digital bench inputs of the controller: clock, reset, request and the beamformer's pins.
 
-
-def pin_sources(corner, starts):
-    """Beamformer pins: state 0 until the first step, then the stepped states, 20 ps edges."""
+    They are fed as digital events: in the whole-circuit run a clock through an analog bridge advanced
+    the co-simulated controller twice as fast as it should.
+    """
+    events = {}
+    for n in range(int(stop_ns / (CLOCK_NS / 2)) + 1):
+        events.setdefault(n * CLOCK_NS / 2, {})["clock"] = int(n % 2 == 1)
+    events.setdefault(RESET_NS, {})["reset"] = 1
+    for start, k in zip(starts, STEPPED):
+        i_sign, i_mag, q_sign, q_mag = rotmeas.state_word(k)
+        bits = rotmeas.word_bits(i_sign, i_mag) + rotmeas.word_bits(q_sign, q_mag)
+        events.setdefault(start, {}).update({f"pin{bit}": level for bit, level in enumerate(bits)})
+    names = ["clock", "reset", "request"] + [f"pin{bit}" for bit in range(12)]
+    state = dict.fromkeys(names, 0)
     lines = []
-    for bit in range(12):
-        points = [(0.0, 0.0)]
-        level = 0
-        for start, k in zip(starts, STEPPED):
-            i_sign, i_mag, q_sign, q_mag = rotmeas.state_word(k)
-            new = (rotmeas.word_bits(i_sign, i_mag) + rotmeas.word_bits(q_sign, q_mag))[bit]
-            if new != level:
-                points += [(start, level * corner.vddd), (start + 0.02, new * corner.vddd)]
-                level = new
-        lines.append(f"vpin{bit} pin{bit} 0 {pwl(points)}")
-    return lines
+    for time in sorted(events):
+        state.update(events[time])
+        lines.append(f"{time * 1e-9:.6e} " + " ".join(f"{state[name]}s" for name in names))
+    return names, "\n".join(lines) + "\n"
 
 
-def transient_deck(corner, vvp):
+def transient_deck(corner, vvp, stimulus_file):
     done_ns, starts, stop_ns = timeline()
     amplitude = emf_peak(TONE_DBM) / 2
     vddd = corner.vddd
@@ -73,26 +76,25 @@ def transient_deck(corner, vvp):
         rotbench.top_instance(),
         "",
         "* CONTROLLER",
-        f"vclock clock 0 pulse(0 {vddd} 1n 20p 20p 0.98n {CLOCK_NS}n)",
-        f"vreset reset 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.02}n {vddd})",
-        "vrequest request 0 0",
     ]
-    lines += pin_sources(corner, starts)
-    analog_in = ["clock", "reset", "request"] + [f"pin{bit}" for bit in range(12)] + ["cmp"]
-    digital_in = ["d_" + name for name in analog_in]
+    names, _ = stimulus(starts, stop_ns)
+    digital_in = ["d_" + name for name in names + ["cmp"]]
     digital_out = ["d_" + name for name in controls]
     lines += [
-        f"ain [{' '.join(analog_in)}] [{' '.join(digital_in)}] tocontroller",
+        f"abench [{' '.join(digital_in[:-1])}] bench",
+        f".model bench d_source input_file=\"{stimulus_file}\"",
+        "ain [cmp] [d_cmp] tocontroller",
         f".model tocontroller adc_bridge in_low={vddd * 0.4:.4g} in_high={vddd * 0.6:.4g} rise_delay=5p fall_delay=5p",
         f"acontroller [{' '.join(digital_in)}] [{' '.join(digital_out)}] controller",
-        f".model controller d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"]",
+        "* The co-simulated logic's outputs take 1 ns unless told otherwise, half of the clock period.",
+        f".model controller d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=10p",
         f"aout [{' '.join(digital_out)}] [{' '.join(controls)}] fromcontroller",
         f".model fromcontroller dac_bridge out_low=0 out_high={vddd} t_rise=20p t_fall=20p",
         "",
         ".save v(outp) v(outn) v(inp) v(inn) " + " ".join(f"v({pin})" for pin in rotbench.TRIM_PINS)
         + " v(cal_done) v(cal_fail)",
         ".control",
-        f"tran 0.5p {stop_ns:.4g}n 0 0.5p",
+        f"tran 1p {stop_ns:.4g}n 0 1p",
         "wrdata transient.txt v(outp) v(outn) v(inp) v(inn) "
         + " ".join(f"v({pin})" for pin in rotbench.TRIM_PINS) + " v(cal_done) v(cal_fail)",
         ".endc",
@@ -170,7 +172,9 @@ def compile_controller(folder):
 
 def measure_transient(corner):
     vvp = compile_controller(corner.folder)
-    rotbench.run(transient_deck(corner, vvp), "transient", corner.folder)
+    done_ns, starts, stop_ns = timeline()
+    (corner.folder / "stimulus.txt").write_text(stimulus(starts, stop_ns)[1])
+    rotbench.run(transient_deck(corner, vvp, "stimulus.txt"), "transient", corner.folder)
     time, values = rotmeas.read_table(corner.folder / "transient.txt", 10)
     output = values[:, 0] - values[:, 1]
     source = values[:, 2] - values[:, 3]
@@ -185,10 +189,11 @@ def measure_transient(corner):
         out = rotmeas.tone_phasor(time, output, rotbench.FREQUENCY, *window)
         ref = rotmeas.tone_phasor(time, source, rotbench.FREQUENCY, *window)
         gains.append(out / ref)
+    done_at = time[np.argmax(values[:, 8] > corner.vddd / 2)] if done else math.nan
     figures = {
         "calibrated": int(done and not failed),
         "trim_code": trim_code,
-        "calibration_ns": done_ns - RESET_NS,
+        "calibration_ns": 1e9 * done_at - RESET_NS,
         "rotation_error_max_deg": rotmeas.rotation_error_max(np.array(gains), STEPPED),
     }
     return figures, trim_code

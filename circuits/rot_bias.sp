@@ -3,6 +3,7 @@
 xrin ibias vbn vss rppd w=2u l=2u             ; keeps the pin apart from the diode node
 xq0 vbn vbn e0 vss npn13G2 Nx=1
 xr0 e0 vss vss rppd w=0.5u l=5u
+xcvbn vbn vss cap_cmim w=36u l=36u            ; 2 pF holds vbn against the kicks of a sign change
 
 * PMOS MIRROR REFERENCE
 * Wide PMOS keeps the source-gate drop near threshold, so Q1 stays out of saturation at slow_cold.

@@ -4,6 +4,8 @@ xmi2n smp_b sample vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmi2p smp_b sample vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
 xmi3n chk_b chk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmi3p chk_b chk vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+xmi4n en_b det_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmi4p en_b det_en vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * KICK DELAY
 * The offset kick must land after the hold switches are off, so sample is delayed by three more stages.
@@ -41,6 +43,9 @@ xmnh h sd1 vbc vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmnr r sd1 vbc vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmeq h smp_b r vddd sg13_lv_pmos w=1u l=0.13u ng=1
 xmeqn h sd1 r vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* Clamps hold both plates at vss while the block is off, so they never float.
+xmoh h en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmor r en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xckh kick h cap_cmim w=1.8u l=1.8u               ; about 55 mV offset against the live side
 xckr vss r cap_cmim w=1.8u l=1.8u                  ; matches the kick load on h
 

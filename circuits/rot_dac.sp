@@ -25,8 +25,8 @@ xsn3 pg t3 nn3 vss sg13_lv_nmos w=2u l=0.13u
 
 * MASTER MIRROR
 xmp1 pg pg vddd vddd sg13_lv_pmos w=24u l=1u ng=4
-xmp2 bg pg vddd vddd sg13_lv_pmos w=24u l=1u ng=4
-xmm bg bg vss vss sg13_lv_nmos w=15.4u l=1u ng=1 ; about 83 uA in, 160 uA units out
+xmp2 bg pg vddd vddd sg13_lv_pmos w=96u l=1u ng=16 ; four times xmp1, to speed up bg
+xmm bg bg vss vss sg13_lv_nmos w=61.6u l=1u ng=4 ; about 330 uA in, 160 uA units out
 
 * UNIT SOURCES
 * 32 um per unit keeps them saturated with the 0.25 V left under the cascodes.
@@ -47,6 +47,20 @@ xst1 tail1 m1p ns1 vss sg13_lv_nmos w=12u l=0.13u
 xsb1 bleed1 m1n ns1 vss sg13_lv_nmos w=12u l=0.13u
 xst0 tail0 m0p ns0 vss sg13_lv_nmos w=6u l=0.13u
 xsb0 bleed0 m0n ns0 vss sg13_lv_nmos w=6u l=0.13u
+
+* KEEP-ALIVE
+* About 2.5 uA on every output, so no pair or cascode of the cell sits at zero current, where the
+* HBT's self-heating stalls the operating point.
+xk4t tail4 bg vss vss sg13_lv_nmos w=1u l=2u
+xk4b bleed4 bg vss vss sg13_lv_nmos w=1u l=2u
+xk3t tail3 bg vss vss sg13_lv_nmos w=1u l=2u
+xk3b bleed3 bg vss vss sg13_lv_nmos w=1u l=2u
+xk2t tail2 bg vss vss sg13_lv_nmos w=1u l=2u
+xk2b bleed2 bg vss vss sg13_lv_nmos w=1u l=2u
+xk1t tail1 bg vss vss sg13_lv_nmos w=1u l=2u
+xk1b bleed1 bg vss vss sg13_lv_nmos w=1u l=2u
+xk0t tail0 bg vss vss sg13_lv_nmos w=1u l=2u
+xk0b bleed0 bg vss vss sg13_lv_nmos w=1u l=2u
 
 * SWITCH DRIVERS
 xi4a m4n m4 vddd vddd sg13_lv_pmos w=4u l=0.13u

@@ -11,7 +11,9 @@ xmg3 vtail den_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * LOCAL RAIL
 * One VBE below vdd caps every collector, so no squarer device sees more than 1.6 V while on.
-xqr vdd vdd rail vss npn13G2 Nx=2
+* The series resistor limits the diode's current, which otherwise runs away in the operating-point search.
+xrr vdd rr vss rppd w=2u l=0.8u
+xqr rr rr rail vss npn13G2 Nx=2
 
 * BASE BIAS
 xrs rail vbs vss rppd w=0.5u l=40u
@@ -44,6 +46,8 @@ xq4 y b4 e vss npn13G2 Nx=1
 xce e vss cap_cmim w=4u l=4u
 xqt1 e vtail vss vss npn13G2 Nx=8
 xqt2 e vtail vss vss npn13G2 Nx=8
+* Keep-alive, about 15 uA on and off: it holds e near 1 V when the tails are off, so their VCE stays under 1.6 V.
+xrk e vss vss rppd w=0.5u l=75u
 
 * LOADS AND FILTER
 xrx rail x vss rppd w=0.5u l=19u
@@ -54,8 +58,12 @@ xw5 x vss cparasitic c=3f
 xw6 y vss cparasitic c=3f
 
 * LEVEL SHIFT
-xqe1 rail x vdet vss npn13G2 Nx=1
-xqe2 rail y vref vss npn13G2 Nx=1
+* The followers hang from a second rail one VBE lower, so an overdriven squarer that pulls x down
+* by twice its normal drop cannot take their VCE past 1.6 V. They run in soft saturation at no signal.
+xqd2 rail rail rail2 vss npn13G2 Nx=1
+xrk2 rail2 vss vss rppd w=0.5u l=75u            ; keep-alive while the detector is off
+xqe1 rail2 x vdet vss npn13G2 Nx=1
+xqe2 rail2 y vref vss npn13G2 Nx=1
 xre1 vdet se1 vss rppd w=0.5u l=20u
 xre2 vref se2 vss rppd w=0.5u l=20u
 xmse1 se1 det_en vss vss sg13_lv_nmos w=2u l=0.13u ng=1

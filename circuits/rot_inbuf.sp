@@ -31,13 +31,17 @@ xw3 ep vss cparasitic c=10f                ; routing and bottom plate of the cou
 xw4 en vss cparasitic c=10f
 
 * VBN BUFFER
-* Unity-gain pair and follower, so the sinks' base current is not taken from vbn
-xqba vdd vbn tail vss npn13G2 Nx=1
-xqbb drive vbs tail vss npn13G2 Nx=1
+* Unity-gain pair and follower, so the sinks' base current is not taken from vbn.
+* The collector resistors of the pair and the follower each drop 0.3 to 1 V, so no VCE passes 1.6 V at 2.625 V.
+xqba ca vbn tail vss npn13G2 Nx=1
+xrca vdd ca vss rppd w=0.5u l=37u
+xqbb cb vbs tail vss npn13G2 Nx=1
+xrcb cb drive vss rppd w=0.5u l=15u
 xrbt tail vss vss rppd w=0.5u l=5.1u
 xrbk vdd drive vss rppd w=0.5u l=26.7u
 xcdrive drive vss cap_cmim w=30u l=30u     ; dominant pole of the loop
-xqbo vdd drive vbs vss npn13G2 Nx=1
+xqbo co drive vbs vss npn13G2 Nx=1
+xrco vdd co vss rppd w=0.5u l=5.6u
 xrbo vbs vss vss rppd w=0.5u l=19.3u
 xcvbs vbs vss cap_cmim w=15u l=15u
 

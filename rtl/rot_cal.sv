@@ -141,7 +141,7 @@ module rot_cal #(
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            sample <= 1'b0;
+            sample <= 1'b1;                     // the hold tracks while the detector settles
             strobe <= 1'b0;
         end else begin
             sample <= sample_next;

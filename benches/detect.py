@@ -1,0 +1,197 @@
+"""Calibration detector: level from an .ac of the whole rotator, then 0.2 dB decisions in both orders."""
+
+import math
+
+import numpy as np
+
+import rotbench
+from rotbench import rotmeas
+
+TONE_DBM = -20.0
+STEP_DB = 0.2
+CLOCK_NS = 2.0
+# Clock of 2 ns with rising edges at odd nanoseconds: words change on rising edges, sample and strobe
+# move on falling edges, and the controller reads cmp on the rising edge after each strobe.
+STROBE_AT_NS = [20.0, 24.0, 32.0, 36.0, 44.0, 52.0]
+# Signal check without and with a tone, then up and down against a held level, in both orders.
+EXPECTED = [0, 1, 1, 0, 1, 0]
+STOP_NS = 55.0
+
+
+def level_deck(corner):
+    """Differential output amplitude of the whole rotator at the I-only state for the -20 dBm tone."""
+    emf = math.sqrt(8 * rotbench.SOURCE_OHM * 1e-3 * 10 ** (TONE_DBM / 10))
+    lines = rotbench.head(corner, "detect: output level of the whole rotator at the I-only state")
+    lines += rotbench.supplies(corner) + rotbench.load()
+    lines += [
+        f"vin d 0 dc 0 ac {emf:.6g}",
+        "esourcep sp 0 d 0 0.5",
+        "esourcen sn 0 d 0 -0.5",
+        "rsourcep sp inp 50",
+        "rsourcen sn inn 50",
+        rotbench.top_instance(),
+    ]
+    levels = rotbench.state_levels(0, 8)
+    levels.update({"det_en": 1, "sample": 1, "strobe": 0, "chk": 0})
+    lines += rotbench.dc_pins(levels, corner)
+    lines += [
+        ".control",
+        "ac lin 1 40G 40G",
+        "let level = mag(v(outp) - v(outn))",
+        "print level",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def impedance_deck(corner):
+    """Differential output impedance of the whole rotator at 40 GHz, next stage removed, input at rest."""
+    lines = rotbench.head(corner, "detect: output impedance of the whole rotator")
+    lines += rotbench.supplies(corner)
+    lines += [
+        "rsourcep inp 0 50",
+        "rsourcen inn 0 50",
+        "itestp 0 outp dc 0 ac 0.5",
+        "itestn 0 outn dc 0 ac -0.5",
+        rotbench.top_instance(),
+    ]
+    levels = rotbench.state_levels(0, 8)
+    levels.update({"det_en": 1, "sample": 1, "strobe": 0, "chk": 0})
+    lines += rotbench.dc_pins(levels, corner)
+    lines += [
+        ".control",
+        "ac lin 1 40G 40G",
+        "let impedance = v(outp) - v(outn)",
+        "let z_re = real(impedance)",
+        "let z_im = imag(impedance)",
+        "print z_re z_im",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.5g}n {v:.6g}" for t, v in points) + ")"
+
+
+def envelope():
+    """Tone envelope relative to the I-only level, changing on rising clock edges."""
+    up = 10 ** (STEP_DB / 20)
+    down = 1 / up
+    steps = [(0, 0), (21, 1), (29, up), (33, down), (41, 1), (45, up), (49, 1)]
+    points = []
+    previous = 0
+    for start, value in steps:
+        points += [(start, previous), (start + 0.02, value)]
+        previous = value
+    return points + [(STOP_NS, previous)]
+
+
+def controls(corner):
+    high = corner.vddd
+    # Holds: no tone (tracking from the start), level A, A down, A up; each falls 1 ns before the words change.
+    holds = [(26, 28), (38, 40), (46, 48)]
+    # The detector is on from reset, as the controller does, and the tone stays off through the first strobe.
+    sample = [(0, high), (16, high), (16.02, 0)]
+    for rise, fall in holds:
+        sample += [(rise, 0), (rise + 0.02, high), (fall, high), (fall + 0.02, 0)]
+    strobe = [(0, 0)]
+    for edge in STROBE_AT_NS:
+        strobe += [(edge, 0), (edge + 0.02, high), (edge + 1.98, high), (edge + 2.0, 0)]
+    chk = [(0, 0), (17, 0), (17.02, high), (25, high), (25.02, 0)]
+    return [
+        f"vdet_en det_en 0 dc {high}",
+        f"vsample sample 0 {pwl(sample + [(STOP_NS, 0)])}",
+        f"vstrobe strobe 0 {pwl(strobe + [(STOP_NS, 0)])}",
+        f"vchk chk 0 {pwl(chk + [(STOP_NS, 0)])}",
+    ]
+
+
+def decision_deck(corner, level, impedance):
+    """Detector, hold and comparator driven through the rotator's output impedance at the measured level."""
+    resistance = max(impedance.real, 1.0) / 2
+    lines = [
+        "detect: detector, hold and comparator at the rotator's output level",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        ".option method=gear reltol=1e-4",
+        ".nodeset v(ibias)=1.1 v(vbn)=1.05",
+        "",
+    ]
+    lines += rotbench.supplies(corner)
+    lines += [
+        "xbias ibias vbn iref_i iref_q vptat vdd vddd 0 rot_bias",
+        "vloadi iref_i 0 0.4",
+        "vloadq iref_q 0 0.4",
+        "",
+        "* OUTPUT OF THE ROTATOR: its real output impedance, a side each, to vdd as the coils are",
+        f"venvelope envelope 0 {pwl(envelope())}",
+        "vscale scale 0 dc 1",
+        "bdrivep ap vdd v = v(scale) * v(envelope) * sin(2 * pi * 40e9 * time)",
+        "bdriven an vdd v = -v(scale) * v(envelope) * sin(2 * pi * 40e9 * time)",
+        "vacp sp ap dc 0 ac 0.5",
+        "vacn sn an dc 0 ac -0.5",
+        f"routp sp outp {resistance:.6g}",
+        f"routn sn outn {resistance:.6g}",
+    ]
+    lines += rotbench.load()
+    lines += controls(corner)
+    lines += [
+        "xdet outp outn det_en vdet vref vdd vddd 0 vptat rot_det",
+        "xcmp vdet vref sample strobe chk det_en cmp vdd vddd 0 rot_cmp",
+        ".save v(outp) v(outn) v(cmp) v(xcmp.r) v(xcmp.h)",
+        ".control",
+        "ac lin 1 40G 40G",
+        "let transfer = mag(v(outp) - v(outn))",
+        f"let drive = {level:.6g} / transfer",
+        "alter vscale dc = $&drive",
+        f"tran 1p {STOP_NS:g}n 0 1p",
+        "wrdata decisions.txt v(cmp) v(xcmp.r) v(xcmp.h) v(outp) v(outn)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def decisions(time, cmp, difference, high, strobes_ns=STROBE_AT_NS):
+    """Comparator output near the end of each strobe's cycle, and the input difference just before it."""
+    read, margin = [], []
+    for edge in strobes_ns:
+        after = (edge + 0.9) * 1e-9
+        before = (edge - 0.01) * 1e-9
+        if time[-1] < after or time[0] > before:
+            raise rotmeas.MeasurementError(f"the transient does not cover the strobe at {edge} ns")
+        read.append(int(np.interp(after, time, cmp) > high / 2))
+        margin.append(float(np.interp(before, time, difference)))
+    return read, margin
+
+
+def judge(read, margin, expected=EXPECTED):
+    """1 when every decision is right; the smallest margin in the right direction of the level decisions, mV."""
+    correct = int(read == expected)
+    signed = [m if want else -m for m, want in zip(margin[2:], expected[2:])]
+    return correct, 1e3 * min(signed)
+
+
+def measure(corner):
+    log = rotbench.run(level_deck(corner), "level", corner.folder)
+    level = rotmeas.read_figures(log, ["level"])["level"]
+    log = rotbench.run(impedance_deck(corner), "impedance", corner.folder)
+    z = rotmeas.read_figures(log, ["z_re", "z_im"])
+    impedance = complex(z["z_re"], z["z_im"])
+    rotbench.run(decision_deck(corner, level, impedance), "decisions", corner.folder)
+    time, values = rotmeas.read_table(corner.folder / "decisions.txt", 5)
+    read, margin = decisions(time, values[:, 0], values[:, 1] - values[:, 2], corner.vddd)
+    correct, margin_mv = judge(read, margin)
+    return {
+        "correct": correct,
+        "margin_mv": margin_mv,
+        "level_mv": 1e3 * level,
+        "decisions": int("".join(str(bit) for bit in read), 2),
+    }
+
+
+if __name__ == "__main__":
+    raise SystemExit(rotbench.main(measure))
