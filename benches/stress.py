@@ -13,6 +13,7 @@ INPUT_DBM = 0.0
 STEP_NS = 0.75
 # state, detector enabled: both signs of each path, both cells on, all magnitudes zero
 SEQUENCE = [(0, 1), (32, 1), (16, 1), (48, 1), (8, 0), (40, 0), (None, 0)]
+EDGE_NS = 0.04                               # logic output edges into the switch drivers
 TRIM_CODE = 15                               # the top trim code gives the largest swing
 
 
@@ -41,15 +42,16 @@ def levels_at(entry):
 
 def pin_sources(corner):
     lines = []
-    pins = rotbench.WORD_PINS + rotbench.TRIM_PINS + ["det_en"]
+    # The hold tracks whenever the detector is on, as the controller has it outside its short holds.
+    pins = rotbench.WORD_PINS + rotbench.TRIM_PINS + ["det_en", "sample"]
     for pin in pins:
         points = []
         for n, entry in enumerate(SEQUENCE):
-            level = levels_at(entry)[pin] * corner.vddd
+            level = levels_at(entry)["det_en" if pin == "sample" else pin] * corner.vddd
             start = n * STEP_NS
-            points += [(start + (0.02 if n else 0.0), level), (start + STEP_NS, level)]
+            points += [(start + (EDGE_NS if n else 0.0), level), (start + STEP_NS, level)]
         lines.append(f"v{pin} {pin} 0 pwl(" + " ".join(f"{t:.4g}n {v:.4g}" for t, v in points) + ")")
-    for pin in ("sample", "strobe", "chk"):
+    for pin in ("strobe", "chk"):
         lines.append(f"v{pin} {pin} 0 0")
     return lines
 

@@ -28,6 +28,9 @@ xia sgnb sgn vddd vddd sg13_lv_pmos w=0.5u l=0.13u
 xib sgnb sgn vss vss sg13_lv_nmos w=0.3u l=0.13u
 xic sgnd sgnb vddd vddd sg13_lv_pmos w=0.5u l=0.13u
 xid sgnd sgnb vss vss sg13_lv_nmos w=0.3u l=0.13u
+* The switch drains kick the weak gate nodes through Cgd; 30 fF holds them inside the rails.
+xcgd sgnd vss cap_cmim w=4.5u l=4.5u
+xcgb sgnb vss cap_cmim w=4.5u l=4.5u
 
 * CASCODE BASE
 * Two VBE plus an IR drop, so the NMOS drains sit one VBE plus 0.26 V up and fall when hot.
