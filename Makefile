@@ -3,7 +3,7 @@ CONFIG  := signoff/rotator.toml
 PYTHON  ?= python3
 BUILD   := build
 
-.PHONY: all rtl test sim check signoff pending clean
+.PHONY: all rtl test sim blocks check signoff pending clean
 
 all: rtl
 
@@ -23,6 +23,13 @@ test: rtl
 # WHOLE ROTATOR AT THE TYPICAL CORNER
 sim:
 	signoff sim $(CONFIG) states --corner tt
+
+# BLOCK BENCHES AT THE TYPICAL CORNER
+blocks:
+	mkdir -p $(BUILD)/blocks
+	cp benches/spiceinit $(BUILD)/blocks/.spiceinit
+	cd $(BUILD)/blocks && for deck in inbuf_ppf vm detcmp; do \
+		ngspice -b ../../benches/blocks/$$deck.sp > $$deck.log 2>&1 || exit 1; done
 
 # SIGN-OFF
 signoff:

@@ -117,12 +117,12 @@ def decision_deck(corner, level, impedance):
         f".include {corner.header}",
         f".include {corner.netlist}",
         ".option method=gear reltol=1e-4",
-        ".nodeset v(ibias)=1.1 v(vbn)=1.05",
+        ".nodeset v(ibias)=1.05",
         "",
     ]
     lines += rotbench.supplies(corner)
     lines += [
-        "xbias ibias vbn iref_i iref_q vptat vdd vddd 0 rot_bias",
+        "xbias ibias iref_i iref_q vptat vdd vddd 0 rot_bias",
         "vloadi iref_i 0 0.4",
         "vloadq iref_q 0 0.4",
         "",
@@ -147,7 +147,7 @@ def decision_deck(corner, level, impedance):
         "let transfer = mag(v(outp) - v(outn))",
         f"let drive = {level:.6g} / transfer",
         "alter vscale dc = $&drive",
-        f"tran 1p {STOP_NS:g}n 0 1p",
+        f"tran 2p {STOP_NS:g}n 0 2p",
         "wrdata decisions.txt v(cmp) v(xcmp.r) v(xcmp.h) v(outp) v(outn)",
         ".endc",
         ".end",

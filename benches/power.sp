@@ -2,7 +2,7 @@ power: whole rotator in operation after calibration, supply currents from a tran
 .include $ROOT/circuits/rot_vm.sp
 .include $ROOT/circuits/rotator.sp
 .option method=gear reltol=1e-4
-.nodeset v(ibias)=1.1 v(xrot.xbias.vbn)=1.05
+.nodeset v(ibias)=1.05
 
 * SUPPLIES AND BIAS
 vsupply vdd 0 {vdd}

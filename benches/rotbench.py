@@ -15,7 +15,7 @@ SOURCE_OHM = 100.0
 LEVELS = ["circuits/rot_vm.sp", "circuits/rotator.sp"]
 # A start for the bias reference: without it some mismatch draws lose the operating point to the
 # HBT self-heating model, which returns NaN on a wild Newton step.
-NODESET = ".nodeset v(ibias)=1.1 v(xrot.xbias.vbn)=1.05"
+NODESET = ".nodeset v(ibias)=1.05"
 
 # Pins of the analog top, in its port order after the supplies and bias
 WORD_PINS = ["isgn", "im4", "im3", "im2", "im1", "im0", "qsgn", "qm4", "qm3", "qm2", "qm1", "qm0"]

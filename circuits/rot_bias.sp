@@ -1,13 +1,13 @@
-.subckt rot_bias ibias vbn iref_i iref_q vptat vdd vddd vss
+.subckt rot_bias ibias iref_i iref_q vptat vdd vddd vss
 * NPN REFERENCE
-xrin ibias vbn vss rppd w=2u l=2u             ; keeps the pin apart from the diode node
-xq0 vbn vbn e0 vss npn13G2 Nx=1
+* The pin is the diode node itself (vbn in the other blocks), so the bench current has a path at every Newton step.
+xq0 ibias ibias e0 vss npn13G2 Nx=1
 xr0 e0 vss vss rppd w=0.5u l=5u
-xcvbn vbn vss cap_cmim w=36u l=36u            ; 2 pF holds vbn against the kicks of a sign change
+xcvbn ibias vss cap_cmim w=36u l=36u            ; 2 pF holds ibias against the kicks of a sign change
 
 * PMOS MIRROR REFERENCE
 * Wide PMOS keeps the source-gate drop near threshold, so Q1 stays out of saturation at slow_cold.
-xq1 pref vbn e1 vss npn13G2 Nx=1
+xq1 pref ibias e1 vss npn13G2 Nx=1
 xr1 e1 vss vss rppd w=0.5u l=5u
 xmp0 pref pref vddd vddd sg13_lv_pmos w=40u l=0.5u ng=8
 

@@ -19,7 +19,9 @@ xrkn ekn vss vss rppd w=0.5u l=23.1u
 * cannot kick a drain above 1.17 V right after a sign change.
 xmsp ep sgnd ns vss sg13_lv_nmos w=10u l=0.13u ng=2 ; source high enough for the sink
 xmsn en sgnb ns vss sg13_lv_nmos w=10u l=0.13u ng=2
-xqs ns vbn es vss npn13G2 Nx=2
+* The base resistor limits what the sink takes from vbn when a slow switch lets it saturate.
+xrqs vbn bqs vss rppd w=0.5u l=19u
+xqs ns bqs es vss npn13G2 Nx=2
 xrs es vss vss rppd w=1u l=3.91u           ; 245 uA
 xkep ep vss cap_cmim w=6u l=6u
 xken en vss cap_cmim w=6u l=6u
@@ -28,9 +30,6 @@ xia sgnb sgn vddd vddd sg13_lv_pmos w=0.5u l=0.13u
 xib sgnb sgn vss vss sg13_lv_nmos w=0.3u l=0.13u
 xic sgnd sgnb vddd vddd sg13_lv_pmos w=0.5u l=0.13u
 xid sgnd sgnb vss vss sg13_lv_nmos w=0.3u l=0.13u
-* The switch drains kick the weak gate nodes through Cgd; 30 fF holds them inside the rails.
-xcgd sgnd vss cap_cmim w=4.5u l=4.5u
-xcgb sgnb vss cap_cmim w=4.5u l=4.5u
 
 * CASCODE BASE
 * Two VBE plus an IR drop, so the NMOS drains sit one VBE plus 0.26 V up and fall when hot.

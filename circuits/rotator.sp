@@ -1,13 +1,14 @@
 .subckt rotator inp inn outp outn vdd vddd vss ibias isgn im4 im3 im2 im1 im0 qsgn qm4 qm3 qm2 qm1 qm0
 + trim3 trim2 trim1 trim0 det_en sample strobe chk cmp
 * BIAS
-xbias ibias vbn iref_i iref_q vptat vdd vddd vss rot_bias
+* The bias pin is the diode node of the npn reference, and serves every block as its vbn.
+xbias ibias iref_i iref_q vptat vdd vddd vss rot_bias
 
 * SIGNAL PATH
-xinbuf inp inn bufp bufn vdd vss vbn rot_inbuf
+xinbuf inp inn bufp bufn vdd vss ibias rot_inbuf
 xppf bufp bufn ip in qp qn vbl vss rot_ppf
 xvm ip in qp qn outp outn isgn im4 im3 im2 im1 im0 qsgn qm4 qm3 qm2 qm1 qm0 trim3 trim2 trim1 trim0
-+ vbl vbn iref_i iref_q vdd vddd vss rot_vm
++ vbl ibias iref_i iref_q vdd vddd vss rot_vm
 xload outp outn vdd rot_load
 
 * CALIBRATION DETECTOR

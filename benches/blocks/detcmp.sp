@@ -23,7 +23,7 @@ vddb vddb 0 {vsup}
 vdddb vdddb 0 {vlogic}
 vddt vddt 0 {vsup}
 ib vddb ibias 100u
-xbias ibias vbn iref_i iref_q vptat vddb vdddb 0 rot_bias
+xbias ibias iref_i iref_q vptat vddb vdddb 0 rot_bias
 vdaci iref_i 0 0.6
 vdacq iref_q 0 0.6
 

@@ -1,0 +1,53 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut, with its cause and the fix taken. Figures are schematic simulations at the typical corner unless a corner is named.
+
+Input buffer and filter
+-----------------------
+
+- **vbn loaded by the sinks.** Sinks tied straight to vbn drew about 16 uA of base current from the 100 uA reference, so the EF current fell to about 4 mA. A local unity-gain buffer (pair and follower) now drives the sink bases.
+- **EF loss.** Pins to filter input lost 6.9 dB with Nx=4 followers, 0.5 pF coupling and a 40/40 ohm filter, because the filter input (10 to 13 ohm a side) is low against the follower's output impedance. Nx=8, 1 pF coupling and a 50 ohm second stage bring it to 5.4 dB. This is only partly fixed and is the main reason for the noise figure below.
+- **Negative input resistance.** Without a stability network Re(Zin) reached -30 ohm differential near 25 GHz. A plain 50 ohm base stopper fixed it at every corner for about 1 in noise factor. A stopper with a capacitor across it lost 0.8 to 2 dB of gain in a divider with the follower input, and a base snubber gave a worse noise figure, so the plain stopper stayed.
+- **Common-mode input resistance** was only +0.007 ohm at slow_hot with a 40 ohm stopper. 50 ohm gives at least +3.2 ohm.
+- **Quadrature at the corners.** Poles at 36 and 44 GHz gave 1.19 deg at fast_cold. A wider stagger (34 and 46 GHz) keeps every corner under 0.83 deg from 37 to 43 GHz.
+- **vbn buffer stress.** The buffer pair had its collector on vdd and saw 2.36 V VCE at 2.625 V. A diode and 10 kohm now sit in that collector, 8 kohm in series with the other collector and 3 kohm in the follower's collector.
+
+Modulator core
+--------------
+
+- **Uneven trim steps** (0.12 to 0.46 dB). The first sizing used the ideal gain law, and narrow trim segments suffered width effects. Segments are now whole fingers, with weights fitted to the simulated gain-versus-current curve, so steps are 0.208 to 0.217 dB at tt (vm block bench).
+- **Sign-shifter drain spike** to 1.30 V after a sign change, from the 20 ps gate edge through Cgd. Weak gate drivers and 55 fF on each drain hold it to 1.09 V. The switch drains then kick the weak gate nodes outside the rails (1.31 V across an inverter at 2.625 V). 30 fF on each gate node held them inside, but at slow_hot a sign change then took more than 2 ns and the whole-circuit run lost the sign of every stepped state after one. The capacitors were removed, and the overshoot stays open in the pending list.
+- **Sign-shifter sink saturated** (VCE 0.06 to 0.17 V) behind a narrow switch. The switch is now 10 um wide.
+- **DAC unit current 22% high** from the master mirror ratio. The master width was set for 159 uA.
+- **DAC headroom at slow_hot** (drain 0.19 V). vcas was raised to one VBE plus 0.39 V. The unit current is still 12% low at slow_hot.
+- **Tank peaked at 39.2 GHz.** The tuning capacitor was trimmed.
+- **Zero-current devices.** Pairs and cascodes of bits steered away carried no current, and the HBT self-heating model then stalls the operating point. Every DAC output now sinks about 2.5 uA all the time.
+- **Trim settling.** The trim moves the master mirror of the DAC, whose gate carries several picofarads, so a trim step settled with a time constant near 20 ns against the 3 ns between a trim change and its strobe. The whole-circuit calibration then kept bits that it should have cleared and ended at 1100 where 1001 was right. Four times the current in the last mirror diode brings the time constant to about 6 ns. The search still lands high, and this stays open in the pending list.
+
+Detector, comparator and bias
+-----------------------------
+
+- **PMOS mirror diode too low.** With 10/1 um PMOS the diode sat at 0.36 V and saturated the npn copy. 40/0.5 um raises it to 0.6 to 0.69 V.
+- **A PMOS source cannot feed a VBE plus IR bias near vddd**, so the PTAT bias is a voltage (vptat) on an npn diode that rot_det copies.
+- **Slow detector turn-on** (about 10 ns) from the tail's Miller current through a narrow enable gate. A wide transmission gate helped. It still needs about 12 ns, which the controller's settle count covers.
+- **Comparator stuck at 1 after every hold** because the kick gate computed "sample or chk". It is now "chk and not delayed sample".
+- **Hold nodes unequal at the hold** from a 19 kohm sampling bias. The two plates are shorted while sampling.
+- **vdd current with the detector off** through junctions of the sampling bias. vbc is now fed from vddd.
+- **Detector step too small** with 13.5 fF taps. 40 fF taps and a larger load doubled it. The step is still 12 mV per 0.2 dB at tt against a 20 mV target.
+- **Random decisions at slow_hot** with PMOS-only sampling switches. Full CMOS gates fixed it.
+- **Hold nodes floating at DC.** With sample low at the operating point, the hold plates had no DC path, and mismatch draws lost the operating point. The plates are clamped to vss while the block is off, and the controller's hold tracks in reset.
+- **Detector rail diode across vdd.** The diode that makes the detector's local rail sat directly on vdd, and in mismatch draws the operating-point search ran its current away until the self-heating model returned NaN. A small resistor in series limits it.
+- **Detector tail VCE 1.75 to 1.9 V when off**, from a floating emitter node. A keep-alive resistor holds it near 1 V.
+- **Detector follower VCE 1.76 V in overdrive.** At 0 dBm the squarer pulls one load down by twice its normal drop. The followers now hang from a second rail one VBE lower.
+- **Comparator offset.** The kit draws the HBT area mismatch once an instance, 10% sigma whatever the size, so the preamplifier pair carries about 3.6 mV of offset. Sixteen separate devices a side cut it, but their Miller capacitance let the latch kick the held nodes, and every down decision failed. Four devices a side with a 240 fF hold settled too slowly through the hold switches. Both were reverted. One draw in twenty at tt still decides wrongly on the detect bench, and the row stays in the pending list.
+- **vbn kicked by sign changes.** Sign shifters and other copies hang on vbn with no decoupling, and a sign change dipped vbn far enough to starve the vbn buffer. vbn now carries 2 pF.
+
+Whole circuit and benches
+-------------------------
+
+- **Controller clock through an analog bridge.** In the whole-circuit transient the co-simulated controller advanced twice as fast as its clock. The clock, reset and pins now enter as digital events from a d_source file.
+- **Controller outputs 1 ns late.** d_cosim delays its outputs by 1 ns unless its delay is set, which is half a clock period. Sample and strobe arrived on the next edge, and the controller read the comparator before it had decided, so calibration failed the signal check. The model now has delay=10p.
+- **Bias reference lost in mismatch draws.** Some draws of the whole rotator lost the operating point at the bias reference, where the HBT self-heating model returns NaN on a wild Newton step. Every bench gives the reference node a start value.
+- **Stepped states settle in about 1 ns** (quad base RC of 1.6 kohm and 0.6 pF), so the whole-circuit bench holds each state 2 ns and measures the last 0.5 ns.
+- **Noise figure 16 dB at tt** against 13 dB. The cells carry three quarters of the output noise at the highest-gain state: the signal pairs, the quads of both cells, and the bleed cascodes of the weaker cell, whose noise enters the quad emitter node directly. The buffer's 5.4 dB loss ahead of the cells multiplies their share. Not fixed in the first cut; the row is pending.
