@@ -44,8 +44,8 @@ xmnr r sd1 vbc vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmeq h smp_b r vddd sg13_lv_pmos w=1u l=0.13u ng=1
 xmeqn h sd1 r vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * Clamps hold both plates at vss while the block is off, so they never float.
-xmoh h en_b vss vss sg13_lv_nmos w=0.15u l=2u ng=1      ; slow, so the kick node is not pushed past a rail
-xmor r en_b vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+xmoh h en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmor r en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xckh kick h cap_cmim w=1.8u l=1.8u               ; about 55 mV offset against the live side
 xckr vss r cap_cmim w=1.8u l=1.8u                  ; matches the kick load on h
 

@@ -34,7 +34,7 @@ xw4 en vss cparasitic c=10f
 * Unity-gain pair and follower, so the sinks' base current is not taken from vbn.
 * Drops in the collectors of the pair and the follower keep every VCE under 1.6 V at 2.625 V.
 xqba ca vbn tail vss npn13G2 Nx=1
-xqda vdd vdd cd vss npn13G2 Nx=1           ; a diode and 8 kohm keep VCE under 1.6 V when the loop swings
+xqda vdd vdd cd vss npn13G2 Nx=1           ; a diode and 11 kohm keep VCE under 1.6 V when the loop swings
 xrca cd ca vss rppd w=0.5u l=20u
 xqbb cb vbs tail vss npn13G2 Nx=1
 xrcb cb drive vss rppd w=0.5u l=15u

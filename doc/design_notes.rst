@@ -11,7 +11,7 @@ Input buffer and filter
 - **Negative input resistance.** Without a stability network Re(Zin) reached -30 ohm differential near 25 GHz. A plain 50 ohm base stopper fixed it at every corner for about 1 in noise factor. A stopper with a capacitor across it lost 0.8 to 2 dB of gain in a divider with the follower input, and a base snubber gave a worse noise figure, so the plain stopper stayed.
 - **Common-mode input resistance** was only +0.007 ohm at slow_hot with a 40 ohm stopper. 50 ohm gives at least +3.2 ohm.
 - **Quadrature at the corners.** Poles at 36 and 44 GHz gave 1.19 deg at fast_cold. A wider stagger (34 and 46 GHz) keeps every corner under 0.83 deg from 37 to 43 GHz.
-- **vbn buffer stress.** The buffer pair had its collector on vdd and saw 2.36 V VCE at 2.625 V. A diode and 10 kohm now sit in that collector, 8 kohm in series with the other collector and 3 kohm in the follower's collector.
+- **vbn buffer stress.** The buffer pair had its collector on vdd and saw 2.36 V VCE at 2.625 V. A diode and 11 kohm now sit in that collector, 8 kohm in series with the other collector and 3 kohm in the follower's collector. A droop of vbn under 0 dBm drive still let this pair swing to 1.67 V at slow_hot. A base resistor on the sign shifter's sink, which can saturate there and then draws base current from vbn, brought it to 1.57 V in the stress run.
 
 Modulator core
 --------------

@@ -19,17 +19,17 @@ First review
      - Dummy pairs put 70 to 85 fF on each filter output. The filter then loses 9 to 10 dB, and the noise figure reaches 13.1 to 14.7 dB at tt.
      - fails noise_figure
      - No dummy pairs on the RF nodes. Degeneration bootstraps the base capacitance, so an off pair loads the filter almost as an on pair does.
-     - states (noise figure and its contributions by block, every corner)
+     - states (noise figure and its contributions by block, every corner). Still fails: 16.4 dB at tt, 21.1 dB at slow_hot
    * - 2
      - Scaled to slow_hot, the plan's own noise terms give 13.25 dB at the highest-gain state.
      - fails noise_figure
      - Filter resistance near 40 ohm, gm RE near 1.3, EF current 5.5 mA a side, noise taken at the highest-gain state.
-     - states at slow_hot
+     - states at slow_hot. Still fails: 21.1 dB
    * - 3
      - With the filter as load the emitter followers show about -130 ohm a side near 20 GHz. A plain base stopper that fixes it adds 3.0 to the noise factor.
      - fails stability
      - A stability network shaped by a capacitor on the follower bases, sized on the stability bench and charged to the noise budget.
-     - stability at every corner, states (noise figure)
+     - stability at every corner: met, 30.5 ohm or more. The stopper's noise shows in states
    * - 4
      - Behind degeneration a current trim of 2.33% steps moves the gain by 0.07 dB a step and covers only -0.64 to +0.42 dB.
      - breaks the calibration
@@ -44,7 +44,7 @@ First review
      - A bipolar squarer at fixed bias loses gain as A\ :sup:`2` R/V\ :sub:`T`\ :sup:`2`. The 8 mV step at tt falls to 3.3 to 4.8 mV at slow_hot, below 4 mV of offset.
      - fails detector
      - PTAT squarer bias, an HBT preamplifier ahead of the latch, and a detect bench that takes its level from an .ac of the whole rotator at the same corner and draw.
-     - detect, 20 draws at every corner
+     - detect, 20 draws at every corner. Still fails at slow_hot, slow_cold and fast_cold
    * - 7
      - The hold samples on the edge that swaps the words. The held level moves 3.3 mV, and 10 mV with 15 ps of skew.
      - shifts the search
@@ -54,17 +54,17 @@ First review
      - The off cascode of the sign shifter has no DC path, so its VBE drifts and either its VCE or the NMOS drain under it passes its limit.
      - fails vce_stress or lv_stress
      - A 25 uA keep-alive in each cascode and a ground-referenced base near 1.85 V.
-     - stress with both signs and sign changes, at 2.625 V
+     - stress with both signs and sign changes, at 2.625 V: the sign-shifter cascode is the worst npn13G2 at 1.57 V; its inverters still overshoot a rail (lv_stress pending)
    * - 9
      - Hot at 2.625 V the EF emitter sits at 1.535 V and the sink's crest reaches 1.72 V at -5 dBm.
      - fails vce_stress
      - EF emitter held near 1.25 V by a VBE-tracking base, sink emitters held 0.25 V up.
-     - stress at every corner at 2.625 V
+     - stress at every corner at 2.625 V: met
    * - 10
      - The EF's VCE keeps growing with the input beyond full output swing (1.64 V at -2 dBm).
      - fails vce_stress in overdrive
      - A bypassed 0.25 V drop in each EF collector, the largest rated input set at 0 dBm, and the stress bench driven there.
-     - stress at 0 dBm
+     - stress at 0 dBm: met
    * - 11
      - With no tone at start-up every comparison is zero against zero, the offset decides every bit, and cal_done still rises.
      - fails rms_phase and rms_gain silently
