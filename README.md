@@ -94,7 +94,7 @@ CPU time of each bench at the typical corner, one ngspice thread each (`signoff 
 
 The states bench is over the plan's 10 minutes a corner. Most of it is the transient, 60 ns at a 1 ps step, of which 41 ns are reset and calibration. The detector needs about 12 ns from det_en before the first hold, which sets the bench's reset time and its settle count of four cycles, so the transient cannot be shortened much without a faster detector turn-on.
 
-A whole `signoff run` of the configuration on 8 cores took 17 minutes for the rows and FAULTS_TIME for the planted fault, which reruns the detect bench at every corner. CI adds the unit tests and its installs.
+A whole `signoff run` of the configuration on 8 cores took 17 minutes for the rows and 11 minutes for the planted fault, which reruns the detect bench at every corner. CI adds the unit tests and its installs.
 
 ## Documents
 
