@@ -178,7 +178,6 @@ def measure_transient(corner):
     time, values = rotmeas.read_table(corner.folder / "transient.txt", 10)
     output = values[:, 0] - values[:, 1]
     source = values[:, 2] - values[:, 3]
-    done_ns, starts, stop_ns = timeline()
     at_end = values[-1]
     trim_code = sum(int(at_end[4 + n] > corner.vddd / 2) << (3 - n) for n in range(4))
     done = at_end[8] > corner.vddd / 2
@@ -189,13 +188,13 @@ def measure_transient(corner):
         out = rotmeas.tone_phasor(time, output, rotbench.FREQUENCY, *window)
         ref = rotmeas.tone_phasor(time, source, rotbench.FREQUENCY, *window)
         gains.append(out / ref)
-    done_at = time[np.argmax(values[:, 8] > corner.vddd / 2)] if done else math.nan
     figures = {
         "calibrated": int(done and not failed),
         "trim_code": trim_code,
-        "calibration_ns": 1e9 * done_at - RESET_NS,
         "rotation_error_max_deg": rotmeas.rotation_error_max(np.array(gains), STEPPED),
     }
+    if done:
+        figures["calibration_ns"] = 1e9 * time[np.argmax(values[:, 8] > corner.vddd / 2)] - RESET_NS
     return figures, trim_code
 
 
@@ -212,28 +211,37 @@ def measure_ac(corner, trim_code):
     return results
 
 
-def noise_shares(path):
-    """Share of the output noise power of each block of the top level, from the per-device densities."""
+DEVICE_TOTALS = ("qnpn13g2", "nr1", "nsg13_lv_nmos", "nsg13_lv_pmos")
+
+
+def noise_shares(text):
+    """Share of the output noise power of each block below the top level, from ngspice's device totals.
+
+    ngspice prints each device's total output noise density and then its parts (flicker, thermal, shot
+    of each terminal); only the totals are summed, so that nothing counts twice.
+    """
     power = {}
     total = None
-    for line in path.read_text().splitlines():
+    for line in text.splitlines():
         if " = " not in line:
             continue
-        name, value = line.rsplit(" = ", 1)
-        name = name.strip()
+        name, value = (part.strip() for part in line.rsplit(" = ", 1))
         if name == "onoise_spectrum":
             total = float(value) ** 2
             continue
-        # Only the device totals: no suffix after the device name.
-        if not name.startswith("onoise_") or " " in name or name.endswith(("_thermal", "_1overf")):
+        if not name.startswith("onoise_") or " " in name:
             continue
-        path_parts = name[len("onoise_"):].split(".")
-        block = next((part for part in path_parts[2:] if part.startswith("x")), path_parts[-1])
-        if len(path_parts) > 2 and path_parts[1] == "xrot":
-            block = path_parts[2]
+        parts = name[len("onoise_"):].split(".")
+        kind, last = parts[0], parts[-1]
+        device_total = (kind in ("q", "n") and last in DEVICE_TOTALS) or (kind == "r" and "_" not in last)
+        if not device_total or len(parts) < 3 or parts[1] != "xrot":
+            continue
+        block = parts[2]
         power[block] = power.get(block, 0.0) + float(value) ** 2
     if not total:
         raise rotmeas.MeasurementError("no output noise total in the noise contributions")
+    if not power:
+        raise rotmeas.MeasurementError("no device of the rotator in the noise contributions")
     return {block: 100 * value / total for block, value in power.items()}
 
 
@@ -241,7 +249,7 @@ def noise_figure(corner, k, trim_code):
     log = rotbench.run(noise_deck(corner, k, trim_code), "noise", corner.folder)
     input_noise = rotmeas.read_figures(log, ["input_noise"])["input_noise"]
     source = 4 * K_BOLTZMANN * T0 * rotbench.SOURCE_OHM
-    shares = noise_shares(corner.folder / "contributions.txt")
+    shares = noise_shares((corner.folder / "contributions.txt").read_text())
     return 10 * math.log10(1 + input_noise ** 2 / source), shares
 
 

@@ -104,3 +104,31 @@ def test_stimulus_clock_and_states():
 def test_emf_of_the_source():
     # -20 dBm available from 100 ohm: 31.6 mV RMS across a matched load, 89.4 mV peak EMF.
     assert states.emf_peak(-20.0) == pytest.approx(0.08944, rel=1e-3)
+
+
+# NOISE SHARES
+NOISE_TEXT = """frequency = 4.0e+10
+onoise_q.xrot.xvm.xcelli.xq4p.qnpn13g2 = 3.0e-09
+onoise_q.xrot.xvm.xcelli.xq4p.qnpn13g2_rb = 2.0e-09
+onoise_n.xrot.xppf.xr2a.nr1 = 4.0e-09
+onoise_n.xrot.xppf.xr2a.nr1_body thermal noise = 4.0e-09
+onoise_n.xrot.xbias.xmp0.nsg13_lv_pmos = 0.0
+onoise_n.xrot.xbias.xmp0.nsg13_lv_pmos_idid = 1.0e-09
+onoise_r.xrot.xload.rp = 0.0
+onoise_spectrum = 5.0e-09
+"""
+
+
+def test_noise_shares_count_device_totals_once():
+    shares = states.noise_shares(NOISE_TEXT)
+    # 3 and 4 nV against 5 nV in power: 36% and 64%, parts of a device not counted again.
+    assert shares["xvm"] == pytest.approx(36.0)
+    assert shares["xppf"] == pytest.approx(64.0)
+    assert shares["xbias"] == pytest.approx(0.0)
+
+
+def test_noise_shares_need_a_total():
+    with pytest.raises(rotmeas.MeasurementError):
+        states.noise_shares(NOISE_TEXT.replace("onoise_spectrum = 5.0e-09\n", ""))
+    with pytest.raises(rotmeas.MeasurementError):
+        states.noise_shares("onoise_spectrum = 5.0e-09\n")

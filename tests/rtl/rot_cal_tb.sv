@@ -33,7 +33,7 @@ module rot_cal_tb;
         return p;
     endfunction
 
-    always_comb live_db = level(i_word, q_word, trim);
+    always @* live_db = level(i_word, q_word, trim);
 
     always @(negedge sample) held_db = live_db;
 
