@@ -18,22 +18,19 @@ EXPECTED = [0, 1, 1, 0, 1, 0]
 STOP_NS = 55.0
 
 
+def i_only(corner):
+    """The rotator at the I-only state of the calibration, trim 1000, detector on and tracking."""
+    levels = rotbench.state_levels(0, 8)
+    levels.update({"det_en": 1, "sample": 1, "strobe": 0, "chk": 0})
+    return [rotbench.top_instance()] + rotbench.dc_pins(levels, corner)
+
+
 def level_deck(corner):
     """Differential output amplitude of the whole rotator at the I-only state for the -20 dBm tone."""
     emf = math.sqrt(8 * rotbench.SOURCE_OHM * 1e-3 * 10 ** (TONE_DBM / 10))
     lines = rotbench.head(corner, "detect: output level of the whole rotator at the I-only state")
-    lines += rotbench.supplies(corner) + rotbench.load()
-    lines += [
-        f"vin d 0 dc 0 ac {emf:.6g}",
-        "esourcep sp 0 d 0 0.5",
-        "esourcen sn 0 d 0 -0.5",
-        "rsourcep sp inp 50",
-        "rsourcen sn inn 50",
-        rotbench.top_instance(),
-    ]
-    levels = rotbench.state_levels(0, 8)
-    levels.update({"det_en": 1, "sample": 1, "strobe": 0, "chk": 0})
-    lines += rotbench.dc_pins(levels, corner)
+    lines += rotbench.supplies(corner) + rotbench.load() + rotbench.ac_source(emf)
+    lines += i_only(corner)
     lines += [
         ".control",
         "ac lin 1 40G 40G",
@@ -54,11 +51,8 @@ def impedance_deck(corner):
         "rsourcen inn 0 50",
         "itestp 0 outp dc 0 ac 0.5",
         "itestn 0 outn dc 0 ac -0.5",
-        rotbench.top_instance(),
     ]
-    levels = rotbench.state_levels(0, 8)
-    levels.update({"det_en": 1, "sample": 1, "strobe": 0, "chk": 0})
-    lines += rotbench.dc_pins(levels, corner)
+    lines += i_only(corner)
     lines += [
         ".control",
         "ac lin 1 40G 40G",

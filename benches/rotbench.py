@@ -71,6 +71,22 @@ def load():
     ]
 
 
+def ac_source(magnitude=1.0, noisy=True):
+    """100 ohm differential source for .ac and .noise, one independent source split by ideal halves."""
+    lines = [
+        f"vin d 0 dc 0 ac {magnitude:.6g}",
+        "esourcep sp 0 d 0 0.5",
+        "esourcen sn 0 d 0 -0.5",
+    ]
+    if noisy:
+        return lines + ["rsourcep sp inp 50", "rsourcen sn inn 50"]
+    return lines + [
+        "* The source's own noise is added at 290 K by the bench, so its resistors are noiseless here.",
+        "rsourcep sp inp 50 noisy=0",
+        "rsourcen sn inn 50 noisy=0",
+    ]
+
+
 def dc_pins(levels, corner):
     """DC sources for the digital pins, from a mapping pin -> 0/1."""
     return [f"v{pin} {pin} 0 dc {corner.vddd if level else 0}" for pin, level in levels.items()]

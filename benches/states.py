@@ -106,14 +106,7 @@ def transient_deck(corner, vvp, stimulus_file):
 def ac_deck(corner, trim_codes):
     lines = rotbench.head(corner, "states: 64 states by .ac")
     lines += rotbench.supplies(corner) + rotbench.load()
-    lines += [
-        "vin d 0 dc 0 ac 1",
-        "esourcep sp 0 d 0 0.5",
-        "esourcen sn 0 d 0 -0.5",
-        "rsourcep sp inp 50",
-        "rsourcen sn inn 50",
-        rotbench.top_instance(),
-    ]
+    lines += rotbench.ac_source() + [rotbench.top_instance()]
     lines += rotbench.dc_pins(rotbench.state_levels(0, trim_codes[0]), corner)
     lines += rotbench.dc_pins({pin: 0 for pin in rotbench.CONTROL_PINS}, corner)
     lines += [".control"]
@@ -136,15 +129,7 @@ def ac_deck(corner, trim_codes):
 def noise_deck(corner, k, trim_code):
     lines = rotbench.head(corner, "states: noise at the highest-gain state")
     lines += rotbench.supplies(corner) + rotbench.load()
-    lines += [
-        "vin d 0 dc 0 ac 1",
-        "esourcep sp 0 d 0 0.5",
-        "esourcen sn 0 d 0 -0.5",
-        "* The source's own noise is added at 290 K below, so its resistors are noiseless here.",
-        "rsourcep sp inp 50 noisy=0",
-        "rsourcen sn inn 50 noisy=0",
-        rotbench.top_instance(),
-    ]
+    lines += rotbench.ac_source(noisy=False) + [rotbench.top_instance()]
     lines += rotbench.dc_pins(rotbench.state_levels(k, trim_code), corner)
     lines += rotbench.dc_pins({pin: 0 for pin in rotbench.CONTROL_PINS}, corner)
     lines += [
