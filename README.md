@@ -24,17 +24,17 @@ Schematic figures at the typical corner (tt, 2.5 V, 27 C) unless a corner is nam
 | RMS phase / gain error at trim 1000 | | 0.60 / 0.12 | | | 0.46 / 0.09 | states |
 | trim code found | | 0111 | none (cal_fail) | none (cal_fail) | 0111 | states |
 | noise figure, highest-gain state | at most 13 dB | 16.4 | 21.1 | 17.1 | 12.3 | states (.noise) |
-| largest stepped-state phase error | at most 5.625 deg (2.8 at tt) | 1.11 | 0.89 | 0.62 | 0.46 | states (transient) |
-| detector decisions right, of 20 draws | every draw | 19 | 0 | 18 | 2 | detect |
-| detector margin, least to greatest | | 7.0 to 10.6 mV | 0.7 to 2.1 mV | 4.3 to 6.0 mV | -1.3 to 1.5 mV | detect |
+| largest stepped-state phase error | at most 5.625 deg (2.8 at tt) | 1.11 | 0.89 | 0.59 | 0.47 | states (transient) |
+| detector decisions right, of 20 draws | every draw | 19 | 0 | 18 | 3 | detect |
+| detector margin, least to greatest | | 7.0 to 10.5 mV | 0.7 to 2.1 mV | 4.3 to 6.0 mV | -1.3 to 1.5 mV | detect |
 | input 1-dB compression | at least -15 dBm | -9.1 | | | | p1db |
 | supply power | at most 65 mW | 58.4 | | | | power |
 | largest npn13G2 VCE at 2.625 V | at most 1.6 V | 1.56 | 1.57 | 1.52 | 1.54 | stress |
-| largest sg13_lv terminal pair at 2.625 V | at most 1.3 V | 1.45 | 1.40 | 1.37 | 1.38 | stress |
+| largest sg13_lv terminal pair at 2.625 V | at most 1.3 V | 1.33 | 1.27 | 1.28 | 1.38 | stress |
 | least Re(Zin), 1 to 100 GHz | at least 0 ohm | 31.4 | 38.8 | 41.8 | 30.5 | stability |
 | controller outputs unknown after reset | 0 | 0 | | | | logic (Icarus) |
 
-The figures come from one full `signoff run signoff/rotator.toml` of this tree (schematic, every block as transistors). Since that run only the clamps on the comparator's hold nodes were changed back to their first size. The stress bench sees them: with the smaller clamps of that run the sg13_lv figure was 1.45 V at tt, and with these it was 1.31 V at tt in an earlier run. Compression and power are held at the typical corner only, and the reset test runs once. The detector margin is the smallest live-minus-held difference, taken in the right direction, ahead of the level decisions. At slow_hot and slow_cold the controller's signal check fails, so it stops with trim 1000 and cal_fail high, and the RF rows there are taken at trim 1000.
+The figures come from the `signoff run signoff/rotator.toml` that CI ran on a clean clone of this tree (schematic, every block as transistors). Compression and power are held at the typical corner only, and the reset test runs once. The detector margin is the smallest live-minus-held difference, taken in the right direction, ahead of the level decisions. At slow_hot and slow_cold the controller's signal check fails, so it stops with trim 1000 and cal_fail high, and the RF rows there are taken at trim 1000.
 
 ## Blocks
 
@@ -94,7 +94,7 @@ CPU time of each bench at the typical corner, one ngspice thread each (`signoff 
 
 The states bench is over the plan's 10 minutes a corner. Most of it is the transient, 60 ns at a 1 ps step, of which 41 ns are reset and calibration. The detector needs about 12 ns from det_en before the first hold, which sets the bench's reset time and its settle count of four cycles, so the transient cannot be shortened much without a faster detector turn-on.
 
-A whole `signoff run` of the configuration on 8 cores took 17 minutes for the rows and 11 minutes for the planted fault, which reruns the detect bench at every corner. CI adds the unit tests and its installs.
+In CI on 8 cores the rows took 16 minutes and the planted fault, which reruns the detect bench at every corner, 9 minutes. The whole of .ci/run, with its installs and the unit tests, took 26 minutes (1538 s), within the plan's aim of 30.
 
 ## Documents
 
