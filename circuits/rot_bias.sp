@@ -3,7 +3,7 @@
 * The pin is the diode node itself (vbn in the other blocks), so the bench current has a path at every Newton step.
 xq0 ibias ibias e0 vss npn13G2 Nx=1
 xr0 e0 vss vss rppd w=0.5u l=5u
-xcvbn ibias vss cap_cmim w=36u l=36u            ; 2 pF holds ibias against the kicks of a sign change
+xcvbn ibias vss cap_cmim w=36u l=36u            ; 2 pF holds the reference against the kicks of a sign change
 
 * PMOS MIRROR REFERENCE
 * Wide PMOS keeps the source-gate drop near threshold, so Q1 stays out of saturation at slow_cold.

@@ -48,6 +48,6 @@ Whole circuit and benches
 
 - **Controller clock through an analog bridge.** In the whole-circuit transient the co-simulated controller advanced twice as fast as its clock. The clock, reset and pins now enter as digital events from a d_source file.
 - **Controller outputs 1 ns late.** d_cosim delays its outputs by 1 ns unless its delay is set, which is half a clock period. Sample and strobe arrived on the next edge, and the controller read the comparator before it had decided, so calibration failed the signal check. The model now has delay=10p.
-- **Bias reference lost in mismatch draws.** Some draws of the whole rotator lost the operating point at the bias reference, where the HBT self-heating model returns NaN on a wild Newton step. Every bench gives the reference node a start value.
+- **Bias reference lost in mismatch draws.** Some draws of the whole rotator lost the operating point at the bias reference, where the HBT self-heating model returns NaN on a wild Newton step. The bench current reached the reference diode through a small isolating resistor, which the Newton steps drove far past its ratings. The pin is now the diode node itself, and every bench gives it a start value.
 - **Stepped states settle in about 1 ns** (quad base RC of 1.6 kohm and 0.6 pF), so the whole-circuit bench holds each state 2 ns and measures the last 0.5 ns.
 - **Noise figure 16 dB at tt** against 13 dB. The cells carry three quarters of the output noise at the highest-gain state: the signal pairs, the quads of both cells, and the bleed cascodes of the weaker cell, whose noise enters the quad emitter node directly. The buffer's 5.4 dB loss ahead of the cells multiplies their share. Not fixed in the first cut; the row is pending.
