@@ -85,9 +85,9 @@ def envelope():
 
 def controls(corner):
     high = corner.vddd
-    # Holds: no tone (tracking from the start), level A, A down, A up; each falls 1 ns before the words change.
+    # The detector is on and tracking from reset, as the controller has it. The first hold (no tone) falls
+    # at 16 ns, then come holds of level A, A down and A up, each 1 ns before the words change.
     holds = [(26, 28), (38, 40), (46, 48)]
-    # The detector is on from reset, as the controller does, and the tone stays off through the first strobe.
     sample = [(0, high), (16, high), (16.02, 0)]
     for rise, fall in holds:
         sample += [(rise, 0), (rise + 0.02, high), (fall, high), (fall + 0.02, 0)]
@@ -105,7 +105,9 @@ def controls(corner):
 
 def decision_deck(corner, level, impedance):
     """Detector, hold and comparator driven through the rotator's output impedance at the measured level."""
-    resistance = max(impedance.real, 1.0) / 2
+    if impedance.real < 1.0:
+        raise rotmeas.MeasurementError(f"output impedance {impedance:.3g} ohm has no usable real part")
+    resistance = impedance.real / 2
     lines = [
         "detect: detector, hold and comparator at the rotator's output level",
         f".include {corner.header}",

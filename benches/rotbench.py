@@ -13,8 +13,8 @@ import rotmeas  # noqa: E402
 FREQUENCY = 40e9
 SOURCE_OHM = 100.0
 LEVELS = ["circuits/rot_vm.sp", "circuits/rotator.sp"]
-# A start for the bias reference: without it some mismatch draws lose the operating point to the
-# HBT self-heating model, which returns NaN on a wild Newton step.
+# A start for the bias reference, added when mismatch draws lost the operating point there to the HBT
+# self-heating model; the bias pin has since become the reference diode node itself.
 NODESET = ".nodeset v(ibias)=1.05"
 
 # Pins of the analog top, in its port order after the supplies and bias

@@ -13,7 +13,7 @@ INPUT_DBM = 0.0
 STEP_NS = 0.75
 # state, detector enabled: both signs of each path, both cells on, all magnitudes zero
 SEQUENCE = [(0, 1), (32, 1), (16, 1), (48, 1), (8, 0), (40, 0), (None, 0)]
-EDGE_NS = 0.04                               # logic output edges into the switch drivers
+EDGE_NS = 0.02                               # the controller's output edges, as in the states bench
 TRIM_CODE = 15                               # the top trim code gives the largest swing
 
 

@@ -30,7 +30,7 @@ Schematic figures at the typical corner (tt, 2.5 V, 27 C) unless a corner is nam
 | input 1-dB compression | at least -15 dBm | -9.1 | | | | p1db |
 | supply power | at most 65 mW | 58.4 | | | | power |
 | largest npn13G2 VCE at 2.625 V | at most 1.6 V | 1.56 | 1.57 | 1.52 | 1.54 | stress |
-| largest sg13_lv terminal pair at 2.625 V | at most 1.3 V | 1.33 | 1.27 | 1.28 | 1.38 | stress |
+| largest sg13_lv terminal pair at 2.625 V | at most 1.3 V | 1.34 | 1.31 | 1.33 | 1.39 | stress |
 | least Re(Zin), 1 to 100 GHz | at least 0 ohm | 31.4 | 38.8 | 41.8 | 30.5 | stability |
 | controller outputs unknown after reset | 0 | 0 | | | | logic (Icarus) |
 
