@@ -3,7 +3,7 @@ CONFIG  := signoff/rotator.toml
 PYTHON  ?= python3
 BUILD   := build
 
-.PHONY: all rtl test sim blocks check signoff pending clean
+.PHONY: all rtl test sim blocks crossings check signoff pending clean
 
 all: rtl
 
@@ -24,12 +24,20 @@ test: rtl
 sim:
 	signoff sim $(CONFIG) states --corner tt
 
-# BLOCK BENCHES AT THE TYPICAL CORNER
+# BLOCK BENCHES
+# Design benches, not part of sign-off: the typical corner, and the crossings of the supply,
+# temperature and process ranges that the locked corners leave out.
+BLOCK_DECKS := inbuf_ppf vm detcmp chain
+
 blocks:
-	mkdir -p $(BUILD)/blocks
-	cp benches/spiceinit $(BUILD)/blocks/.spiceinit
-	cd $(BUILD)/blocks && for deck in inbuf_ppf vm detcmp; do \
-		ngspice -b ../../benches/blocks/$$deck.sp > $$deck.log 2>&1 || exit 1; done
+	for deck in $(BLOCK_DECKS); do \
+		$(PYTHON) benches/blocks/corner.py benches/blocks/$$deck.sp tt --build $(BUILD)/blocks || exit 1; done
+
+crossings:
+	mkdir -p $(BUILD)
+	for deck in $(BLOCK_DECKS); do \
+		$(PYTHON) benches/blocks/corner.py benches/blocks/$$deck.sp crossings --build $(BUILD)/crossings/$$deck \
+			| tee $(BUILD)/crossings-$$deck.txt; done
 
 # SIGN-OFF
 signoff:

@@ -100,6 +100,55 @@ def state_levels(k, trim_code):
     return levels
 
 
+def ac_gains(corner, points, name="ac", title="64 states by .ac"):
+    """Gain from the source EMF to the output pins at 40 GHz for each (state, trim code) in points."""
+    lines = head(corner, f"{name}: {title}")
+    # KLU halves the operating-point time of each point and gives the same gains; it breaks .noise only.
+    lines += [".option klu"]
+    lines += supplies(corner) + load() + ac_source() + [top_instance()]
+    lines += dc_pins(state_levels(*points[0]), corner)
+    lines += dc_pins({pin: 0 for pin in CONTROL_PINS}, corner)
+    lines += [".control"]
+    for n, (k, code) in enumerate(points):
+        for pin, level in state_levels(k, code).items():
+            lines.append(f"alter v{pin} dc={corner.vddd if level else 0}")
+        lines += [
+            "ac lin 1 40G 40G",
+            "let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))",
+            f"let re_{n} = real(gain)",
+            f"let im_{n} = imag(gain)",
+            f"print re_{n} im_{n}",
+            "destroy",
+        ]
+    lines += [".endc", ".end"]
+    log = run("\n".join(lines) + "\n", name, corner.folder)
+    values = rotmeas.read_figures(log, [f"{part}_{n}" for n in range(len(points)) for part in ("re", "im")])
+    return {point: complex(values[f"re_{n}"], values[f"im_{n}"]) for n, point in enumerate(points)}
+
+
+def constellation_gains(corner, code, name):
+    """The 64 state gains at one trim code."""
+    gains = ac_gains(corner, [(k, code) for k in range(rotmeas.STATES)], name)
+    return [gains[(k, code)] for k in range(rotmeas.STATES)]
+
+
+def search_by_ac(corner, start, first=(), measured=None):
+    """The 64 states at the codes in first, then the code of least RMS phase error, walking from start.
+
+    measured maps codes already simulated to their 64 gains.
+    """
+    gains = dict(measured or {})
+
+    def rms_phase(code):
+        if code not in gains:
+            gains[code] = constellation_gains(corner, code, f"ac_{code:04b}")
+        return rotmeas.constellation(gains[code])["rms_phase_deg"]
+
+    known = {code: rms_phase(code) for code in sorted(set(first) | set(gains))}
+    best, _ = rotmeas.best_trim_code(rms_phase, start, known)
+    return gains, best
+
+
 def run(deck_text, name, folder, timeout_s=3600):
     """Runs one ngspice deck in the bench's folder; fails on any sign that the simulation went wrong."""
     deck = folder / f"{name}.sp"

@@ -58,9 +58,10 @@ def stimulus(starts, stop_ns):
     return names, "\n".join(lines) + "\n"
 
 
-def transient_deck(corner, vvp, stimulus_file):
-    done_ns, starts, stop_ns = timeline()
-    amplitude = emf_peak(TONE_DBM) / 2
+def transient_deck(corner, vvp, stimulus_file, tone_dbm=TONE_DBM, stop_ns=None, step_ps=1):
+    if stop_ns is None:
+        stop_ns = timeline()[2]
+    amplitude = emf_peak(tone_dbm) / 2 if tone_dbm is not None else 0.0
     vddd = corner.vddd
     controls = rotbench.WORD_PINS + rotbench.TRIM_PINS + rotbench.CONTROL_PINS + ["cal_done", "cal_fail"]
     lines = rotbench.head(corner, "states: calibration and stepped states in transient")
@@ -77,7 +78,7 @@ def transient_deck(corner, vvp, stimulus_file):
         "",
         "* CONTROLLER",
     ]
-    names, _ = stimulus(starts, stop_ns)
+    names, _ = stimulus([], stop_ns)
     digital_in = ["d_" + name for name in names + ["cmp"]]
     digital_out = ["d_" + name for name in controls]
     lines += [
@@ -94,35 +95,12 @@ def transient_deck(corner, vvp, stimulus_file):
         ".save v(outp) v(outn) v(inp) v(inn) " + " ".join(f"v({pin})" for pin in rotbench.TRIM_PINS)
         + " v(cal_done) v(cal_fail)",
         ".control",
-        f"tran 1p {stop_ns:.4g}n 0 1p",
+        f"tran {step_ps}p {stop_ns:.4g}n 0 {step_ps}p",
         "wrdata transient.txt v(outp) v(outn) v(inp) v(inn) "
         + " ".join(f"v({pin})" for pin in rotbench.TRIM_PINS) + " v(cal_done) v(cal_fail)",
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
-
-
-def ac_deck(corner, trim_codes):
-    lines = rotbench.head(corner, "states: 64 states by .ac")
-    lines += rotbench.supplies(corner) + rotbench.load()
-    lines += rotbench.ac_source() + [rotbench.top_instance()]
-    lines += rotbench.dc_pins(rotbench.state_levels(0, trim_codes[0]), corner)
-    lines += rotbench.dc_pins({pin: 0 for pin in rotbench.CONTROL_PINS}, corner)
-    lines += [".control"]
-    for code in trim_codes:
-        for k in range(rotmeas.STATES):
-            for pin, level in rotbench.state_levels(k, code).items():
-                lines.append(f"alter v{pin} dc={corner.vddd if level else 0}")
-            lines += [
-                "ac lin 1 40G 40G",
-                "let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))",
-                f"let re_{code}_{k} = real(gain)",
-                f"let im_{code}_{k} = imag(gain)",
-                f"print re_{code}_{k} im_{code}_{k}",
-                "destroy",
-            ]
-    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -183,19 +161,6 @@ def measure_transient(corner):
     return figures, trim_code
 
 
-def measure_ac(corner, trim_code):
-    codes = [trim_code] if trim_code == 8 else [trim_code, 8]
-    log = rotbench.run(ac_deck(corner, codes), "ac", corner.folder)
-    results = {}
-    for code in codes:
-        names = [f"{part}_{code}_{k}" for k in range(rotmeas.STATES) for part in ("re", "im")]
-        values = rotmeas.read_figures(log, names)
-        gains = np.array([complex(values[f"re_{code}_{k}"], values[f"im_{code}_{k}"])
-                          for k in range(rotmeas.STATES)])
-        results[code] = gains
-    return results
-
-
 DEVICE_TOTALS = ("qnpn13g2", "nr1", "nsg13_lv_nmos", "nsg13_lv_pmos")
 
 
@@ -240,7 +205,7 @@ def noise_figure(corner, k, trim_code):
 
 def measure(corner):
     figures, trim_code = measure_transient(corner)
-    gains = measure_ac(corner, trim_code)
+    gains, best = rotbench.search_by_ac(corner, trim_code, first=(trim_code, rotmeas.TRIM_MID))
     trimmed = rotmeas.constellation(gains[trim_code])
     untrimmed = rotmeas.constellation(gains[8])
     highest = int(np.argmax(np.abs(gains[trim_code])))
@@ -251,6 +216,9 @@ def measure(corner):
         "untrimmed_rms_phase_deg": untrimmed["rms_phase_deg"],
         "untrimmed_rms_gain_db": untrimmed["rms_gain_db"],
         "highest_gain_state": highest,
+        "best_code": best,
+        "best_rms_phase_deg": rotmeas.constellation(gains[best])["rms_phase_deg"],
+        "trim_distance": abs(best - trim_code),
     })
     figures["nf_db"], shares = noise_figure(corner, highest, trim_code)
     for block, share in sorted(shares.items(), key=lambda item: -item[1])[:6]:

@@ -152,3 +152,72 @@ def test_check_log_finds_failures():
         rotmeas.check_log("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
     with pytest.raises(rotmeas.MeasurementError):
         rotmeas.check_log("Error: no such vector v(out)\n")
+
+
+# TRIM
+def test_best_trim_code_walks_down_to_the_least_cost():
+    evaluated = []
+
+    def cost(code):
+        evaluated.append(code)
+        return (code - 11) ** 2 + 0.5
+
+    code, costs = rotmeas.best_trim_code(cost, 8)
+    assert code == 11
+    assert costs[11] == pytest.approx(0.5)
+    assert len(evaluated) == len(set(evaluated))
+
+
+def test_best_trim_code_walks_either_way():
+    # unequal costs on both sides, in both orders
+    assert rotmeas.best_trim_code(lambda c: abs(c - 3) + 0.1 * c, 9)[0] == 3
+    assert rotmeas.best_trim_code(lambda c: abs(c - 12) - 0.1 * c, 5)[0] == 12
+    assert rotmeas.best_trim_code(lambda c: -c, 8)[0] == 15
+    assert rotmeas.best_trim_code(lambda c: c, 8)[0] == 0
+
+
+def test_best_trim_code_uses_known_costs():
+    code, _ = rotmeas.best_trim_code(lambda c: pytest.fail("no simulation expected"), 7,
+                                     known={6: 2.0, 7: 1.0, 8: 1.5})
+    assert code == 7
+
+
+def test_best_trim_code_fails_on_a_bad_cost():
+    with pytest.raises(rotmeas.MeasurementError):
+        rotmeas.best_trim_code(lambda c: float("nan"), 8)
+    with pytest.raises(rotmeas.MeasurementError):
+        rotmeas.best_trim_code(lambda c: c, 16)
+
+
+def test_trim_start_from_the_imbalance():
+    # Q 1 dB weak needs five 0.2 dB steps up; 0.6 dB strong, three down
+    assert rotmeas.trim_start(1.0, 10 ** (-1 / 20)) == 13
+    assert rotmeas.trim_start(1.0, 10 ** (0.6 / 20)) == 5
+    assert rotmeas.trim_start(1.0, 0.1) == 15
+    with pytest.raises(rotmeas.MeasurementError):
+        rotmeas.trim_start(0.0, 1.0)
+
+
+def test_trim_steps_known_answer():
+    gain_db = -1.6 + 0.2 * np.arange(16)
+    gain_db[5] += 0.05
+    result = rotmeas.trim_steps(10 ** (gain_db / 20))
+    assert result["step_min_db"] == pytest.approx(0.15)
+    assert result["step_max_db"] == pytest.approx(0.25)
+    assert result["low_end_db"] == pytest.approx(-1.6)
+    assert result["high_end_db"] == pytest.approx(1.4)
+
+
+def test_trim_steps_sees_a_reversed_trim():
+    result = rotmeas.trim_steps(10 ** ((1.4 - 0.2 * np.arange(16)) / 20))
+    assert result["step_min_db"] == pytest.approx(-0.2)
+    assert result["low_end_db"] == pytest.approx(1.6)
+
+
+def test_trim_steps_needs_sixteen_finite_gains():
+    with pytest.raises(rotmeas.MeasurementError):
+        rotmeas.trim_steps(np.ones(15))
+    gains = np.ones(16)
+    gains[3] = 0.0
+    with pytest.raises(rotmeas.MeasurementError):
+        rotmeas.trim_steps(gains)

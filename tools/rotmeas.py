@@ -74,6 +74,65 @@ def rotation_error_max(gains, states):
     return float(np.max(np.abs(phase_errors(gains, states))))
 
 
+# TRIM
+TRIM_CODES = 16
+TRIM_MID = 8
+
+
+def best_trim_code(cost, start, known=None, limit=TRIM_CODES):
+    """Code of least cost, walking one code at a time from start until both neighbours cost more.
+
+    cost(code) runs a simulation, so each code is evaluated once; known holds costs already measured.
+    The cost is taken as having a single minimum over the trim range.
+    """
+    costs = dict(known or {})
+    if not 0 <= start < TRIM_CODES:
+        raise MeasurementError(f"trim code {start} is out of range")
+
+    def at(code):
+        if code not in costs:
+            value = float(cost(code))
+            if not math.isfinite(value):
+                raise MeasurementError(f"the cost at trim code {code} is not finite")
+            costs[code] = value
+        return costs[code]
+
+    code = start
+    for _ in range(limit):
+        neighbours = [c for c in (code - 1, code + 1) if 0 <= c < TRIM_CODES]
+        nearest_code = min(neighbours, key=at)
+        if at(nearest_code) >= at(code):
+            return code, costs
+        code = nearest_code
+    raise MeasurementError(f"no least cost found within {limit} steps")
+
+
+def trim_start(i_gain, q_gain, step_db=0.2):
+    """Trim code that would balance the Q path against the I path with nominal steps, from 1000."""
+    i_gain, q_gain = abs(complex(i_gain)), abs(complex(q_gain))
+    if not (i_gain > 0 and q_gain > 0 and math.isfinite(i_gain) and math.isfinite(q_gain)):
+        raise MeasurementError("the I and Q gains must be finite and non-zero")
+    steps = nearest(20.0 * math.log10(i_gain / q_gain) / step_db)
+    return min(max(TRIM_MID + steps, 0), TRIM_CODES - 1)
+
+
+def trim_steps(gains):
+    """Steps between neighbouring trim codes and both ends against 1000, in dB of gain."""
+    gains = np.abs(np.asarray(gains, dtype=complex))
+    if gains.size != TRIM_CODES:
+        raise MeasurementError(f"expected {TRIM_CODES} trim gains, got {gains.size}")
+    if not np.all(np.isfinite(gains)) or np.any(gains == 0):
+        raise MeasurementError("a trim gain is zero or not finite")
+    gain_db = 20.0 * np.log10(gains)
+    steps = np.diff(gain_db)
+    return {
+        "step_min_db": float(np.min(steps)),
+        "step_max_db": float(np.max(steps)),
+        "low_end_db": float(gain_db[0] - gain_db[TRIM_MID]),
+        "high_end_db": float(gain_db[-1] - gain_db[TRIM_MID]),
+    }
+
+
 # TONE PHASOR
 def tone_phasor(time, value, frequency, start, stop):
     """Complex amplitude A of value = Re(A exp(j 2 pi f t)) + offset over [start, stop], by least squares."""

@@ -1,0 +1,104 @@
+Plan revision after the first cut
+=================================
+
+The first cut met phase, gain error, compression, power, device stress and stability at the typical corner, but lost 11.1 dB between the input pins and the cell bases at tt (12.9 dB at slow_hot), reached a noise figure of 16.4 dB at tt and 21.1 dB at slow_hot, and left a comparator offset of about 3.6 mV sigma against a detector step near 10 mV. This revision changes the signal chain ahead of the cells, the cells' noise paths and the comparator. Everything not named here stays as planned.
+
+Measured on the first cut
+-------------------------
+
+Gains from the source EMF at 40 GHz, I-only state, trim 1000, from an .ac of the whole rotator (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - input pins
+     - -1.7 dB
+     - -2.3
+     - -1.9
+     - -1.1
+   * - follower emitters
+     - -5.3
+     - -7.5
+     - -5.9
+     - -3.5
+   * - filter input
+     - -7.2
+     - -9.2
+     - -7.6
+     - -5.5
+   * - filter outputs (cell bases)
+     - -12.9
+     - -15.2
+     - -13.5
+     - -10.8
+   * - rotator output
+     - -0.9
+     - -8.5
+     - -5.2
+     - +4.5
+   * - tank peak
+     - 38.75 GHz
+     - 37.5
+     - 37.75
+     - 40.25
+
+Share of the output noise at the highest-gain state at tt (slow_hot): I-cell pairs 21% (19), Q-cell bleed cascodes 16% (18), the two quads 19% (32), Q-cell pairs 8% (6), degeneration 9% (7), filter 8% (5), buffer 6% (3), Q DAC 5% (4), coils 4% (5).
+
+Changes
+-------
+
+- **Resonated filter load.** Each of the four filter outputs (the cell bases) gets a lumped shunt coil to the pair-base bias vbl, with a Q of 12 at 40 GHz like the output coils, sized to resonate the node's capacitance (cell bases, neutralising capacitors, wiring, about 60 to 100 fF) at 40 GHz, which takes 150 to 260 pH. The coils carry the base bias and replace the 5 kohm feed resistors. They belong to rot_ppf and stay outside the drawn core.
+- **Higher-impedance filter.** With the load's capacitance resonated out, both filter stages move from 40 to 50 ohm to about 100 to 150 ohm, with the capacitors scaled to keep the poles near 34 and 46 GHz. The filter input then loads the followers less, so the coupling divider of the first cut (filter input 10 to 13 ohm a side) goes away.
+- **Lighter stability network.** The followers' base stoppers shrink as far as the stability bench allows with the higher load impedance.
+- **Quieter cells.** The bleed cascodes are isolated from the DAC's drain capacitance, so their emitters no longer sit at an AC ground, and the quad emitter nodes carry less capacitance (smaller quad devices or shorter wiring). Target: the quad and bleed-cascode noise at least 3 dB lower than in the first cut. The pairs' base and degeneration resistances get a noise budget, each checked against its share of compression at tt.
+- **Output tank centred at tt.** The tank capacitor is set for a peak within 0.5 GHz of 40 GHz at tt, and its spread over the capacitor corners (about 10%) is charged to the gain budget.
+- **Comparator offset cancelled.** The preamplifier's offset is stored during the zero hold (auto-zero, or offset stored at the preamplifier's output), to 1 mV sigma or less, so the detector step stays at least three offset sigma at every corner.
+- **Coarse level step.** Where one tone window for all corners is wanted, the controller sets the squarer's tail or tap from the I-only level before the search.
+
+Budgets
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Target tt
+     - Target slow_hot
+     - Limit
+   * - pins to cell bases
+     - -7 dB or better
+     - -9 dB or better
+     - (own target)
+   * - average gain
+     - +3 dB
+     - -3 dB or better
+     - -4 dB every corner
+   * - noise figure, highest-gain state
+     - 11 dB
+     - 12 dB
+     - 13 dB every corner
+   * - input 1-dB compression
+     - -13 dBm
+     -
+     - -15 dBm at tt
+   * - supply power
+     - 60 mW
+     -
+     - 65 mW at tt
+   * - RMS phase after trim
+     - 1.8 deg, with about 1 deg RMS of path phase from the code-dependent base capacitance behind the resonated load
+     - 2.2 deg
+     - 2.8 deg every corner
+   * - comparator offset sigma
+     - 1 mV or less
+     - 1 mV or less
+     - below a third of the detector step
+   * - tank peak
+     - within 0.5 GHz of 40 GHz
+     -
+     - (own target)
