@@ -15,8 +15,7 @@ xqkn en vbn ekn vss npn13G2 Nx=1
 xrkn ekn vss vss rppd w=0.5u l=23.1u
 
 * CURRENT SWITCH
-* Gates are driven through weak inverters and the drains carry 55 fF, so the gate edge
-* cannot kick a drain above 1.17 V right after a sign change.
+* Slow gate edges and 55 fF on each drain keep a drain below 1.17 V right after a sign change.
 xmsp ep sgnd ns vss sg13_lv_nmos w=10u l=0.13u ng=2 ; source high enough for the sink
 xmsn en sgnb ns vss sg13_lv_nmos w=10u l=0.13u ng=2
 * The base resistor limits what the sink takes from vbn when a slow switch lets it saturate.
@@ -26,10 +25,19 @@ xrs es vss vss rppd w=1u l=3.91u           ; 245 uA
 xkep ep vss cap_cmim w=6u l=6u
 xken en vss cap_cmim w=6u l=6u
 
-xia sgnb sgn vddd vddd sg13_lv_pmos w=0.5u l=0.13u
-xib sgnb sgn vss vss sg13_lv_nmos w=0.3u l=0.13u
-xic sgnd sgnb vddd vddd sg13_lv_pmos w=0.5u l=0.13u
-xid sgnd sgnb vss vss sg13_lv_nmos w=0.3u l=0.13u
+* GATE DRIVERS
+* The RC slows the controller's 20 ps edge, which otherwise kicks the first inverter's output past
+* a rail through its Miller capacitance. The gate capacitors hold both gates within 30 mV of the
+* rails while the common source node jumps at the break, and the drivers are sized to keep a sign
+* change near 1.2 ns at slow_hot.
+xrin sgn sgnf vss rppd w=0.5u l=4u
+xcin sgnf vss cap_cmim w=3u l=3u
+xia sgnb sgnf vddd vddd sg13_lv_pmos w=1u l=0.13u
+xib sgnb sgnf vss vss sg13_lv_nmos w=0.6u l=0.13u
+xic sgnd sgnb vddd vddd sg13_lv_pmos w=1.5u l=0.13u
+xid sgnd sgnb vss vss sg13_lv_nmos w=2u l=0.13u
+xgb sgnb vss cap_cmim w=3.5u l=3.5u
+xgd sgnd vss cap_cmim w=3.5u l=3.5u
 
 * CASCODE BASE
 * Two VBE plus an IR drop, so the NMOS drains sit one VBE plus 0.26 V up and fall when hot.
