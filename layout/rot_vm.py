@@ -1,0 +1,675 @@
+import os
+import re
+import sys
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+KLAYOUT_TECH = os.path.join(KIT, "libs.tech", "klayout")
+sys.path += [os.path.join(KLAYOUT_TECH, "python"),
+             os.path.join(KLAYOUT_TECH, "python", "pycell4klayout-api", "source", "python")]
+import pya  # noqa: E402,F401  (the kit's PCell library imports it)
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+OUT = os.path.join(ROOT, "build", "layout")
+
+# LAYERS
+LAYERS = {"ACT": (1, 0), "POLY": (5, 0), "CONT": (6, 0), "PSD": (14, 0), "NSD": (7, 0), "NWELL": (31, 0),
+          "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0), "V3": (49, 0),
+          "M4": (50, 0), "V4": (66, 0), "M5": (67, 0), "TV1": (125, 0), "TM1": (126, 0)}
+TEXT = {"M1": (8, 25), "M2": (10, 25), "M3": (30, 25), "M4": (50, 25)}
+METALS = ["M1", "M2", "M3", "M4", "M5"]
+VIAS = {("M1", "M2"): "V1", ("M2", "M3"): "V2", ("M3", "M4"): "V3", ("M4", "M5"): "V4"}
+
+# ROUTING RULES (um)
+STUB = 0.30          # vertical stub width
+TRACK = 0.38         # below 0.39, so the wide-metal spacing rule does not apply
+PITCH = 0.80
+VIA = 0.19
+PAD = 0.38           # 0.38 squared just meets the 0.144 um2 minimum area of Metal2 to Metal4
+CLEAR = 0.70         # between stubs of different nets that overlap in height
+MARGIN = 0.60        # between a row and its first track
+
+NPN_PITCH = 6.70     # npn13G2 cells abut on their pSD rings
+
+
+def um(value):
+    return 5 * int(round(value * 200))
+
+
+def snap(value):
+    return um(value) / 1000
+
+
+def box(x1, y1, x2, y2):
+    return db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2)))
+
+
+def value(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]?)", text)
+    number = float(match.group(1))
+    return number * scale.get(match.group(2).lower(), 1.0) if match.group(2) else number
+
+
+# NETLIST
+def read_subckt(name):
+    ports, devices, kept = [], [], []
+    with open(os.path.join(ROOT, "circuits", name + ".sp")) as handle:
+        for line in handle:
+            if "cparasitic" in line:
+                continue
+            kept.append(line)
+            text = line.split(";")[0].strip()
+            if text.lower().startswith(".subckt"):
+                ports = text.split()[2:]
+            elif text[:1].lower() == "x":
+                tokens = text.split()
+                params = dict(token.split("=") for token in tokens if "=" in token)
+                words = [token for token in tokens if "=" not in token]
+                devices.append({"name": words[0], "nodes": words[1:-1], "model": words[-1],
+                                "params": {key.lower(): item for key, item in params.items()}})
+    os.makedirs(OUT, exist_ok=True)
+    with open(os.path.join(OUT, name + ".sp"), "w") as handle:
+        handle.writelines(kept)
+    return ports, {device["name"]: device for device in devices}
+
+
+# DRAWING
+class Canvas:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.index = {key: layout.layer(*spec) for key, spec in LAYERS.items()}
+        self.text_index = {key: layout.layer(*spec) for key, spec in TEXT.items()}
+
+    def rect(self, layer, x1, y1, x2, y2):
+        self.cell.shapes(self.index[layer]).insert(box(x1, y1, x2, y2))
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, net, x, y):
+        self.cell.shapes(self.text_index[layer]).insert(db.Text(net, db.Trans(um(x), um(y))))
+
+    def via(self, x, y, lower, upper):
+        """Stack of vias from metal lower to metal upper at one point, with landing pads."""
+        first, last = METALS.index(lower), METALS.index(upper)
+        for level in range(first, last):
+            self.square(VIAS[(METALS[level], METALS[level + 1])], x, y, VIA)
+            if level > first:
+                self.square(METALS[level], x, y, PAD)
+
+    def tie(self, x, y, height):
+        """Substrate tie column, 0.5 um wide, for the latch-up distance."""
+        height = max(snap(height), 0.5)
+        self.rect("ACT", x, y, x + 0.5, y + height)
+        self.rect("PSD", x - 0.1, y - 0.1, x + 0.6, y + height + 0.1)
+        self.rect("M1", x + 0.1, y + 0.05, x + 0.4, y + height - 0.05)
+        count = int((height - 0.18) / 0.36)
+        start = y + (height - (count * 0.36 - 0.2)) / 2
+        for index in range(count):
+            self.rect("CONT", x + 0.17, snap(start + index * 0.36), x + 0.33, snap(start + index * 0.36) + 0.16)
+
+    def place(self, child, x, y, mirror=False):
+        trans = db.Trans(db.Trans.M0 if mirror else db.Trans.R0, um(x), um(y))
+        self.cell.insert(db.CellInstArray(child.cell_index(), trans))
+
+
+# DEVICE UNITS
+class Pin:
+    def __init__(self, net, lo, hi, y, layer, up, default=None):
+        self.net, self.lo, self.hi, self.y, self.layer, self.up = net, lo, hi, y, layer, up
+        self.default = (lo + hi) / 2 if default is None else default
+        self.x = None
+
+
+class Unit:
+    """One placed piece of a device: its cell, its outline in its own frame and its pins."""
+
+    def __init__(self, cell, width, bottom, top, pins, origin=0.0, mirror=False, draw=None):
+        self.cell, self.width, self.bottom, self.top = cell, width, bottom, top
+        self.pins, self.origin, self.mirror, self.draw = pins, origin, mirror, draw
+        self.x = self.y = 0.0
+
+
+class Kit:
+    def __init__(self, layout):
+        self.layout = layout
+        self.cache = {}
+        primitives = db.Layout()
+        primitives.read(os.path.join(KIT, "libs.ref", "sg13g2_pr", "gds", "sg13g2_pr.gds"))
+        self.npn_cell = layout.create_cell("npn13G2")
+        self.npn_cell.copy_tree(primitives.cell("npn13G2"))
+
+    def pcell(self, name, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.cache:
+            self.cache[key] = self.layout.create_cell(name, "SG13_dev", params)
+        return self.cache[key]
+
+    # npn13G2: collector strip on top, base strip below, emitter on Metal2 in the middle
+    def npn(self, collector, base, emitter, flip=False):
+        if not flip:
+            pins = [Pin(collector, -0.60, 0.60, 1.14, "M1", True, 0.0),
+                    Pin(base, -0.65, -0.65, -1.13, "M1", False),
+                    Pin(emitter, 0.45, 0.45, 0.0, "M2", False)]
+        else:
+            pins = [Pin(collector, -0.60, 0.60, -1.14, "M1", False, 0.0),
+                    Pin(base, -0.65, -0.65, 1.13, "M1", True),
+                    Pin(emitter, 0.45, 0.45, 0.0, "M2", True)]
+        bottom, top = (-3.78, 3.33) if flip else (-3.33, 3.78)
+        return Unit(self.npn_cell, NPN_PITCH, bottom, top, pins, origin=NPN_PITCH / 2, mirror=flip)
+
+    # rppd: heads on Metal1 above and below the body
+    def rppd(self, top_net, bottom_net, width, length):
+        width, length = snap(width), snap(length)
+
+        # The PCell stops at the kit's 0.5 um minimum. A shorter netlist length is drawn as it is,
+        # so LVS matches and DRC reports Rppd.a and Rppd.e on it.
+        short = length < 0.5
+        cell = self.pcell("rppd", w="%gu" % width, l="%gu" % (0.5 if short else length))
+        if short:
+            cell = self.squeeze(cell, 0.5, length)
+        pins = [Pin(top_net, 0.17, width - 0.17, length + 0.28, "M1", True),
+                Pin(bottom_net, 0.17, width - 0.17, -0.28, "M1", False)]
+        return Unit(cell, width + 1.2, -0.61, length + 0.61, pins, origin=0.6)
+
+    def squeeze(self, source, drawn, length):
+        """Static copy of a PCell resistor with its body cut from drawn to length um."""
+        name = "%s_l%g" % (source.name, length)
+        cell = self.layout.create_cell(name)
+        cut = um(drawn - length)
+        for layer in self.layout.layer_indexes():
+            for shape in source.begin_shapes_rec(layer):
+                item = shape.shape()
+                if item.is_box():
+                    area = item.box.transformed(shape.trans())
+                    if area.bottom >= um(drawn):
+                        area = area.moved(0, -cut)
+                    elif area.top > um(drawn) or (area.top == um(drawn) and area.bottom < um(drawn)):
+                        area = db.Box(area.left, area.bottom, area.right, area.top - cut)
+                    cell.shapes(layer).insert(area)
+                elif item.is_text():
+                    cell.shapes(layer).insert(item.text.transformed(shape.trans()))
+        return cell
+
+    # cap_cmim: plates brought out to Metal2 pads through tabs
+    def cmim(self, top_net, bottom_net, width, length, top_up, bottom_up):
+        cell = self.pcell("cmim", w="%gu" % width, l="%gu" % length)
+        split = width / 2 if top_up == bottom_up else width + 0.9
+        bottom_range = (-0.3, min(split - 0.6, width + 0.3))
+        top_range = (max(1.21, split + 0.3) if top_up == bottom_up else 1.21, width - 1.21)
+
+        def edge(up):
+            return length + 0.6 if up else -0.6
+
+        bottom_pin = Pin(bottom_net, *bottom_range, edge(bottom_up) + (0.9 if bottom_up else -0.9), "M2", bottom_up,
+                         default=bottom_range[0])
+        top_pin = Pin(top_net, *top_range, edge(top_up) + (0.65 if top_up else -0.65), "M2", top_up,
+                      default=top_range[1])
+
+        def draw(canvas, unit, x0, y0):
+            sign = 1 if bottom_up else -1
+            x, side = bottom_pin.x, y0 + edge(bottom_up)
+            canvas.rect("M5", x - 0.3, side, x + 0.3, side + sign * 1.2)
+            canvas.via(x, bottom_pin.y, "M2", "M5")
+            canvas.square("M2", x, bottom_pin.y, PAD)
+
+            sign = 1 if top_up else -1
+            x, centre = top_pin.x, top_pin.y
+            inner = y0 + (length - 1.4 if top_up else 1.4)
+            canvas.rect("TM1", x - 0.82, inner, x + 0.82, centre + sign * 0.82)
+            canvas.square("M5", x, centre, 0.70)
+            canvas.square("TV1", x, centre, 0.42)
+            canvas.via(x, centre, "M2", "M5")
+            canvas.square("M2", x, centre, PAD)
+
+        reach = [edge(up) + (2.0 if up else -2.0) for up in (top_up, bottom_up)]
+        return Unit(cell, width + 2.2, min(reach + [-0.6]), max(reach + [length + 0.6]), [bottom_pin, top_pin],
+                    origin=0.6, draw=draw)
+
+    # MOS: drain strips up, source strips down, gate through a poly bar above to a contact on the left
+    def mos(self, kind, drain, gate, source, bulk, width, length, fingers):
+        cell = self.pcell(kind, w="%gu" % width, l="%gu" % length, ng=fingers)
+        finger = snap(width / fingers)
+        metal = self.layout.layer(*LAYERS["M1"])
+        poly = self.layout.layer(*LAYERS["POLY"])
+        strips = sorted({(item.left, item.right) for item in
+                         (shape.box for shape in cell.shapes(metal).each() if shape.is_box())
+                         if item.height() >= um(finger) - 1})
+        gates = sorted({(item.left, item.right) for item in
+                        (shape.box for shape in cell.shapes(poly).each() if shape.is_box())})
+        right = max(edge for _, edge in strips) / 1000 + 0.07
+        bar = (finger + 0.18, finger + 0.54)
+        pins = []
+        for index, (left, edge) in enumerate(strips):
+            centre = (left + edge) / 2000
+            if index % 2:
+                pins.append(Pin(drain, centre, centre, finger - 0.1, "M1", True))
+            else:
+                pins.append(Pin(source, centre, centre, 0.1, "M1", False))
+        pins.append(Pin(gate, -0.45, -0.45, (bar[0] + bar[1]) / 2, "M1", True))
+        pmos = kind == "pmos"
+        wide = right > 15.0
+        if pmos:
+            pins.append(Pin(bulk, -1.8, -1.8, finger / 2, "M1", False))
+
+        def draw(canvas, unit, x0, y0):
+            for left, edge in gates:
+                canvas.rect("POLY", x0 + left / 1000, y0 + finger, x0 + edge / 1000, y0 + bar[1])
+            canvas.rect("POLY", x0 - 0.68, y0 + bar[0], x0 + gates[-1][1] / 1000, y0 + bar[1])
+            centre = y0 + (bar[0] + bar[1]) / 2
+            canvas.square("CONT", x0 - 0.45, centre, 0.16)
+            canvas.rect("M1", x0 - 0.6, centre - 0.15, x0 - 0.3, centre + 0.15)
+            if pmos:
+                tap = self.pcell("ntap1", w="1u", l="%gu" % max(1.0, snap(finger)))
+                canvas.place(tap, x0 - 2.3, y0)
+                far = x0 + right + 0.31
+                if wide:
+                    canvas.place(tap, x0 + right + 1.2, y0)
+                    far = x0 + right + 2.44
+                canvas.rect("NWELL", x0 - 2.54, y0 - 0.31, far, y0 + max(1.0, finger) + 0.24)
+            else:
+                canvas.tie(x0 - 1.9, y0, finger)
+                if wide:
+                    canvas.tie(x0 + right + 1.0, y0, finger)
+
+        left = 2.9 if pmos else 2.0
+        extra = (2.5 if pmos else 1.6) if wide else 0.0
+        return Unit(cell, right + left + 0.9 + extra, -0.6, max(bar[1], 1.24 if pmos else 0) + 0.3, pins,
+                    origin=left, draw=draw)
+
+    # substrate tie strip
+    def ptap(self, net, width):
+        cell = self.layout.create_cell("ptap_%g" % width)
+        canvas = Canvas(self.layout, cell)
+        canvas.rect("ACT", 0, 0, width, 0.78)
+        canvas.rect("PSD", -0.03, -0.03, width + 0.03, 0.81)
+        canvas.rect("M1", 0.07, 0.12, width - 0.07, 0.66)
+        x = 0.20
+        while x + 0.16 <= width - 0.2:
+            canvas.rect("CONT", x, 0.31, x + 0.16, 0.47)
+            x += 0.40
+        pins = [Pin(net, 1.0, width - 1.0, 0.39, "M1", True)]
+        return Unit(cell, width, -0.03, 0.81, pins)
+
+
+# PLACEMENT AND CHANNEL ROUTING
+class Block:
+    def __init__(self, layout, name, ports, zoned=False):
+        self.zoned = zoned  # tracks of the row above and of the row below kept apart, joined on spines
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.canvas = Canvas(layout, self.cell)
+        self.ports = ports
+        self.rows = []
+
+    def row(self, units, gap=0.0, shift=0.0):
+        self.rows.append((units, gap, shift))
+
+    def build(self):
+        canvas = self.canvas
+
+        # x positions, rows centred on one axis and units nudged right until every stub is clear
+        channels = [[] for _ in range(len(self.rows) + 1)]
+        right = 0.0
+        for number, (units, gap, shift) in enumerate(self.rows):
+            x = snap(-(sum(unit.width for unit in units) + gap * (len(units) - 1)) / 2 + shift)
+            for unit in units:
+                for attempt in range(400):
+                    chosen = fit(unit, x + attempt * 0.1, number, channels, self.zoned)
+                    if chosen is not None:
+                        break
+                else:
+                    raise RuntimeError("no room for the stubs of %s near x=%.2f" % (sorted({pin.net for pin in unit.pins}), x))
+                unit.x = x + attempt * 0.1
+                for pin, place in chosen:
+                    offset = unit.x + unit.origin
+                    pin.lo, pin.hi, pin.default, pin.x = pin.lo + offset, pin.hi + offset, pin.default + offset, place
+                    channels[number if pin.up else number + 1].append(pin)
+                x = snap(unit.x + unit.width + gap)
+            right = max(right, x)
+
+        spread = {}
+        for number, pins in enumerate(channels):
+            for pin in pins:
+                spread.setdefault(pin.net, set()).add((number, pin.up and self.zoned))
+        spines = [net for net in sorted(spread) if len(spread[net]) > 1]
+        spine_x = {net: right + 1.5 + index * PITCH for index, net in enumerate(spines)}
+
+        # heights: channel, row, channel, ...
+        tracks = [assign_tracks([pin for pin in pins if not pin.up], spine_x)
+                  + assign_tracks([pin for pin in pins if pin.up], spine_x) if self.zoned
+                  else assign_tracks(pins, spine_x) for pins in channels]
+        track_y = []
+        y = 0.0
+        for number in range(len(self.rows) + 1):
+            track_y.append(y - MARGIN - TRACK / 2)
+            y -= MARGIN + PITCH * len(tracks[number])
+            if number < len(self.rows):
+                units = self.rows[number][0]
+                y = snap(y - MARGIN - max(unit.top for unit in units))
+                for unit in units:
+                    unit.y = y
+                    for pin in unit.pins:
+                        pin.y += y
+                y += min(unit.bottom for unit in units)
+
+        # devices
+        for units, _, _ in self.rows:
+            for unit in units:
+                canvas.place(unit.cell, unit.x + unit.origin, unit.y, unit.mirror)
+                if unit.draw:
+                    unit.draw(canvas, unit, unit.x + unit.origin, unit.y)
+
+        # channels
+        ends = {}
+        self.levels = []
+        for number, pins in enumerate(channels):
+            level = {}
+            for index, track in enumerate(tracks[number]):
+                y = track_y[number] - index * PITCH
+                for net, (low, high) in track:
+                    level[net] = level.get(net, []) + [y]
+                    canvas.rect("M3", low - PAD / 2, y - TRACK / 2, high + PAD / 2, y + TRACK / 2)
+                    if net in spine_x:
+                        canvas.via(spine_x[net], y, "M3", "M4")
+                        ends.setdefault(net, []).append(y)
+            for pin in pins:
+                y = level[pin.net][-1 if pin.up else 0]
+                reach = VIA / 2 + 0.06
+                canvas.rect(pin.layer, pin.x - STUB / 2, pin.y, pin.x + STUB / 2, y + (reach if pin.up else -reach))
+                canvas.via(pin.x, y, pin.layer, "M3")
+            self.levels.append(level)
+
+        # spines
+        for net, ys in ends.items():
+            x = spine_x[net]
+            canvas.rect("M4", x - TRACK / 2, min(ys) - PAD / 2, x + TRACK / 2, max(ys) + PAD / 2)
+
+        # port labels
+        for net in self.ports:
+            if net in ends:
+                canvas.label("M4", net, spine_x[net], max(ends[net]))
+                continue
+            for number, level in enumerate(self.levels):
+                if net in level:
+                    pin = next(pin for pin in channels[number] if pin.net == net)
+                    canvas.label("M3", net, pin.x, level[net][0])
+                    break
+            else:
+                raise RuntimeError("port %s has no pin in %s" % (net, self.cell.name))
+        return self.cell
+
+
+def fit(unit, x, number, channels, zoned):
+    """Stub positions for the pins of a unit placed at x, or None where one has no room."""
+    offset = x + unit.origin
+    taken = {True: list(channels[number]), False: list(channels[number + 1])}
+    if zoned:
+        taken = {True: [pin for pin in taken[True] if pin.up], False: [pin for pin in taken[False] if not pin.up]}
+    chosen = []
+    for pin in sorted(unit.pins, key=lambda item: item.hi - item.lo):
+        shared = [other.x for other in taken[pin.up]
+                  if other.net == pin.net and pin.lo + offset <= other.x <= pin.hi + offset]
+        for place in shared + candidates(pin, offset):
+            if all(abs(other.x - place) >= CLEAR or (other.net == pin.net and abs(other.x - place) < 1e-6)
+                   for other in taken[pin.up]):
+                break
+        else:
+            return None
+        probe = Pin(pin.net, place, place, 0.0, pin.layer, pin.up)
+        probe.x = place
+        taken[pin.up].append(probe)
+        chosen.append((pin, place))
+    return chosen
+
+
+def candidates(pin, offset=0.0):
+    if pin.hi - pin.lo < 1e-6:
+        return [pin.lo + offset]
+    steps = int((pin.hi - pin.lo) / 0.05)
+    points = [pin.lo + offset + step * 0.05 for step in range(steps + 1)]
+    return sorted(points, key=lambda x: abs(x - pin.default - offset))
+
+
+def assign_tracks(pins, spine_x):
+    """Left-edge packing of one channel's nets into tracks."""
+    spans = {}
+    for pin in pins:
+        low, high = spans.get(pin.net, (pin.x, pin.x))
+        spans[pin.net] = (min(low, pin.x), max(high, pin.x))
+    for net in spans:
+        if net in spine_x:
+            spans[net] = (spans[net][0], spine_x[net])
+    tracks = []
+    for net in sorted(spans, key=lambda item: spans[item][0]):
+        low, high = spans[net]
+        for track in tracks:
+            if track[-1][1][1] + PAD + 0.5 <= low:
+                track.append((net, (low, high)))
+                break
+        else:
+            tracks.append([(net, (low, high))])
+    return tracks
+
+
+# ARRANGEMENTS
+def centred(groups):
+    """Outer to inner, each group split evenly to both sides, single units alternating."""
+    left, right, side = [], [], 0
+    for units in groups:
+        if len(units) == 1:
+            (left if side == 0 else right).append(units[0])
+            side ^= 1
+            continue
+        half = (len(units) + 1) // 2
+        left += units[:half]
+        right += units[half:]
+    return left + right[::-1]
+
+
+def cross(positive, negative):
+    """p n p n ... on the left, mirrored with p and n exchanged on the right: common centroid."""
+    count = len(positive)
+    first, second = iter(positive), iter(negative)
+    left = [next(first) if i % 2 == 0 else next(second) for i in range(count)]
+    right = [next(second) if i % 2 == 0 else next(first) for i in range(count)]
+    return left, right[::-1]
+
+
+# DEVICES OF A NETLIST
+class Parts:
+    def __init__(self, kit, name):
+        self.kit = kit
+        self.ports, self.devices = read_subckt(name)
+
+    def size(self, name, key):
+        return value(self.devices[name]["params"][key]) * 1e6
+
+    def npn(self, name, flip=False):
+        device = self.devices[name]
+        collector, base, emitter = device["nodes"][:3]
+        return [self.kit.npn(collector, base, emitter, flip) for _ in range(int(device["params"].get("nx", 1)))]
+
+    def rppd(self, name, top=None):
+        first, second = self.devices[name]["nodes"][:2]
+        if top == second:
+            first, second = second, first
+        return self.kit.rppd(first, second, self.size(name, "w"), self.size(name, "l"))
+
+    def cmim(self, name, top_up, bottom_up):
+        top, bottom = self.devices[name]["nodes"][:2]
+        return self.kit.cmim(top, bottom, self.size(name, "w"), self.size(name, "l"), top_up, bottom_up)
+
+    def mos(self, name):
+        device = self.devices[name]
+        kind = "pmos" if "pmos" in device["model"] else "nmos"
+        drain, gate, source, bulk = device["nodes"][:4]
+        fingers = int(device["params"].get("ng", 1))
+        return self.kit.mos(kind, drain, gate, source, bulk, self.size(name, "w"), self.size(name, "l"), fingers)
+
+
+    def fingers(self, name):
+        """One-finger devices in parallel, for arrays whose fingers are interleaved."""
+        device = self.devices[name]
+        kind = "pmos" if "pmos" in device["model"] else "nmos"
+        drain, gate, source, bulk = device["nodes"][:4]
+        count = int(device["params"].get("ng", 1))
+        width = snap(self.size(name, "w") / count)
+        return [self.kit.mos(kind, drain, gate, source, bulk, width, self.size(name, "l"), 1) for _ in range(count)]
+
+
+# ROT_CELL
+def rot_cell(layout, kit):
+    parts = Parts(kit, "rot_cell")
+    npn, rppd, cmim = parts.npn, parts.rppd, parts.cmim
+    block = Block(layout, "rot_cell", parts.ports)
+    bits = range(5)
+
+    # decoupling of the quad bases
+    block.row([cmim("xdp", False, False), cmim("xdn", False, False)], gap=2.0)
+
+    # sign quad, each device split about the centre
+    quads = [npn(name) for name in ("xqa1", "xqb2", "xqb1", "xqa2")]
+    left = [quads[i % 4][i // 4] for i in range(sum(len(units) for units in quads) // 2)]
+    right = [quads[i % 4][len(quads[i % 4]) - 1 - i // 4] for i in range(len(left))]
+    block.row(left + right[::-1], shift=NPN_PITCH / 2)
+
+    # bleed cascodes outside, pairs inside, neutralising capacitors at the centre
+    halves = [cross(npn("xq%dp" % bit), npn("xq%dn" % bit)) for bit in bits]
+    bleeds = centred([npn("xb%d" % bit) for bit in (4, 3, 2, 1, 0)])
+    middle = len(bleeds) // 2
+    pairs = bleeds[:middle] + sum((half[0] for half in halves), []) + [cmim("xnn", False, True)] \
+        + [cmim("xnp", False, True)] + sum((half[1] for half in halves[::-1]), []) + bleeds[middle:]
+    block.row(pairs)
+
+    # degeneration, p side left and n side right
+    block.row([rppd("xr%dp" % bit) for bit in bits] + [rppd("xr%dn" % bit) for bit in bits[::-1]])
+
+    # tail cascodes
+    block.row(centred([npn("xc%d" % bit) for bit in (0, 1, 2, 3, 4)]), shift=NPN_PITCH / 2)
+
+    block.row([kit.ptap("vss", 40.0)])
+    return block.build()
+
+
+# ROT_SIGN
+def rot_sign(layout, kit):
+    parts = Parts(kit, "rot_sign")
+    npn, rppd, cmim, mos = parts.npn, parts.rppd, parts.cmim, parts.mos
+    block = Block(layout, "rot_sign", parts.ports)
+
+    # loads and cascode base feed
+    block.row([rppd("xrlp", "vdd"), rppd("xrf", "vdd"), rppd("xrln", "vdd")], gap=3.0)
+
+    # cascodes and the base stack, p and n mirrored about the centre
+    block.row(npn("xqcp") + npn("xd1") + npn("xd2") + npn("xqcn"))
+
+    # keep-alive sinks, current switch and its sink
+    block.row(npn("xqkp") + [mos("xmsp")] + npn("xqs") + [mos("xmsn")] + npn("xqkn"), gap=0.5)
+
+    # emitter and base resistors
+    block.row([rppd("xrkp", "ekp"), rppd("xrqs", "bqs"), rppd("xrs", "es"), rppd("xrd", "d2"),
+               rppd("xrkn", "ekn")], gap=2.0)
+
+    # drain capacitors and gate drivers
+    block.row([cmim("xkep", True, True), mos("xia"), mos("xib"), mos("xic"), mos("xid"), cmim("xken", True, True)],
+              gap=1.0)
+
+    block.row([kit.ptap("vss", 20.0)])
+    return block.build()
+
+
+# ROT_DAC
+def rot_dac(layout, kit):
+    parts = Parts(kit, "rot_dac")
+    mos = parts.mos
+    block = Block(layout, "rot_dac", parts.ports, zoned=True)
+    bits = (4, 3, 2, 1, 0)
+    trims = (3, 2, 1, 0)
+
+    # switch drivers and master mirror on vddd
+    block.row([mos("xi%d%s" % (bit, side)) for bit in bits for side in "ac"] + [mos("xj%da" % bit) for bit in trims]
+              + [mos("xmp1"), mos("xmp2")], gap=1.0)
+    block.row([mos("xi%d%s" % (bit, side)) for bit in bits for side in "bd"] + [mos("xj%db" % bit) for bit in trims]
+              + [mos("xmm")], gap=1.0)
+
+    # steering pairs
+    block.row([mos("x%s%d" % (kind, bit)) for bit in bits for kind in ("st", "sb")], gap=1.0)
+
+    # unit sources, one finger each, common centroid
+    block.row(centred([parts.fingers("xs%d" % bit) for bit in bits]), gap=0.4)
+
+    # keep-alive sinks and trim
+    block.row([mos("xk%d%s" % (bit, side)) for bit in bits for side in "tb"]
+              + [mos(name) for name in ("xmd", "xmd0", "xmd1", "xmd2", "xmd3", "xsd0", "xsd1", "xsd2", "xsd3")], gap=1.0)
+    block.row([mos(name) for name in ("xmn", "xmn0", "xmn1", "xmn2", "xmn3", "xsn0", "xsn1", "xsn2", "xsn3")], gap=1.0)
+
+    block.row([kit.ptap("vss", 60.0)])
+    return block.build()
+
+
+# ROT_VM
+def rot_vm(layout, cells):
+    """Placement of the two paths, the Q path mirrored about the output axis; not wired."""
+    top = layout.create_cell("rot_vm")
+    cell, sign, dac = (cells[name] for name in ("rot_cell", "rot_sign", "rot_dac"))
+    gap = 4000
+
+    def shift(child, right, upper):
+        bbox = child.bbox()
+        return db.Trans(right - bbox.right, upper - bbox.top)
+
+    places = [(cell, shift(cell, -gap // 2, 0))]
+    places.append((sign, shift(sign, -gap // 2 - cell.bbox().width() - gap, 0)))
+    places.append((dac, shift(dac, -gap // 2, -cell.bbox().height() - gap)))
+    for child, trans in places:
+        top.insert(db.CellInstArray(child.cell_index(), trans))
+        top.insert(db.CellInstArray(child.cell_index(), db.Trans(db.Trans.M90) * trans))
+    return top
+
+
+def picture(layout, cell, path):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layer_props(os.path.join(KLAYOUT_TECH, "tech", "sg13g2.lyp"))
+    index = view.create_layout(True)
+    view.cellview(index).layout().assign(layout)
+    view.cellview(index).set_cell_name(cell.name)
+    view.load_layer_props(os.path.join(KLAYOUT_TECH, "tech", "sg13g2.lyp"))
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("text-visible", "false")
+    view.zoom_fit()
+    view.save_image(path, 1000, 700)
+
+
+def write(cell, layout):
+    path = os.path.join(OUT, cell.name + ".gds")
+    options = db.SaveLayoutOptions()
+    options.add_cell(cell.cell_index())
+    layout.write(path, options)
+    return path
+
+
+def main():
+    os.makedirs(OUT, exist_ok=True)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    kit = Kit(layout)
+    cells = {}
+    for builder in (rot_cell, rot_sign, rot_dac):
+        cells[builder.__name__] = builder(layout, kit)
+        print("wrote", write(cells[builder.__name__], layout))
+    assembly = rot_vm(layout, cells)
+    print("wrote", write(assembly, layout))
+    if "--picture" in sys.argv:
+        picture(layout, assembly, os.path.join(ROOT, "doc", "rot_vm_layout.png"))
+
+
+if __name__ == "__main__":
+    main()
