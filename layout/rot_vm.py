@@ -18,7 +18,7 @@ OUT = os.path.join(ROOT, "build", "layout")
 LAYERS = {"ACT": (1, 0), "POLY": (5, 0), "CONT": (6, 0), "PSD": (14, 0), "NSD": (7, 0), "NWELL": (31, 0),
           "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0), "V3": (49, 0),
           "M4": (50, 0), "V4": (66, 0), "M5": (67, 0), "TV1": (125, 0), "TM1": (126, 0)}
-TEXT = {"M1": (8, 25), "M2": (10, 25), "M3": (30, 25), "M4": (50, 25)}
+TEXT = {"M1": (8, 25), "M2": (10, 25), "M3": (30, 25), "M4": (50, 25), "M5": (67, 25)}
 METALS = ["M1", "M2", "M3", "M4", "M5"]
 VIAS = {("M1", "M2"): "V1", ("M2", "M3"): "V2", ("M3", "M4"): "V3", ("M4", "M5"): "V4"}
 
@@ -131,6 +131,7 @@ class Unit:
     def __init__(self, cell, width, bottom, top, pins, origin=0.0, mirror=False, draw=None):
         self.cell, self.width, self.bottom, self.top = cell, width, bottom, top
         self.pins, self.origin, self.mirror, self.draw = pins, origin, mirror, draw
+        self.outline = (bottom, top)
         self.x = self.y = 0.0
 
 
@@ -153,14 +154,16 @@ class Kit:
     def npn(self, collector, base, emitter, flip=False):
         if not flip:
             pins = [Pin(collector, -0.60, 0.60, 1.14, "M1", True, 0.0),
-                    Pin(base, -0.65, -0.65, -1.13, "M1", False),
-                    Pin(emitter, 0.45, 0.45, 0.0, "M2", False)]
+                    Pin(base, -0.75, 0.75, -1.13, "M1", False, -0.65),
+                    Pin(emitter, -0.75, 0.75, 0.0, "M2", False, 0.45)]
         else:
             pins = [Pin(collector, -0.60, 0.60, -1.14, "M1", False, 0.0),
-                    Pin(base, -0.65, -0.65, 1.13, "M1", True),
-                    Pin(emitter, 0.45, 0.45, 0.0, "M2", True)]
-        bottom, top = (-3.78, 3.33) if flip else (-3.33, 3.78)
-        return Unit(self.npn_cell, NPN_PITCH, bottom, top, pins, origin=NPN_PITCH / 2, mirror=flip)
+                    Pin(base, -0.75, 0.75, 1.13, "M1", True, -0.65),
+                    Pin(emitter, -0.75, 0.75, 0.0, "M2", True, 0.45)]
+        # Channels may reach over the cell's substrate ring, where it has no metal, to keep stubs short.
+        unit = Unit(self.npn_cell, NPN_PITCH, -1.9, 1.9, pins, origin=NPN_PITCH / 2, mirror=flip)
+        unit.outline = (-3.78, 3.33) if flip else (-3.33, 3.78)
+        return unit
 
     # rppd: heads on Metal1 above and below the body
     def rppd(self, top_net, bottom_net, width, length):
@@ -298,25 +301,33 @@ class Kit:
 
 # PLACEMENT AND CHANNEL ROUTING
 class Block:
-    def __init__(self, layout, name, ports, zoned=False):
+    def __init__(self, layout, name, ports, zoned=False, spines=None, left=(), apart=()):
         self.zoned = zoned  # tracks of the row above and of the row below kept apart, joined on spines
+        self.fixed = spines or {}  # net: (x, metal) of a spine drawn inside the block
+        self.left = set(left)  # nets whose spine runs down the left edge
+        self.apart = set(apart)  # nets kept a free track away from any other net that runs beside them
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.canvas = Canvas(layout, self.cell)
         self.ports = ports
         self.rows = []
+        self.ranks = []
 
-    def row(self, units, gap=0.0, shift=0.0):
+    def row(self, units, gap=0.0, shift=0.0, rank=2):
         self.rows.append((units, gap, shift))
+        self.ranks.append(rank)  # rows of lower rank get their stubs placed first
 
     def build(self):
         canvas = self.canvas
 
         # x positions, rows centred on one axis and units nudged right until every stub is clear
         channels = [[] for _ in range(len(self.rows) + 1)]
-        right = 0.0
-        for number, (units, gap, shift) in enumerate(self.rows):
+        right = left = 0.0
+        order = sorted(range(len(self.rows)), key=lambda number: self.ranks[number])
+        for number in order:
+            units, gap, shift = self.rows[number]
             x = snap(-(sum(unit.width for unit in units) + gap * (len(units) - 1)) / 2 + shift)
+            left = min(left, x)
             for unit in units:
                 for attempt in range(400):
                     chosen = fit(unit, x + attempt * 0.1, number, channels, self.zoned)
@@ -336,30 +347,44 @@ class Block:
         for number, pins in enumerate(channels):
             for pin in pins:
                 spread.setdefault(pin.net, set()).add((number, pin.up and self.zoned))
-        spines = [net for net in sorted(spread) if len(spread[net]) > 1]
-        spine_x = {net: right + 1.5 + index * PITCH for index, net in enumerate(spines)}
+        spines = [net for net in sorted(spread) if len(spread[net]) > 1 and net not in self.fixed]
+        spine_x = {net: right + 1.5 + index * PITCH for index, net in enumerate(
+            net for net in spines if net not in self.left)}
+        spine_x.update({net: left - 1.5 - index * PITCH for index, net in enumerate(
+            net for net in spines if net in self.left)})
+        spine_metal = {net: "M4" for net in spine_x}
+        for net, (x, metal) in self.fixed.items():
+            if len(spread.get(net, ())) > 1:
+                spine_x[net], spine_metal[net] = x, metal
 
         # heights: channel, row, channel, ...
         tracks = [assign_tracks([pin for pin in pins if not pin.up], spine_x)
                   + assign_tracks([pin for pin in pins if pin.up], spine_x) if self.zoned
                   else assign_tracks(pins, spine_x) for pins in channels]
+        tracks = [space_tracks(channel, self.apart) for channel in tracks]
         track_y = []
         y = 0.0
+        floor = None
         for number in range(len(self.rows) + 1):
             track_y.append(y - MARGIN - TRACK / 2)
             y -= MARGIN + PITCH * len(tracks[number])
             if number < len(self.rows):
                 units = self.rows[number][0]
                 y = snap(y - MARGIN - max(unit.top for unit in units))
+                if floor is not None:
+                    y = min(y, snap(floor - max(unit.outline[1] for unit in units)))
                 for unit in units:
                     unit.y = y
                     for pin in unit.pins:
                         pin.y += y
+                floor = y + min(unit.outline[0] for unit in units)
                 y += min(unit.bottom for unit in units)
 
         # devices
         for units, _, _ in self.rows:
             for unit in units:
+                if unit.cell is None:
+                    continue
                 canvas.place(unit.cell, unit.x + unit.origin, unit.y, unit.mirror)
                 if unit.draw:
                     unit.draw(canvas, unit, unit.x + unit.origin, unit.y)
@@ -375,7 +400,7 @@ class Block:
                     level[net] = level.get(net, []) + [y]
                     canvas.rect("M3", low - PAD / 2, y - TRACK / 2, high + PAD / 2, y + TRACK / 2)
                     if net in spine_x:
-                        canvas.via(spine_x[net], y, "M3", "M4")
+                        canvas.via(spine_x[net], y, "M3", spine_metal[net])
                         ends.setdefault(net, []).append(y)
             for pin in pins:
                 y = level[pin.net][-1 if pin.up else 0]
@@ -387,12 +412,12 @@ class Block:
         # spines
         for net, ys in ends.items():
             x = spine_x[net]
-            canvas.rect("M4", x - TRACK / 2, min(ys) - PAD / 2, x + TRACK / 2, max(ys) + PAD / 2)
+            canvas.rect(spine_metal[net], x - TRACK / 2, min(ys) - PAD / 2, x + TRACK / 2, max(ys) + PAD / 2)
 
         # port labels
         for net in self.ports:
             if net in ends:
-                canvas.label("M4", net, spine_x[net], max(ends[net]))
+                canvas.label(spine_metal[net], net, spine_x[net], max(ends[net]))
                 continue
             for number, level in enumerate(self.levels):
                 if net in level:
@@ -443,7 +468,7 @@ def assign_tracks(pins, spine_x):
         spans[pin.net] = (min(low, pin.x), max(high, pin.x))
     for net in spans:
         if net in spine_x:
-            spans[net] = (spans[net][0], spine_x[net])
+            spans[net] = (min(spans[net][0], spine_x[net]), max(spans[net][1], spine_x[net]))
     tracks = []
     for net in sorted(spans, key=lambda item: spans[item][0]):
         low, high = spans[net]
@@ -456,10 +481,24 @@ def assign_tracks(pins, spine_x):
     return tracks
 
 
+def space_tracks(tracks, apart):
+    """An empty track between neighbours where one of the nets kept apart runs beside another net."""
+    def beside(upper, lower):
+        return any(net != other and (net in apart or other in apart) and min(high, top) - max(low, bottom) > 1.0
+                   for net, (low, high) in upper for other, (bottom, top) in lower)
+
+    spaced = []
+    for track in tracks:
+        if spaced and beside(spaced[-1], track):
+            spaced.append([])
+        spaced.append(track)
+    return spaced
+
+
 # ARRANGEMENTS
-def centred(groups):
+def centred(groups, side=0):
     """Outer to inner, each group split evenly to both sides, single units alternating."""
-    left, right, side = [], [], 0
+    left, right = [], []
     for units in groups:
         if len(units) == 1:
             (left if side == 0 else right).append(units[0])
@@ -523,34 +562,85 @@ class Parts:
 
 
 # ROT_CELL
+def space(width):
+    return Unit(None, width, 0.0, 0.0, [])
+
+
+def slot(unit, width=NPN_PITCH):
+    """A unit centred in a slot of the npn pitch, so rows of cells and capacitors stay in columns."""
+    unit.origin += (width - unit.width) / 2
+    unit.width = width
+    return unit
+
+
 def rot_cell(layout, kit):
     parts = Parts(kit, "rot_cell")
-    npn, rppd, cmim = parts.npn, parts.rppd, parts.cmim
-    block = Block(layout, "rot_cell", parts.ports)
-    bits = range(5)
+    rppd, cmim = parts.rppd, parts.cmim
+    taken = {}
 
-    # decoupling of the quad bases
-    block.row([cmim("xdp", False, False), cmim("xdn", False, False)], gap=2.0)
+    def cells(name, count, flip=False):
+        """The next count emitters of a device, each its own npn13G2 cell."""
+        units = parts.npn(name, flip)
+        first = taken.get(name, 0)
+        taken[name] = first + count
+        return units[first:first + count]
 
-    # sign quad, each device split about the centre
-    quads = [npn(name) for name in ("xqa1", "xqb2", "xqb1", "xqa2")]
-    left = [quads[i % 4][i // 4] for i in range(sum(len(units) for units in quads) // 2)]
-    right = [quads[i % 4][len(quads[i % 4]) - 1 - i // 4] for i in range(len(left))]
-    block.row(left + right[::-1], shift=NPN_PITCH / 2)
+    def pairs(order, side, flip):
+        return sum((cells("xq%d%s" % (bit, side), 1, flip) for bit in order), [])
 
-    # bleed cascodes outside, pairs inside, neutralising capacitors at the centre
-    halves = [cross(npn("xq%dp" % bit), npn("xq%dn" % bit)) for bit in bits]
-    bleeds = centred([npn("xb%d" % bit) for bit in (4, 3, 2, 1, 0)])
-    middle = len(bleeds) // 2
-    pairs = bleeds[:middle] + sum((half[0] for half in halves), []) + [cmim("xnn", False, True)] \
-        + [cmim("xnp", False, True)] + sum((half[1] for half in halves[::-1]), []) + bleeds[middle:]
-    block.row(pairs)
+    # The RF nets stay inside the block. xa and xb swap sides between the channel above the quads and
+    # the one below, so each shares its tracks with the other and never runs beside it, and a spine
+    # near the axis joins the two halves. The input and emitter spines pass beside the neutralising
+    # capacitors, never under their plates.
+    spines = {"xa": (-1.6, "M4"), "xb": (1.6, "M4"), "rfn": (-7.6, "M5"), "rfp": (7.6, "M5"),
+              "e4p": (-8.8, "M4"), "e4n": (8.8, "M4"), "e3p": (-10.4, "M4"), "e3n": (10.4, "M4")}
+    block = Block(layout, "rot_cell", parts.ports, spines=spines, left=["vcas", "vbb"],
+                  apart=["xa", "xb", "rfp", "rfn", "outp", "outn"])
 
-    # degeneration, p side left and n side right
-    block.row([rppd("xr%dp" % bit) for bit in bits] + [rppd("xr%dn" % bit) for bit in bits[::-1]])
+    # tail cascodes of bits 4 to 2
+    block.row(centred([parts.npn("xc%d" % bit, True) for bit in (2, 3, 4)]))
 
-    # tail cascodes
-    block.row(centred([npn("xc%d" % bit) for bit in (0, 1, 2, 3, 4)]), shift=NPN_PITCH / 2)
+    # degeneration of the upper pair row, mirrored
+    block.row([rppd("xr%dp" % bit, "t%d" % bit) for bit in (2, 3, 4)]
+              + [rppd("xr%dn" % bit, "t%d" % bit) for bit in (4, 3, 2)], gap=1.0)
+
+    # Pair rows in cross-quad: bits 4 and 3 put half of each side above the quads and half below,
+    # diagonally opposite, so every side shares its centroid with the other. Bits 2, 1 and 0 have one
+    # emitter a side and sit mirrored in one row.
+    upper = [2, 4, 3, 4]
+    lower = [0, 4, 3, 4, 1]
+    block.row(pairs(upper, "p", True) + [slot(cmim("xnn", True, False)), slot(cmim("xnp", True, False))]
+              + pairs(upper[::-1], "n", True), rank=1)
+
+    # Quads in four groups, each device whole: the collectors of outp meet on the left of the channel
+    # between the quad rows and those of outn on the right, so the two outputs never run side by side.
+    # The quads switch fully, so their matching matters far less than their collector wiring. The bleed
+    # cascodes of xa and their emitter resistors stand at the left end of the upper quad row, those of
+    # xb at the left end of the lower one.
+    def bleeds(names, flip):
+        resistors = [rppd("xf" + name[-1], ("f" if flip else "bleed") + name[-1]) for name in names]
+        return resistors + sum((parts.npn(name, flip) for name in names), [])
+
+    upper_bleeds = bleeds(["xb4", "xb1"], False)
+    block.row(upper_bleeds + cells("xqa1", 4, True) + cells("xqb1", 4, True),
+              shift=-sum(unit.width for unit in upper_bleeds) / 2, rank=0)
+
+    # The lower bleed cells stand half a pitch off the upper ones, so their emitter stubs, which meet
+    # in the output channel, fall between those of the upper row.
+    lower_bleeds = bleeds(["xb3", "xb2", "xb0"], True) + [space(NPN_PITCH / 2)]
+    block.row(lower_bleeds + cells("xqb2", 4) + cells("xqa2", 4),
+              shift=-sum(unit.width for unit in lower_bleeds) / 2, rank=0)
+
+    block.row(pairs(lower, "n", False) + pairs(lower[::-1], "p", False), rank=1)
+
+    # degeneration of the lower pair row, tail cascodes of bits 1 and 0, quad base decoupling
+    block.row([rppd("xr%dn" % bit, "e%dn" % bit) for bit in (0, 1)]
+              + [rppd("xr%dp" % bit, "e%dp" % bit) for bit in (1, 0)], gap=1.0)
+    block.row([cmim("xdp", False, False), cmim("xcbb", False, False), rppd("xrs", "vbb")] + parts.npn("xc1")
+              + parts.npn("xc0") + [cmim("xdn", False, False)], gap=1.0)
+
+    # bleed base feed from vdd, in a row of its own for its length
+    block.row([rppd("xru", "vbb")])
 
     block.row([kit.ptap("vss", 40.0)])
     return block.build()
@@ -572,12 +662,12 @@ def rot_sign(layout, kit):
     block.row(npn("xqkp") + [mos("xmsp")] + npn("xqs") + [mos("xmsn")] + npn("xqkn"), gap=0.5)
 
     # emitter and base resistors
-    block.row([rppd("xrkp", "ekp"), rppd("xrqs", "bqs"), rppd("xrs", "es"), rppd("xrd", "d2"),
+    block.row([rppd("xrkp", "ekp"), rppd("xrqs", "bqs"), rppd("xrs", "es"), rppd("xrd", "d2"), rppd("xrin", "sgnf"),
                rppd("xrkn", "ekn")], gap=2.0)
 
-    # drain capacitors and gate drivers
-    block.row([cmim("xkep", True, True), mos("xia"), mos("xib"), mos("xic"), mos("xid"), cmim("xken", True, True)],
-              gap=1.0)
+    # drain capacitors, input filter, gate drivers and their gate capacitors
+    block.row([cmim("xkep", True, True), cmim("xcin", True, False), mos("xia"), mos("xib"), mos("xic"), mos("xid"),
+               cmim("xgb", True, False), cmim("xgd", True, False), cmim("xken", True, True)], gap=1.0)
 
     block.row([kit.ptap("vss", 20.0)])
     return block.build()
@@ -600,8 +690,11 @@ def rot_dac(layout, kit):
     # steering pairs
     block.row([mos("x%s%d" % (kind, bit)) for bit in bits for kind in ("st", "sb")], gap=1.0)
 
-    # unit sources, one finger each, common centroid
-    block.row(centred([parts.fingers("xs%d" % bit) for bit in bits]), gap=0.4)
+    # Unit sources, one finger each, in two rows. Each bit has half its fingers in each row, spread
+    # evenly to both sides of the axis, so every bit is centred on the middle of the array.
+    fingers = [parts.fingers("xs%d" % bit) for bit in bits]
+    block.row(centred([group[:(len(group) + 1) // 2] for group in fingers]), gap=0.4)
+    block.row(centred([group[(len(group) + 1) // 2:] for group in fingers if len(group) > 1], side=1), gap=0.4)
 
     # keep-alive sinks and trim
     block.row([mos("xk%d%s" % (bit, side)) for bit in bits for side in "tb"]
