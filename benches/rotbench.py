@@ -132,21 +132,14 @@ def constellation_gains(corner, code, name):
     return [gains[(k, code)] for k in range(rotmeas.STATES)]
 
 
-def search_by_ac(corner, start, first=(), measured=None):
-    """The 64 states at the codes in first, then the code of least RMS phase error, walking from start.
+I_ONLY, Q_ONLY = 0, 16                        # state 0: I +31, Q 0; state 16: I 0, Q +31
 
-    measured maps codes already simulated to their 64 gains.
-    """
-    gains = dict(measured or {})
 
-    def rms_phase(code):
-        if code not in gains:
-            gains[code] = constellation_gains(corner, code, f"ac_{code:04b}")
-        return rotmeas.constellation(gains[code])["rms_phase_deg"]
-
-    known = {code: rms_phase(code) for code in sorted(set(first) | set(gains))}
-    best, _ = rotmeas.best_trim_code(rms_phase, start, known)
-    return gains, best
+def trim_gains(corner):
+    """I-only gain at trim 1000 and the Q-only gain at each trim code."""
+    points = [(I_ONLY, rotmeas.TRIM_MID)] + [(Q_ONLY, code) for code in range(rotmeas.TRIM_CODES)]
+    gains = ac_gains(corner, points, "trim", "I-only state and the Q-only state at every trim code")
+    return gains[points[0]], [gains[point] for point in points[1:]]
 
 
 def run(deck_text, name, folder, timeout_s=3600):

@@ -155,47 +155,32 @@ def test_check_log_finds_failures():
 
 
 # TRIM
-def test_best_trim_code_walks_down_to_the_least_cost():
-    evaluated = []
-
-    def cost(code):
-        evaluated.append(code)
-        return (code - 11) ** 2 + 0.5
-
-    code, costs = rotmeas.best_trim_code(cost, 8)
-    assert code == 11
-    assert costs[11] == pytest.approx(0.5)
-    assert len(evaluated) == len(set(evaluated))
+def test_balance_code_known_answer():
+    # Q 0.49 dB weak at 1000 with 0.2 dB steps: 1010 leaves it 0.09 dB under, 1011 0.11 dB over
+    q_db = -0.5 - 1.6 + 0.2 * np.arange(16) + 0.01
+    code, cover = rotmeas.balance_code(1.0, 10 ** (q_db / 20))
+    assert code == 10
+    assert cover == pytest.approx(0.91)
 
 
-def test_best_trim_code_walks_either_way():
-    # unequal costs on both sides, in both orders
-    assert rotmeas.best_trim_code(lambda c: abs(c - 3) + 0.1 * c, 9)[0] == 3
-    assert rotmeas.best_trim_code(lambda c: abs(c - 12) - 0.1 * c, 5)[0] == 12
-    assert rotmeas.best_trim_code(lambda c: -c, 8)[0] == 15
-    assert rotmeas.best_trim_code(lambda c: c, 8)[0] == 0
+def test_balance_code_either_side():
+    q_db = -1.6 + 0.2 * np.arange(16)
+    assert rotmeas.balance_code(10 ** (0.62 / 20), 10 ** (q_db / 20))[0] == 11
+    assert rotmeas.balance_code(10 ** (-0.62 / 20), 10 ** (q_db / 20))[0] == 5
+    code, cover = rotmeas.balance_code(10 ** (-1.9 / 20), 10 ** (q_db / 20))
+    assert code == 0
+    assert cover == pytest.approx(-0.3)
 
 
-def test_best_trim_code_uses_known_costs():
-    code, _ = rotmeas.best_trim_code(lambda c: pytest.fail("no simulation expected"), 7,
-                                     known={6: 2.0, 7: 1.0, 8: 1.5})
-    assert code == 7
-
-
-def test_best_trim_code_fails_on_a_bad_cost():
+def test_balance_code_needs_sixteen_finite_gains():
     with pytest.raises(rotmeas.MeasurementError):
-        rotmeas.best_trim_code(lambda c: float("nan"), 8)
+        rotmeas.balance_code(1.0, np.ones(15))
     with pytest.raises(rotmeas.MeasurementError):
-        rotmeas.best_trim_code(lambda c: c, 16)
-
-
-def test_trim_start_from_the_imbalance():
-    # Q 1 dB weak needs five 0.2 dB steps up; 0.6 dB strong, three down
-    assert rotmeas.trim_start(1.0, 10 ** (-1 / 20)) == 13
-    assert rotmeas.trim_start(1.0, 10 ** (0.6 / 20)) == 5
-    assert rotmeas.trim_start(1.0, 0.1) == 15
+        rotmeas.balance_code(0.0, np.ones(16))
+    gains = np.ones(16)
+    gains[2] = np.nan
     with pytest.raises(rotmeas.MeasurementError):
-        rotmeas.trim_start(0.0, 1.0)
+        rotmeas.balance_code(1.0, gains)
 
 
 def test_trim_steps_known_answer():

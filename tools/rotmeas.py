@@ -79,51 +79,29 @@ TRIM_CODES = 16
 TRIM_MID = 8
 
 
-def best_trim_code(cost, start, known=None, limit=TRIM_CODES):
-    """Code of least cost, walking one code at a time from start until both neighbours cost more.
-
-    cost(code) runs a simulation, so each code is evaluated once; known holds costs already measured.
-    The cost is taken as having a single minimum over the trim range.
-    """
-    costs = dict(known or {})
-    if not 0 <= start < TRIM_CODES:
-        raise MeasurementError(f"trim code {start} is out of range")
-
-    def at(code):
-        if code not in costs:
-            value = float(cost(code))
-            if not math.isfinite(value):
-                raise MeasurementError(f"the cost at trim code {code} is not finite")
-            costs[code] = value
-        return costs[code]
-
-    code = start
-    for _ in range(limit):
-        neighbours = [c for c in (code - 1, code + 1) if 0 <= c < TRIM_CODES]
-        nearest_code = min(neighbours, key=at)
-        if at(nearest_code) >= at(code):
-            return code, costs
-        code = nearest_code
-    raise MeasurementError(f"no least cost found within {limit} steps")
+def trim_gains_db(i_gain, q_gains):
+    """I-only gain and the Q-only gain at each trim code, in dB, checked."""
+    q_gains = np.abs(np.asarray(q_gains, dtype=complex))
+    i_gain = abs(complex(i_gain))
+    if q_gains.size != TRIM_CODES:
+        raise MeasurementError(f"expected {TRIM_CODES} trim gains, got {q_gains.size}")
+    if not (math.isfinite(i_gain) and i_gain > 0) or not np.all(np.isfinite(q_gains)) or np.any(q_gains == 0):
+        raise MeasurementError("a gain is zero or not finite")
+    return 20.0 * math.log10(i_gain), 20.0 * np.log10(q_gains)
 
 
-def trim_start(i_gain, q_gain, step_db=0.2):
-    """Trim code that would balance the Q path against the I path with nominal steps, from 1000."""
-    i_gain, q_gain = abs(complex(i_gain)), abs(complex(q_gain))
-    if not (i_gain > 0 and q_gain > 0 and math.isfinite(i_gain) and math.isfinite(q_gain)):
-        raise MeasurementError("the I and Q gains must be finite and non-zero")
-    steps = nearest(20.0 * math.log10(i_gain / q_gain) / step_db)
-    return min(max(TRIM_MID + steps, 0), TRIM_CODES - 1)
+def balance_code(i_gain, q_gains):
+    """Trim code whose Q-only gain lies nearest the I-only gain, and the dB by which the trim range
+    reaches past the balance at the nearer end (negative when the imbalance is out of reach)."""
+    i_db, q_db = trim_gains_db(i_gain, q_gains)
+    code = int(np.argmin(np.abs(q_db - i_db)))
+    cover = min(q_db[-1] - i_db, i_db - q_db[0])
+    return code, float(cover)
 
 
 def trim_steps(gains):
     """Steps between neighbouring trim codes and both ends against 1000, in dB of gain."""
-    gains = np.abs(np.asarray(gains, dtype=complex))
-    if gains.size != TRIM_CODES:
-        raise MeasurementError(f"expected {TRIM_CODES} trim gains, got {gains.size}")
-    if not np.all(np.isfinite(gains)) or np.any(gains == 0):
-        raise MeasurementError("a trim gain is zero or not finite")
-    gain_db = 20.0 * np.log10(gains)
+    _, gain_db = trim_gains_db(1.0, gains)
     steps = np.diff(gain_db)
     return {
         "step_min_db": float(np.min(steps)),
