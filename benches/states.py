@@ -9,6 +9,7 @@ import rotbench
 from rotbench import rotmeas
 
 SETTLE = 4                                   # shortened settle count, see the RTL parameter
+BIT_CYCLES = 2                               # shortened trim bit test, see the RTL parameter
 CLOCK_NS = 2.0
 RESET_NS = 6.5                                 # the detector needs about 12 ns from det_en to the first hold
 STEPPED = [0, 1, 15, 16, 31, 32, 47, 63]
@@ -26,7 +27,7 @@ def emf_peak(power_dbm):
 
 
 def calibration_cycles():
-    return SETTLE + 2 + 2 + 2 + 4 * 2
+    return SETTLE + 2 + 2 + 2 + 4 * BIT_CYCLES
 
 
 def timeline():
@@ -125,7 +126,8 @@ def noise_deck(corner, k, trim_code):
 
 def compile_controller(folder):
     vvp = folder / "rot_cal_cosim"
-    command = ["iverilog", "-g2012", f"-Prot_cal_cosim.SETTLE={SETTLE}", "-o", str(vvp),
+    command = ["iverilog", "-g2012", f"-Prot_cal_cosim.SETTLE={SETTLE}",
+               f"-Prot_cal_cosim.BIT_CYCLES={BIT_CYCLES}", "-o", str(vvp),
                str(rotbench.ROOT / "rtl/rot_cal.sv"), str(rotbench.ROOT / "benches/cosim/rot_cal_cosim.sv")]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
@@ -205,7 +207,9 @@ def noise_figure(corner, k, trim_code):
 
 def measure(corner):
     figures, trim_code = measure_transient(corner)
-    gains, best = rotbench.search_by_ac(corner, trim_code, first=(trim_code, rotmeas.TRIM_MID))
+    gains = {code: rotbench.constellation_gains(corner, code, f"ac_{code:04b}")
+             for code in sorted({trim_code, rotmeas.TRIM_MID})}
+    balance, _ = rotmeas.balance_code(*rotbench.trim_gains(corner))
     trimmed = rotmeas.constellation(gains[trim_code])
     untrimmed = rotmeas.constellation(gains[8])
     highest = int(np.argmax(np.abs(gains[trim_code])))
@@ -216,9 +220,8 @@ def measure(corner):
         "untrimmed_rms_phase_deg": untrimmed["rms_phase_deg"],
         "untrimmed_rms_gain_db": untrimmed["rms_gain_db"],
         "highest_gain_state": highest,
-        "best_code": best,
-        "best_rms_phase_deg": rotmeas.constellation(gains[best])["rms_phase_deg"],
-        "trim_distance": abs(best - trim_code),
+        "balance_code": balance,
+        "trim_distance": abs(balance - trim_code),
     })
     figures["nf_db"], shares = noise_figure(corner, highest, trim_code)
     for block, share in sorted(shares.items(), key=lambda item: -item[1])[:6]:

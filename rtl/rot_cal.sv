@@ -2,7 +2,8 @@
 `timescale 1ns / 1ps
 
 module rot_cal #(
-    parameter int SETTLE = 16                  // cycles before the zero level is held
+    parameter int SETTLE = 16,                 // cycles before the zero level is held
+    parameter int BIT_CYCLES = 8               // cycles of each trim bit test, at least 2
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -35,7 +36,8 @@ module rot_cal #(
     localparam logic [5:0] WORD_ZERO = 6'b000000;
     localparam logic [5:0] WORD_FULL = 6'b011111;   // +31
     localparam logic [3:0] TRIM_MID  = 4'b1000;
-    localparam int         COUNT_BITS = $clog2(SETTLE + 1) + 1;
+    localparam int         LONGEST    = (SETTLE > BIT_CYCLES) ? SETTLE : BIT_CYCLES;
+    localparam int         COUNT_BITS = $clog2(LONGEST + 1) + 1;
 
     state_t               state;
     logic [COUNT_BITS-1:0] count;
@@ -101,9 +103,12 @@ module rot_cal #(
                 end
 
                 // The bit under test is already set in trim_reg; cmp high means Q is too strong.
+                // The test lasts BIT_CYCLES cycles so that the Q DAC settles after a trim step.
                 SEARCH: begin
-                    phase <= ~phase;
+                    if (count == COUNT_BITS'(BIT_CYCLES - 2)) phase <= 1'b1;
                     if (phase) begin
+                        phase <= 1'b0;
+                        count <= '0;
                         if (cmp) trim_reg[bit_index] <= 1'b0;
                         if (bit_index == 2'd0) begin
                             state <= DONE;
@@ -111,6 +116,8 @@ module rot_cal #(
                             trim_reg[bit_index - 1'b1] <= 1'b1;
                             bit_index <= bit_index - 1'b1;
                         end
+                    end else begin
+                        count <= count + 1'b1;
                     end
                 end
 

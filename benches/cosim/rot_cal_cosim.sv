@@ -2,13 +2,14 @@
 `timescale 1ns / 1ps
 
 module rot_cal_cosim #(
-    parameter int SETTLE = 4
+    parameter int SETTLE = 4,
+    parameter int BIT_CYCLES = 2
 ) (
     input  logic [15:0] pins,                   // clk rst_n cal_req i_pin q_pin cmp, clk at bit 15
     output logic [21:0] controls                // i_word q_word trim det_en sample strobe chk cal_done cal_fail
 );
 
-    rot_cal #(.SETTLE(SETTLE)) controller (
+    rot_cal #(.SETTLE(SETTLE), .BIT_CYCLES(BIT_CYCLES)) controller (
         .clk      (pins[15]),
         .rst_n    (pins[14]),
         .cal_req  (pins[13]),

@@ -13,7 +13,9 @@ module rot_cal_tb;
     logic [3:0] trim;
     logic       det_en, sample, strobe, chk, cal_done, cal_fail;
 
-    rot_cal #(.SETTLE(16)) dut (.*);
+    localparam int BIT_CYCLES = 8;
+
+    rot_cal #(.SETTLE(16), .BIT_CYCLES(BIT_CYCLES)) dut (.*);
 
     always #1 clk = ~clk;                       // 500 MHz
 
@@ -55,7 +57,7 @@ module rot_cal_tb;
 
     task automatic wait_end(output int n);
         n = 0;
-        while (!cal_done && !cal_fail && n < 200) begin
+        while (!cal_done && !cal_fail && n < 400) begin
             @(posedge clk);
             n++;
         end
@@ -85,7 +87,8 @@ module rot_cal_tb;
         if (with_tone) begin
             expected = best_code(error_db);
             expect_true(cal_done && !cal_fail, {name, ": cal_done high"});
-            expect_true(cycles == 30 || cycles == 31, $sformatf("%s: %0d cycles", name, cycles));
+            expect_true(cycles == 22 + 4 * BIT_CYCLES || cycles == 23 + 4 * BIT_CYCLES,
+                        $sformatf("%s: %0d cycles", name, cycles));
             expect_true((trim >= expected - 1) && (trim <= expected + 1),
                         $sformatf("%s: trim %0d against %0d", name, trim, expected));
             expect_true(i_word == i_pin && q_word == q_pin, {name, ": pins pass when done"});
