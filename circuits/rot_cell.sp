@@ -3,8 +3,8 @@
 * Degeneration brings gm*RE to 1.3 counting the internal emitter resistance.
 xq4p xa rfp e4p vss npn13G2 Nx=4
 xq4n xb rfn e4n vss npn13G2 Nx=4
-xr4p e4p t4 vss rppd w=10u l=0.466u        ; 19 ohm
-xr4n e4n t4 vss rppd w=10u l=0.466u
+xr4p e4p t4 vss rppd w=10.73u l=0.5u      ; 19 ohm, at the least length rppd allows
+xr4n e4n t4 vss rppd w=10.73u l=0.5u
 
 xq3p xa rfp e3p vss npn13G2 Nx=2
 xq3n xb rfn e3n vss npn13G2 Nx=2
@@ -39,11 +39,25 @@ xc1 t1 vcas tail1 vss npn13G2 Nx=1
 xc0 t0 vcas tail0 vss npn13G2 Nx=1
 
 * BLEED CASCODES
-xb4 xa vcas bleed4 vss npn13G2 Nx=4
-xb3 xb vcas bleed3 vss npn13G2 Nx=2
-xb2 xb vcas bleed2 vss npn13G2 Nx=1
-xb1 xa vcas bleed1 vss npn13G2 Nx=1
-xb0 xb vcas bleed0 vss npn13G2 Nx=1
+* Emitter resistors drop about 160 mV at each bit's current, so the DAC's drain capacitance no longer
+* holds the cascode emitters at AC ground and their base and shot noise stays out of the quad.
+xb4 xa vbb f4 vss npn13G2 Nx=2             ; small, to keep capacitance off the quad emitters
+xb3 xb vbb f3 vss npn13G2 Nx=1
+xb2 xb vbb f2 vss npn13G2 Nx=1
+xb1 xa vbb f1 vss npn13G2 Nx=1
+xb0 xb vbb f0 vss npn13G2 Nx=1
+xf4 f4 bleed4 vss rppd w=3.1u l=0.5u          ; 64 ohm
+xf3 f3 bleed3 vss rppd w=1.55u l=0.5u         ; 128 ohm
+xf2 f2 bleed2 vss rppd w=1u l=0.72u           ; 255 ohm
+xf1 f1 bleed1 vss rppd w=0.5u l=0.72u         ; 510 ohm
+xf0 f0 bleed0 vss rppd w=0.5u l=1.71u         ; 1 kohm
+
+* BLEED CASCODE BASE
+* About 22 uA from vdd through the shift resistor lifts the bleed bases 0.2 V above vcas, so the
+* DAC's bleed drains sit level with its tail drains despite the emitter resistors.
+xru vdd vbb vss rppd w=0.5u l=96.2u
+xrs vbb vcas vss rppd w=0.5u l=19.2u
+xcbb vbb vss cap_cmim w=15u l=15u
 
 * SIGN QUAD
 xqa1 outp sgnp xa vss npn13G2 Nx=4

@@ -6,9 +6,10 @@ xw1 gp vss cparasitic c=5f                 ; input routing
 xw2 gn vss cparasitic c=5f
 
 * BASE STOPPERS
-* Plain 50 ohm, because a capacitor across it forms a divider with the follower input and costs 1 to 2 dB
-xrstp gp bp vss rppd w=4u l=0.5u
-xrstn gn bn vss rppd w=4u l=0.5u
+* Plain 25 ohm, the least that keeps Re(Zin) positive with the lighter filter load. A capacitor
+* across it forms a divider with the follower input and costs 1 to 2 dB.
+xrstp gp bp vss rppd w=8u l=0.5u
+xrstn gn bn vss rppd w=8u l=0.5u
 
 * BASE BIAS
 * Diodes above and below the divider tap cancel most of the VBE drift, so the emitters follow vdd/2

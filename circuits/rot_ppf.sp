@@ -1,25 +1,25 @@
 .subckt rot_ppf inp inn ip in qp qn vbl vss
 * STAGE 1
-* Pole near 34 GHz, inputs driven in pairs
-xr1a inp a0 vss rppd w=5u l=0.5u
-xr1b inp a1 vss rppd w=5u l=0.5u
-xr1c inn a2 vss rppd w=5u l=0.5u
-xr1d inn a3 vss rppd w=5u l=0.5u
-xc1a inp a0 cap_cmim w=8.78u l=8.78u
-xc1b inn a1 cap_cmim w=8.78u l=8.78u
-xc1c inn a2 cap_cmim w=8.78u l=8.78u
-xc1d inp a3 cap_cmim w=8.78u l=8.78u
+* 100 ohm and 47 fF, pole near 34 GHz, inputs driven in pairs
+xr1a inp a0 vss rppd w=1.99u l=0.5u
+xr1b inp a1 vss rppd w=1.99u l=0.5u
+xr1c inn a2 vss rppd w=1.99u l=0.5u
+xr1d inn a3 vss rppd w=1.99u l=0.5u
+xc1a inp a0 cap_cmim w=5.59u l=5.59u
+xc1b inn a1 cap_cmim w=5.59u l=5.59u
+xc1c inn a2 cap_cmim w=5.59u l=5.59u
+xc1d inp a3 cap_cmim w=5.59u l=5.59u
 
 * STAGE 2
-* Pole near 46 GHz, 50 ohm to lift the input impedance seen by the followers
-xr2a a0 ip vss rppd w=4u l=0.5u
-xr2b a1 qp vss rppd w=4u l=0.5u
-xr2c a2 in vss rppd w=4u l=0.5u
-xr2d a3 qn vss rppd w=4u l=0.5u
-xc2a a1 ip cap_cmim w=6.74u l=6.74u
-xc2b a2 qp cap_cmim w=6.74u l=6.74u
-xc2c a3 in cap_cmim w=6.74u l=6.74u
-xc2d a0 qn cap_cmim w=6.74u l=6.74u
+* 100 ohm and 35 fF, pole near 46 GHz
+xr2a a0 ip vss rppd w=1.99u l=0.5u
+xr2b a1 qp vss rppd w=1.99u l=0.5u
+xr2c a2 in vss rppd w=1.99u l=0.5u
+xr2d a3 qn vss rppd w=1.99u l=0.5u
+xc2a a1 ip cap_cmim w=4.8u l=4.8u
+xc2b a2 qp cap_cmim w=4.8u l=4.8u
+xc2c a3 in cap_cmim w=4.8u l=4.8u
+xc2d a0 qn cap_cmim w=4.8u l=4.8u
 
 * WIRE LOADS
 * Estimated routing, equal on all four phases
@@ -34,9 +34,14 @@ xw8 qp vss cparasitic c=5f
 xw9 in vss cparasitic c=5f
 xw10 qn vss cparasitic c=5f
 
-* BASE BIAS FEED
-xrla vbl ip vss rppd w=0.5u l=9.4u         ; 5 kohm, far above the filter impedance
-xrlb vbl qp vss rppd w=0.5u l=9.4u
-xrlc vbl in vss rppd w=0.5u l=9.4u
-xrld vbl qn vss rppd w=0.5u l=9.4u
+* LOAD COILS
+* Resonate the cell bases at 40 GHz and carry the pair-base bias from vbl. Q of 12 at 40 GHz.
+lla vbl ma 140p
+rla ma ip 2.93
+llb vbl mb 140p
+rlb mb qp 2.93
+llc vbl mc 140p
+rlc mc in 2.93
+lld vbl md 140p
+rld md qn 2.93
 .ends

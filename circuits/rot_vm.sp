@@ -11,7 +11,7 @@ xsignq qsgn sqp sqn vdd vddd vss vbn rot_sign
 
 * CASCODE BASE
 * One VBE plus 0.39 V leaves about 0.3 V across the DAC under the tail cascodes (0.25 V slow and hot).
-xrc1 vdd vcas vss rppd w=0.5u l=13.06u
+xrc1 vdd vcas vss rppd w=0.5u l=17.55u   ; each cell's bleed base shift adds about 22 uA
 xqc vcas vcas nc vss npn13G2 Nx=2
 xrc2 nc vss vss rppd w=0.5u l=3.62u
 xcc vcas vss cap_cmim w=20u l=20u

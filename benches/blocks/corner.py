@@ -88,7 +88,7 @@ def main():
         failed += status == "FAILED"
         print(f"=== {args.deck.stem} at {name}: {status}")
         for line in log.splitlines():
-            if " = " in line and not line.startswith(("Reference", "No. of")):
+            if " = " in line and not line.startswith(("Reference", "No. of", "Doing analysis")):
                 print("  " + line.strip())
         for line in errors[:5]:
             print("  ! " + line.strip())

@@ -7,9 +7,10 @@ Input buffer and polyphase filter bench
 .include ../../circuits/rot_ppf.sp
 .option method=gear reltol=1e-4
 .temp 27
+.param vsup=2.5 vlogic=1.2
 
 * SUPPLIES
-vdd vdd 0 2.5
+vdd vdd 0 {vsup}
 vbl vbl 0 1.45
 
 * VBN REFERENCE
@@ -110,7 +111,7 @@ let bias_feed = onoise_n.xbuf.xrbp.nr1^2 + onoise_n.xbuf.xrbn.nr1^2
 let sinks = onoise_q.xbuf.xqsp.qnpn13g2^2 + onoise_q.xbuf.xqsn.qnpn13g2^2 + onoise_n.xbuf.xrsp.nr1^2 + onoise_n.xbuf.xrsn.nr1^2
 let filter_r = onoise_n.xppf.xr1a.nr1^2 + onoise_n.xppf.xr1b.nr1^2 + onoise_n.xppf.xr1c.nr1^2 + onoise_n.xppf.xr1d.nr1^2
 let filter_r = filter_r + onoise_n.xppf.xr2a.nr1^2 + onoise_n.xppf.xr2b.nr1^2 + onoise_n.xppf.xr2c.nr1^2 + onoise_n.xppf.xr2d.nr1^2
-let vbl_feed = onoise_n.xppf.xrla.nr1^2 + onoise_n.xppf.xrlb.nr1^2 + onoise_n.xppf.xrlc.nr1^2 + onoise_n.xppf.xrld.nr1^2
+let base_coils = onoise_r.xppf.rla^2 + onoise_r.xppf.rlb^2 + onoise_r.xppf.rlc^2 + onoise_r.xppf.rld^2
 let stand_in = onoise_q.xqip.qnpn13g2^2 + onoise_q.xqin.qnpn13g2^2 + onoise_q.xqqp.qnpn13g2^2 + onoise_q.xqqn.qnpn13g2^2
 let noise_figure_db = 10*log10(total/source)
 let input_noise_nv = inoise_spectrum*1e9
@@ -120,11 +121,11 @@ let pct_stopper = 100*stopper/total
 let pct_bias_feed = 100*bias_feed/total
 let pct_sinks = 100*sinks/total
 let pct_filter_r = 100*filter_r/total
-let pct_vbl_feed = 100*vbl_feed/total
+let pct_base_coils = 100*base_coils/total
 let pct_stand_in = 100*stand_in/total
-let pct_rest = 100 - pct_source - pct_follower - pct_stopper - pct_bias_feed - pct_sinks - pct_filter_r - pct_vbl_feed - pct_stand_in
+let pct_rest = 100 - pct_source - pct_follower - pct_stopper - pct_bias_feed - pct_sinks - pct_filter_r - pct_base_coils - pct_stand_in
 print noise_figure_db input_noise_nv
-print pct_source pct_follower pct_stopper pct_bias_feed pct_sinks pct_filter_r pct_vbl_feed pct_stand_in pct_rest
+print pct_source pct_follower pct_stopper pct_bias_feed pct_sinks pct_filter_r pct_base_coils pct_stand_in pct_rest
 
 * STRESS AT HIGH SUPPLY
 alter vdd dc=2.625

@@ -10,10 +10,11 @@ Vector modulator core and load, 40 GHz block bench
 .include ../../circuits/rot_load.sp
 .option method=gear reltol=1e-4
 .temp 27
+.param vsup=2.5 vlogic=1.2
 
 * SUPPLIES AND REFERENCES
-vdd vdd 0 2.5
-vddd vddd 0 1.2
+vdd vdd 0 {vsup}
+vddd vddd 0 {vlogic}
 ibn vdd vbn 100u
 xqbn vbn vbn ebn 0 npn13G2 Nx=1
 xrbn ebn 0 0 rppd w=0.5u l=5u
