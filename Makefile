@@ -1,9 +1,11 @@
 # Builds, benches and checks of the 40 GHz phase rotator
 CONFIG  := signoff/rotator.toml
+CORE    := signoff/rot_vm.toml
 PYTHON  ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 BUILD   := build
 
-.PHONY: all rtl test sim blocks crossings check signoff pending clean
+.PHONY: all rtl test sim blocks crossings layout layout-picture check signoff pending clean
 
 all: rtl
 
@@ -39,16 +41,25 @@ crossings:
 		$(PYTHON) benches/blocks/corner.py benches/blocks/$$deck.sp crossings --build $(BUILD)/crossings/$$deck \
 			| tee $(BUILD)/crossings-$$deck.txt; done
 
+# CORE LAYOUT
+layout:
+	$(PYTHON_EXE) layout/rot_vm.py
+
+layout-picture:
+	$(PYTHON_EXE) layout/rot_vm.py --picture
+
 # SIGN-OFF
-signoff:
+signoff: layout
+	signoff run $(CORE)
 	signoff run $(CONFIG)
 
 pending:
 	@echo "--- signoff/pending ---"
 	@cat signoff/pending
 
-check: test
+check: test layout
 	$(MAKE) --no-print-directory pending
+	signoff run $(CORE)
 	signoff run $(CONFIG)
 	$(MAKE) --no-print-directory pending
 

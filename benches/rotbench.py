@@ -103,8 +103,6 @@ def state_levels(k, trim_code):
 def ac_gains(corner, points, name="ac", title="64 states by .ac"):
     """Gain from the source EMF to the output pins at 40 GHz for each (state, trim code) in points."""
     lines = head(corner, f"{name}: {title}")
-    # KLU halves the operating-point time of each point and gives the same gains; it breaks .noise only.
-    lines += [".option klu"]
     lines += supplies(corner) + load() + ac_source() + [top_instance()]
     lines += dc_pins(state_levels(*points[0]), corner)
     lines += dc_pins({pin: 0 for pin in CONTROL_PINS}, corner)

@@ -66,12 +66,4 @@ xqb1 outn sgnp xb vss npn13G2 Nx=4
 xqb2 outp sgnn xb vss npn13G2 Nx=4
 xdp sgnp vdd cap_cmim w=20u l=20u          ; RF ground at the quad bases
 xdn sgnn vdd cap_cmim w=20u l=20u
-
-* WIRING
-xwip rfp vss cparasitic c=5f
-xwin rfn vss cparasitic c=5f
-xwxa xa vss cparasitic c=4f
-xwxb xb vss cparasitic c=4f
-xwop outp vss cparasitic c=5f
-xwon outn vss cparasitic c=5f
 .ends

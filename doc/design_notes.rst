@@ -18,6 +18,7 @@ Modulator core
 
 - **Uneven trim steps** (0.12 to 0.46 dB). The first sizing used the ideal gain law, and narrow trim segments suffered width effects. Segments are now whole fingers, with weights fitted to the simulated gain-versus-current curve, so steps are 0.207 to 0.217 dB at tt (vm block bench, rerun on the final DAC).
 - **Sign-shifter drain spike** to 1.30 V after a sign change, from the 20 ps gate edge through Cgd. Weak gate drivers and 55 fF on each drain hold it to 1.09 V. The switch drains then kick the weak gate nodes outside the rails (1.31 V across an inverter at 2.625 V). 30 fF on each gate node held them inside, but at slow_hot a sign change then took more than 2 ns and the whole-circuit run lost the sign of every stepped state after one. The capacitors were removed, and the overshoot stays open in the pending list.
+- **Sign-shifter driver nodes past a rail** (1.385 V across the second inverter at fast_cold, stress bench). When the sign rises, the switch that turns off releases the common source node before the other switch turns on, and the node's drop pulls the low gate 0.125 V below vss through the gate-source capacitance. The controller's 20 ps edge also kicks the first inverter's output 30 mV above vddd. An RC (rppd and 13 fF) at the sign input, 18 fF on each gate node and drivers two to six times wider hold the gates between -0.024 V and +1.279 V at fast_cold (sign block bench), with a sign change in 0.73 ns at fast_cold and 1.23 ns at slow_hot.
 - **Sign-shifter sink saturated** (VCE 0.06 to 0.17 V) behind a narrow switch. The switch is now 10 um wide.
 - **DAC unit current 22% high** from the master mirror ratio. The master width was set for 159 uA.
 - **DAC headroom at slow_hot** (drain 0.19 V). vcas was raised to one VBE plus 0.39 V. The unit current is still 12% low at slow_hot.
@@ -49,5 +50,8 @@ Whole circuit and benches
 - **Controller clock through an analog bridge.** In the whole-circuit transient the co-simulated controller advanced twice as fast as its clock. The clock, reset and pins now enter as digital events from a d_source file.
 - **Controller outputs 1 ns late.** d_cosim delays its outputs by 1 ns unless its delay is set, which is half a clock period. Sample and strobe arrived on the next edge, and the controller read the comparator before it had decided, so calibration failed the signal check. The model now has delay=10p.
 - **Bias reference lost in mismatch draws.** Some draws of the whole rotator lost the operating point at the bias reference, where the HBT self-heating model returns NaN on a wild Newton step. The bench current reached the reference diode through a small isolating resistor, which the Newton steps drove far past its ratings. The pin is now the diode node itself, and every bench gives it a start value.
+- **Mismatch run too slow.** Walking to the code of least RMS phase error took four 64-state sweeps a draw, 5.7 min at tt with the machine loaded. The trim search is now judged against the code that balances the Q-only gain against the I-only gain, from one 17-point sweep, and the 64 states are simulated at 1000 and at that code only.
+- **KLU lost the operating point of the extracted core.** KLU solved each .ac operating point of the schematic in about half the time, with the same gains to ten digits, but with the extracted cells the operating point at the bias reference failed and the .ac stopped. The sweeps are back on the default solver.
+- **vbn loop bench singular** with the buffer's AC-coupled outputs left open. The bench loads them with the filter, as in the rotator.
 - **Stepped states settle in about 1 ns** (quad base RC of 1.6 kohm and 0.6 pF), so the whole-circuit bench holds each state 2 ns and measures the last 0.5 ns.
 - **Noise figure 16 dB at tt** against 13 dB. The cells carry three quarters of the output noise at the highest-gain state: the signal pairs, the quads of both cells, and the bleed cascodes of the weaker cell, whose noise enters the quad emitter node directly. The buffer's 5.4 dB loss ahead of the cells multiplies their share. Not fixed in the first cut; the row is pending.

@@ -102,3 +102,42 @@ Budgets
      - within 0.5 GHz of 40 GHz
      -
      - (own target)
+
+As built in the signal chain
+----------------------------
+
+- The filter is 100 ohm in both stages (47 fF and 35 fF for poles near 34 and 46 GHz). Each of its four outputs has a 140 pH coil (2.93 ohm in series, Q 12 at 40 GHz) to vbl, which resonates the cell bases and carries their bias.
+- The followers' base stoppers are 25 ohm, the least that keeps the real part of the input impedance positive at the corners run (3.25 ohm at tt).
+- Each bleed cascode has an emitter resistor that drops about 160 mV at its bit's current (64 ohm to 1 kohm), so the DAC's drain capacitance no longer holds its emitter at AC ground. Its base sits on a local node (vbb) about 0.2 V above the tail cascodes' base (vcas), fed with about 22 uA from vdd through a resistor into vcas and decoupled by a capacitor, so the DAC's bleed drains stay level with its tail drains. The bit-4 and bit-3 bleed cascodes shrink to Nx=2 and Nx=1.
+- The output coils fall from 55 to 40 pH (Q 12) with a larger tank capacitor. The peak stays at 40.1 GHz at tt, and the lower load keeps the quads' VCE under 1.6 V at 0 dBm input with the higher gain ahead of the cells.
+
+Chain block bench (schematic, I-only state at trim 1000, gains from the source EMF at 40 GHz; noise figure at the highest-gain state):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - cell bases
+     - -5.6 dB
+     - -6.9
+     - -5.7
+     - -5.0
+   * - rotator output
+     - +5.3 dB
+     - -0.4
+     - +2.3
+     - +6.5
+   * - tank peak
+     - 40.1 GHz
+     - 38.7
+     - 38.7
+     - 41.7
+   * - noise figure
+     - 11.5 dB
+     - 13.9
+     - 10.9
+     - 9.3

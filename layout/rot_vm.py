@@ -55,13 +55,12 @@ def value(text):
 
 # NETLIST
 def read_subckt(name):
-    ports, devices, kept = [], [], []
+    ports, devices = [], []
     with open(os.path.join(ROOT, "circuits", name + ".sp")) as handle:
         for line in handle:
-            if "cparasitic" in line:
-                continue
-            kept.append(line)
             text = line.split(";")[0].strip()
+            if "cparasitic" in text:
+                raise SystemExit(f"{name}: a drawn block carries no estimated wire loads")
             if text.lower().startswith(".subckt"):
                 ports = text.split()[2:]
             elif text[:1].lower() == "x":
@@ -70,9 +69,6 @@ def read_subckt(name):
                 words = [token for token in tokens if "=" not in token]
                 devices.append({"name": words[0], "nodes": words[1:-1], "model": words[-1],
                                 "params": {key.lower(): item for key, item in params.items()}})
-    os.makedirs(OUT, exist_ok=True)
-    with open(os.path.join(OUT, name + ".sp"), "w") as handle:
-        handle.writelines(kept)
     return ports, {device["name"]: device for device in devices}
 
 
