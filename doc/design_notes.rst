@@ -13,8 +13,16 @@ Input buffer and filter
 - **Quadrature at the corners.** Poles at 36 and 44 GHz gave 1.19 deg at fast_cold. A wider stagger (34 and 46 GHz) keeps every corner under 0.83 deg from 37 to 43 GHz.
 - **vbn buffer stress.** The buffer pair had its collector on vdd and saw 2.36 V VCE at 2.625 V. A diode and 11 kohm now sit in that collector, 8 kohm in series with the other collector and 3 kohm in the follower's collector. A droop of vbn under 0 dBm drive still let this pair swing to 1.67 V at slow_hot. A base resistor on the sign shifter's sink, which can saturate there and then draws base current from vbn, brought it to 1.57 V in the stress run.
 
+- **Pins-to-bases loss of 12.9 dB** in the first cut. The 40 and 50 ohm filter presented 10 to 13 ohm to the followers. A 100 ohm filter whose outputs are resonated by 140 pH coils to vbl gives -5.6 dB at tt and -6.9 dB at slow_hot (chain block bench, schematic).
+- **Re(Zin) of -8.4 ohm with 15 ohm base stoppers** once the filter load was lighter. 25 ohm keeps it positive at the corners run (3.25 ohm at tt, stability bench).
+- **Smaller neutralising capacitors detuned the base resonance** and raised the noise figure. They stay at the kit's 1.86 fF of base-collector capacitance an emitter.
+
 Modulator core
 --------------
+
+- **Bleed cascode noise in the quad.** The DAC's drains held the bleed cascodes' emitters at AC ground, so their base and shot noise reached the quad emitters. Emitter resistors that drop about 160 mV, with the bleed bases lifted 0.2 V on a local node, cut the bleed share of the output noise from 16.5% to 3.1% at tt (chain block bench).
+- **Quad VCE 1.69 V at fast_cold with 0 dBm input**, once the higher gain ahead of the cells switched the pairs fully. 40 pH output coils (Q 12) with a larger tank capacitor lower the load and give 1.557 V (stress bench at fast_cold).
+- **Quad size.** Nx of 2, 3 or 6 in place of 4 raised the quad noise share or detuned the tank by 2.3 dB of gain.
 
 - **Uneven trim steps** (0.12 to 0.46 dB). The first sizing used the ideal gain law, and narrow trim segments suffered width effects. Segments are now whole fingers, with weights fitted to the simulated gain-versus-current curve, so steps are 0.207 to 0.217 dB at tt (vm block bench, rerun on the final DAC).
 - **Sign-shifter drain spike** to 1.30 V after a sign change, from the 20 ps gate edge through Cgd. Weak gate drivers and 55 fF on each drain hold it to 1.09 V. The switch drains then kick the weak gate nodes outside the rails (1.31 V across an inverter at 2.625 V). 30 fF on each gate node held them inside, but at slow_hot a sign change then took more than 2 ns and the whole-circuit run lost the sign of every stepped state after one. The capacitors were removed, and the overshoot stays open in the pending list.
@@ -55,3 +63,15 @@ Whole circuit and benches
 - **vbn loop bench singular** with the buffer's AC-coupled outputs left open. The bench loads them with the filter, as in the rotator.
 - **Stepped states settle in about 1 ns** (quad base RC of 1.6 kohm and 0.6 pF), so the whole-circuit bench holds each state 2 ns and measures the last 0.5 ns.
 - **Noise figure 16 dB at tt** against 13 dB. The cells carry three quarters of the output noise at the highest-gain state: the signal pairs, the quads of both cells, and the bleed cascodes of the weaker cell, whose noise enters the quad emitter node directly. The buffer's 5.4 dB loss ahead of the cells multiplies their share. Not fixed in the first cut; the row is pending.
+
+Core layout
+-----------
+
+- **RF wiring three to ten times the estimate.** A first layout placed each cell's pairs in one row 190 um wide, which put 49 to 54 fF on the quad emitters, 28 to 32 fF on the cell inputs and 20 fF on the outputs, against 4 to 5 fF estimated, and cost 6 to 7 dB of core gain. A two-dimensional cluster around the quads with inner spines brings them to 22, 17 and 6 fF, and the extracted core gain to within 0.5 dB of the schematic with its wire loads (core gain row).
+- **Tank detuned by the outputs.** outp and outn ran side by side across the quads and cost 3.8 dB at slow_hot. The quads are grouped so that each output collects on its own half.
+- **Substrate of the npn cells untied.** The kit's npn13G2 cell has no contacts in its substrate ring. A contacted ptap strip on vss runs through every cell.
+- **rppd shorter than the rule.** The PCell clamps l below 0.5 um without an error, so LVS failed on the 0.466 um bit-4 degeneration. The resistor is now 10.73 by 0.5 um, the same ratio.
+- **Off-grid devices.** Netlist lengths of 0.613, 0.781, 1.244 and 0.466 um and some origins were off the 5 nm grid. Sizes and positions are snapped to 5 nm, within the 1% that LVS allows.
+- **Latch-up spacing.** 32 um unit-source fingers lay more than 20 um from a tie. A tie column stands beside every NMOS, with a second one on devices over 15 um.
+- **Whole-circuit transient three times slower with the extracted core.** Magic extracts each MOS finger as a device of its own, so the two DACs reached ngspice as 486 PSP instances instead of 166, and the states bench did not finish in 40 minutes. The DAC is simulated from the same extraction with its parallel fingers merged (74 devices), which gives the same trim steps to five digits at tt (trim bench).
+
