@@ -1,30 +1,32 @@
-.subckt rot_cell rfp rfn outp outn tail4 tail3 tail2 tail1 tail0 bleed4 bleed3 bleed2 bleed1 bleed0 sgnp sgnn vcas vdd vss
+.subckt rot_cell rfp rfn outp outn tail4 tail3 tail2 tail1 tail0 bleed4 bleed3 bleed2 bleed1 bleed0 sgnp sgnn vcas vbb vdd vss
 * BIT PAIRS
-* Degeneration brings gm*RE to 1.3 counting the internal emitter resistance.
+* Degeneration is 0.72 of the first cut's (gm*RE near 0.95 at tt) for noise at slow_hot. gm*RE
+* rises with the current and as VT falls, so the trim steps run from about 0.19 dB at fast_cold to
+* 0.29 dB at slow_hot, and much further either way breaks a trim row.
 xq4p xa rfp e4p vss npn13G2 Nx=4
 xq4n xb rfn e4n vss npn13G2 Nx=4
-xr4p e4p t4 vss rppd w=10.73u l=0.5u      ; 19 ohm, at the least length rppd allows
-xr4n e4n t4 vss rppd w=10.73u l=0.5u
+xr4p e4p t4 vss rppd w=14.9u l=0.5u       ; 14 ohm, at the least length rppd allows
+xr4n e4n t4 vss rppd w=14.9u l=0.5u
 
 xq3p xa rfp e3p vss npn13G2 Nx=2
 xq3n xb rfn e3n vss npn13G2 Nx=2
-xr3p e3p t3 vss rppd w=6u l=0.613u         ; 38 ohm
-xr3n e3n t3 vss rppd w=6u l=0.613u
+xr3p e3p t3 vss rppd w=8.33u l=0.613u      ; 27 ohm
+xr3n e3n t3 vss rppd w=8.33u l=0.613u
 
 xq2p xa rfp e2p vss npn13G2 Nx=1
 xq2n xb rfn e2n vss npn13G2 Nx=1
-xr2p e2p t2 vss rppd w=3u l=0.615u         ; 77 ohm
-xr2n e2n t2 vss rppd w=3u l=0.615u
+xr2p e2p t2 vss rppd w=4.17u l=0.615u      ; 55 ohm
+xr2n e2n t2 vss rppd w=4.17u l=0.615u
 
 xq1p xa rfp e1p vss npn13G2 Nx=1
 xq1n xb rfn e1n vss npn13G2 Nx=1
-xr1p e1p t1 vss rppd w=1.5u l=0.781u       ; 182 ohm, half density
-xr1n e1n t1 vss rppd w=1.5u l=0.781u
+xr1p e1p t1 vss rppd w=2.08u l=0.781u      ; 131 ohm, half density
+xr1n e1n t1 vss rppd w=2.08u l=0.781u
 
 xq0p xa rfp e0p vss npn13G2 Nx=1
 xq0n xb rfn e0n vss npn13G2 Nx=1
-xr0p e0p t0 vss rppd w=1u l=1.244u         ; 392 ohm, quarter density
-xr0n e0n t0 vss rppd w=1u l=1.244u
+xr0p e0p t0 vss rppd w=1.39u l=1.244u      ; 282 ohm, quarter density
+xr0n e0n t0 vss rppd w=1.39u l=1.244u
 
 * FEEDTHROUGH CANCELLATION
 * Matches the collector-base capacitance of nine emitters on each side.
@@ -53,11 +55,7 @@ xf1 f1 bleed1 vss rppd w=0.5u l=0.72u         ; 510 ohm
 xf0 f0 bleed0 vss rppd w=0.5u l=1.71u         ; 1 kohm
 
 * BLEED CASCODE BASE
-* About 22 uA from vdd through the shift resistor lifts the bleed bases 0.2 V above vcas, so the
-* DAC's bleed drains sit level with its tail drains despite the emitter resistors.
-xru vdd vbb vss rppd w=0.5u l=96.2u
-xrs vbb vcas vss rppd w=0.5u l=19.2u
-xcbb vbb vss cap_cmim w=15u l=15u
+xcbb vbb vss cap_cmim w=15u l=15u          ; local RF ground, the bias comes from rot_vm
 
 * SIGN QUAD
 xqa1 outp sgnp xa vss npn13G2 Nx=4

@@ -6,10 +6,11 @@ xw1 gp vss cparasitic c=5f                 ; input routing
 xw2 gn vss cparasitic c=5f
 
 * BASE STOPPERS
-* Plain 25 ohm, the least that keeps Re(Zin) positive with the lighter filter load. A capacitor
-* across it forms a divider with the follower input and costs 1 to 2 dB.
-xrstp gp bp vss rppd w=8u l=0.5u
-xrstn gn bn vss rppd w=8u l=0.5u
+* 36 ohm keeps Re(Zin) at least 12 ohm differential and 1.6 ohm common mode (both pins) at every corner
+* and crossing, with the extracted core. A capacitor across them forms a divider with the follower
+* input and costs 1 to 2 dB.
+xrstp gp bp vss rppd w=5.56u l=0.5u
+xrstn gn bn vss rppd w=5.56u l=0.5u
 
 * BASE BIAS
 * Diodes above and below the divider tap cancel most of the VBE drift, so the emitters follow vdd/2

@@ -632,11 +632,8 @@ def rot_cell(layout, kit):
     # degeneration of the lower pair row, tail cascodes of bits 1 and 0, quad base decoupling
     block.row([rppd("xr%dn" % bit, "e%dn" % bit) for bit in (0, 1)]
               + [rppd("xr%dp" % bit, "e%dp" % bit) for bit in (1, 0)], gap=1.0)
-    block.row([cmim("xdp", False, False), cmim("xcbb", False, False), rppd("xrs", "vbb")] + parts.npn("xc1")
+    block.row([cmim("xdp", False, False), cmim("xcbb", False, False)] + parts.npn("xc1")
               + parts.npn("xc0") + [cmim("xdn", False, False)], gap=1.0)
-
-    # bleed base feed from vdd, in a row of its own for its length
-    block.row([rppd("xru", "vbb")])
 
     block.row([kit.ptap("vss", 40.0)])
     return block.build()

@@ -27,8 +27,9 @@ ibench vdd ibias 100u
 * SOURCE
 * The source's own noise is added at 290 K below, so its resistors are noiseless here.
 vin d 0 dc 0 ac 1
-esourcep sp 0 d 0 0.5
-esourcen sn 0 d 0 -0.5
+vcm c 0 dc 0 ac 0
+esourcep sp c d 0 0.5
+esourcen sn c d 0 -0.5
 rsourcep sp inp 50 noisy=0
 rsourcen sn inn 50 noisy=0
 
@@ -88,6 +89,32 @@ set run = $curplot
 setplot const
 let i_only_level = {$run}.level
 destroy $run
+
+* INPUT IMPEDANCE
+* Smallest real part from 1 to 100 GHz, differential, then common mode with both pins together
+ac dec 50 1G 100G
+let current_p = (v(sp) - v(inp))/50
+let current_n = (v(sn) - v(inn))/50
+let resistance = real(2*(v(inp) - v(inn))/(current_p - current_n))
+meas ac re_min min resistance
+set run = $curplot
+setplot const
+let re_zin_diff_ohm = {$run}.re_min
+destroy $run
+alter vin acmag=0
+alter vcm acmag=1
+ac dec 50 1G 100G
+let current_p = (v(sp) - v(inp))/50
+let current_n = (v(sn) - v(inn))/50
+let resistance = real((v(inp) + v(inn))/2/(current_p + current_n))
+meas ac re_min min resistance
+set run = $curplot
+setplot const
+let re_zin_cm_ohm = {$run}.re_min
+destroy $run
+alter vcm acmag=0
+alter vin acmag=1
+print re_zin_diff_ohm re_zin_cm_ohm
 
 * TANK
 ac lin 201 30G 50G
@@ -326,13 +353,13 @@ let filter = filter + filter_coils
 let tank = onoise_r.xrot.xload.rp^2 + onoise_r.xrot.xload.rn^2 + onoise_r.xrot.xload.xct.r1^2
 
 let vm_bias = 0
-foreach dev xqb xqc
+foreach dev xqb xqc xqs xqfix
   let vm_bias = vm_bias + onoise_q.xrot.xvm.{$dev}.qnpn13g2^2 + onoise_r.xrot.xvm.{$dev}.rsub^2 + onoise_r.xrot.xvm.{$dev}.rt^2
 end
-foreach dev xrb1 xrb2 xrc1 xrc2
+foreach dev xrb1 xrb2 xrc1 xrc2 xru xrcs xra xrfix
   let vm_bias = vm_bias + onoise_n.xrot.xvm.{$dev}.nr1^2
 end
-foreach dev xcb xcc
+foreach dev xcb xcc xcra
   let vm_bias = vm_bias + onoise_r.xrot.xvm.{$dev}.r1^2
 end
 
@@ -354,7 +381,7 @@ foreach dev xb4 xb3 xb2 xb1 xb0
   let bleed_i = bleed_i + onoise_q.xrot.xvm.xcelli.{$dev}.qnpn13g2^2 + onoise_r.xrot.xvm.xcelli.{$dev}.rsub^2 + onoise_r.xrot.xvm.xcelli.{$dev}.rt^2
   let bleed_q = bleed_q + onoise_q.xrot.xvm.xcellq.{$dev}.qnpn13g2^2 + onoise_r.xrot.xvm.xcellq.{$dev}.rsub^2 + onoise_r.xrot.xvm.xcellq.{$dev}.rt^2
 end
-foreach dev xf4 xf3 xf2 xf1 xf0 xru xrs
+foreach dev xf4 xf3 xf2 xf1 xf0
   let bleed_i = bleed_i + onoise_n.xrot.xvm.xcelli.{$dev}.nr1^2
   let bleed_q = bleed_q + onoise_n.xrot.xvm.xcellq.{$dev}.nr1^2
 end

@@ -97,6 +97,16 @@ let x = v(xvm.sin)
 echo "quad_base_off_v = $&x"
 let x = v(xvm.xsigni.ep)
 echo "sign_drain_idle_v = $&x"
+
+* BLEED BASE
+* I at full scale and Q at zero carry the same unit currents, in the tails of one DAC and the
+* bleeds of the other, so each pair of drains should sit level.
+let x = v(xvm.vbb) - v(xvm.vcas)
+echo "vbb_above_vcas_v = $&x"
+foreach bit 4 3 2 1 0
+  let x = v(xvm.bq{$bit}) - v(xvm.ti{$bit})
+  echo "bleed_q_over_tail_i_v_$bit = $&x"
+end
 destroy all
 setplot const
 
