@@ -44,8 +44,6 @@ crossings:
 # CORE LAYOUT
 layout:
 	$(PYTHON_EXE) layout/rot_vm.py
-	signoff extract $(CORE) rot_dac
-	$(PYTHON) tools/merge_fingers.py $(BUILD)/extracted/rot_dac.spice $(BUILD)/extracted/merged/rot_dac.spice
 
 layout-picture:
 	$(PYTHON_EXE) layout/rot_vm.py --picture

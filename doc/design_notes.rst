@@ -76,5 +76,4 @@ Core layout
 - **rppd shorter than the rule.** The PCell clamps l below 0.5 um without an error, so LVS failed on the 0.466 um bit-4 degeneration. The resistor is now 10.73 by 0.5 um, the same ratio.
 - **Off-grid devices.** Netlist lengths of 0.613, 0.781, 1.244 and 0.466 um and some origins were off the 5 nm grid. Sizes and positions are snapped to 5 nm, within the 1% that LVS allows.
 - **Latch-up spacing.** 32 um unit-source fingers lay more than 20 um from a tie. A tie column stands beside every NMOS, with a second one on devices over 15 um.
-- **Whole-circuit transient three times slower with the extracted core.** Magic extracts each MOS finger as a device of its own, so the two DACs reached ngspice as 486 PSP instances instead of 166, and the states bench did not finish in 40 minutes. The DAC is simulated from the same extraction with its parallel fingers merged (74 devices), which gives the same trim steps to five digits at tt (trim bench).
-
+- **Whole-circuit transient too slow with the extracted core.** Magic extracts each MOS finger as a device of its own, so the two DACs reached ngspice as 486 PSP instances instead of 166, and the states transient did not finish in 40 minutes. With the DAC's parallel fingers merged (74 devices, the same trim steps to five digits at tt) a time step still cost about 2.5 times the schematic's (1 ns power bench: 63 s against about 25 s), and the states transient at tt still did not finish in 40 CPU-minutes, nor did a 2 ps trapezoidal run. The whole-circuit benches therefore simulate the core's schematic with the extracted wiring of each RF net lumped to ground as its wire load (quad emitters 23 fF, cell inputs 17 to 18 fF, outputs 7 fF), and the extracted core is judged in its own configuration. The merge was taken out again.
