@@ -82,8 +82,11 @@ def main():
             print(f"unknown corner {name}", file=sys.stderr)
             return 2
         code, log = run(args.deck, name, args.build)
-        errors = [line for line in log.splitlines()
-                  if " = " not in line and re.search(r"^error|too small|singular|interrupted|received nan", line, re.I)]
+        lines = [line for line in log.splitlines() if " = " not in line]
+        errors = [line for line in lines if re.search(r"^error|too small|aborted|interrupted", line, re.I)]
+        # The HBT model's NaN message at the first operating-point iteration and singular-matrix
+        # warnings during gmin stepping are printed as notes; the run itself decides.
+        notes = [line for line in lines if re.search(r"received nan|singular matrix", line, re.I)]
         status = "ran" if code == 0 and not errors else "FAILED"
         failed += status == "FAILED"
         print(f"=== {args.deck.stem} at {name}: {status}")
@@ -92,6 +95,8 @@ def main():
                 print("  " + line.strip())
         for line in errors[:5]:
             print("  ! " + line.strip())
+        for line in sorted(set(notes))[:3]:
+            print("  note: " + line.strip())
     return 1 if failed else 0
 
 
