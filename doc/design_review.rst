@@ -113,3 +113,129 @@ Second review
      - calibration never ends
      - cal_req is synchronised and acts on its rising edge only. It must stay high for at least two clock cycles.
      - controller sequence test with a request held high
+
+Third review
+------------
+
+The first cut was measured at every corner and its findings (F1 to F6) taken into a revised plan, whose budgets were read by hand against the netlists (findings 13 to 15). The revised plan, with a resonated filter load, a higher-impedance filter and comparator offset cancellation, was then read by one reviewer who had only the specification and the plan (T1 to T6). The reviewer computed the follower input impedance, the pair compression and the filter from the kit's model cards with small simulations of its own, and scaled the first cut's measured noise shares for the noise estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The follower and its coupling lose 5.5 dB from the pins to the filter input at tt (6.9 dB at slow_hot), and the filter 5.7 dB, so 11.1 dB are lost between the pins and the cell bases (12.9 dB at slow_hot).
+     - fails noise_figure, gain_avg
+     - 100 ohm filter with its outputs resonated by 140 pH coils to vbl.
+     - chain block bench: pins to cell bases -5.7 dB at tt and -7.3 dB at slow_hot (extracted core). states
+   * - F2
+     - The output tank peaks 1.25 GHz low at tt and 2.5 GHz low at slow_hot.
+     - fails gain_avg at slow_hot
+     - 40 pH coils and a larger tank capacitor, set for a peak at 40 GHz at tt.
+     - chain block bench: 40.0 GHz at tt, 38.5 at slow_hot, 41.5 at fast_cold (extracted core)
+   * - F3
+     - The quads and the bleed cascodes work as common-base stages whose emitters are held at 40 GHz by capacitance, and carry half the output noise at slow_hot.
+     - fails noise_figure
+     - Emitter resistors on the bleed cascodes with a buffered base bias. The quad emitters keep about 70 fF.
+     - chain block bench: bleed share of the output noise 16.5% to 3.1% at tt; quad and bleed noise 2.3 dB lower at the cell bases at tt, short of the 3 dB aimed at; states .noise. noise_figure still fails at slow_hot (pending)
+   * - F4
+     - The search ended at 0111 at tt, where the constellation is worse than at 1000.
+     - shifts the trim
+     - The controller's bit test length is a parameter, eight cycles in silicon (15 ns from a trim step to its strobe against a 6 ns time constant). The whole-circuit bench keeps two cycles, which is harder.
+     - trim_search row (states, trim code found against the balance code by .ac, every corner)
+   * - F5
+     - With the tone 6 dB below -20 dBm the calibration stops with cal_fail at tt.
+     - calibration window too narrow
+     - not fixed: the comparator offset is not cancelled
+     - not built: the tone window is pending (tone-window)
+   * - F6
+     - One draw of the detect bench at tt stopped on a time step.
+     - a stopped draw is a miss
+     - not fixed
+     - detector row, 20 draws at every corner (pending)
+   * - 13
+     - Loss alone cannot bring the noise figure to 13 dB: 117 of the noise factor's 129 at slow_hot comes from the cell bases onward.
+     - fails noise_figure
+     - Noise budgeted block by block at slow_hot in the chain block bench. Degeneration at 0.72 of its first value, checked against compression (-11.8 dBm at tt on the p1db bench).
+     - chain block bench (noise shares at slow_hot); states .noise at every corner. Still 13.7 dB at slow_hot (schematic), pending
+   * - 14
+     - The squarer's step for 0.2 dB peaks near 10 mV at tt while the HBT preamplifier pair carries 3 to 4 mV of offset sigma.
+     - fails detector
+     - Not fixed. A MOS preamplifier reached 1.77 mV sigma at the detector outputs but doubled the detect bench's CPU and was not kept.
+     - comparator offset block bench (5.5 mV sigma at tt, 20 draws); detector row pending
+   * - 15
+     - A 12 dB tone range conflicts with the fixed signal-check threshold and the squarer's curve.
+     - calibration window too narrow
+     - not built
+     - pending (tone-window)
+   * - T1
+     - With the revised targets (-9 dB pins to bases at slow_hot, quads and bleed 3 dB quieter) the first cut's noise shares scale to about 16 dB at slow_hot; 13 dB needs about -4.3 dB pins to bases at slow_hot, and the Q 12 base coils add 0.16 to 0.59 source units.
+     - fails noise_figure
+     - Pins to bases -7.3 dB at slow_hot (extracted core); the remaining options (follower and DAC current, degeneration, bleed resistors, filter and coil values) were each measured and none closes the gap.
+     - chain block bench at slow_hot; states .noise at every corner. noise_figure pending
+   * - T2
+     - A higher-impedance filter makes the follower's input more negative: about -208 ohm differential at 40 GHz at fast_cold against -133 ohm before, so the stability network must grow, not shrink, and its noise is not budgeted.
+     - fails stability, threatens noise_figure
+     - Plain stoppers, 25 ohm at first and 36 ohm after the as-built review (U3).
+     - stability at every corner; chain block bench at the crossings (differential and common mode)
+   * - T3
+     - With 2 to 2.5 dB of pins-to-bases loss the bit-4 pair compresses first, near -12.8 to -14.1 dBm at tt.
+     - misses the -13 dBm target, threatens compression
+     - Compression checked after each change of degeneration.
+     - p1db at tt (-11.8 dBm at 0.75 of the first degeneration)
+   * - T4
+     - A trim that switches degeneration moves the Q path's base capacitance by about 6.5 fF, which behind a resonated load is about 4.9 deg of path phase across the trim range.
+     - threatens rms_phase
+     - The trim stays a current trim.
+     - trim rows (every step and both ends, every corner); states
+   * - T5
+     - Auto-zero has no control and no place in the sequence, and a hold-switch pedestal of 1 to 3 mV is left if it releases with the sample switch.
+     - fails detector
+     - Not fixed; the offset-storage attempt failed on the latch's floating inputs.
+     - detector row at every corner, 20 draws (pending)
+   * - T6
+     - 0.2 dB is 4.7% of the detector level, and the level spreads over about 21 dB across corners and a 12 dB tone window, more than one squarer setting covers.
+     - fails detector at fast_cold, narrows the window
+     - not built
+     - pending (tone-window)
+
+Review of the as-built chain
+----------------------------
+
+The as-built changes of the chain (bleed emitter resistors with a lifted base, resonated 100 ohm filter, 25 ohm stoppers, 40 pH tank) were read by one reviewer with only the specification and the plan, who ran small simulations of single npn13G2 devices and followers on the kit's model cards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The chain's own table gives 13.9 dB at slow_hot, and the bit-4 bleed resistor isolates little against the DAC's drain capacitance.
+     - fails noise_figure
+     - Measured options in the chain block bench; none closes the gap (see T1).
+     - states .noise; noise_figure pending
+   * - U2
+     - The bleed base node had about 8 kohm of source impedance. The bleed base currents (up to 34 uA at slow_hot with the trim at its top) pulled it below vcas, so the bleed drains sat up to 0.41 V below the tail drains and the quad lost full-scale current.
+     - threatens rms_phase and rms_gain at slow_hot
+     - A shunt regulator in rot_vm that copies the IR part of vcas and holds vbb 0.21 to 0.24 V above it with about 300 ohm of output impedance. It takes no current from vcas.
+     - vm block bench operating point: vbb moves 5 mV from trim 0000 to 1111 at slow_hot, bleed drains within 0.1 V of the tail drains
+   * - U3
+     - 25 ohm stoppers left 3.25 ohm of Re(Zin) at tt, less than the resistor and transistor spread; a fast-transistor crossing lands near zero or below.
+     - fails stability at a crossing
+     - 36 ohm stoppers.
+     - chain block bench at the four corners and five crossings: at least 12.0 ohm differential and 1.67 ohm common mode (extracted core); stability row
+   * - U4
+     - The bleed bias feed pushed about 53 uA into vcas at fast_cold.
+     - threatens DAC headroom
+     - The regulator of U2 feeds nothing into vcas, and the vcas divider was resized.
+     - vm block bench operating point
+
