@@ -14,7 +14,7 @@ Input buffer and filter
 - **vbn buffer stress.** The buffer pair had its collector on vdd and saw 2.36 V VCE at 2.625 V. A diode and 11 kohm now sit in that collector, 8 kohm in series with the other collector and 3 kohm in the follower's collector. A droop of vbn under 0 dBm drive still let this pair swing to 1.67 V at slow_hot. A base resistor on the sign shifter's sink, which can saturate there and then draws base current from vbn, brought it to 1.57 V in the stress run.
 
 - **Pins-to-bases loss of 12.9 dB** in the first cut. The 40 and 50 ohm filter presented 10 to 13 ohm to the followers. A 100 ohm filter whose outputs are resonated by 140 pH coils to vbl gives -5.6 dB at tt and -6.9 dB at slow_hot (chain block bench, schematic).
-- **Re(Zin) of -8.4 ohm with 15 ohm base stoppers** once the filter load was lighter. 25 ohm keeps it positive at the corners run (3.25 ohm at tt, stability bench).
+- **Re(Zin) of -8.4 ohm with 15 ohm base stoppers** once the filter load was lighter. 25 ohm kept it positive at the locked corners (3.25 ohm at tt, stability bench), but the common mode went to -0.18 ohm at fast transistors with worst-case passives and the differential to +0.05 ohm fast and hot at the low supply. 36 ohm gives at least 12.0 ohm differential and 1.67 ohm common mode at the four corners and five crossings (chain block bench, extracted core) for about 0.1 dB of noise figure.
 - **Smaller neutralising capacitors detuned the base resonance** and raised the noise figure. They stay at the kit's 1.86 fF of base-collector capacitance an emitter.
 
 Modulator core
@@ -22,6 +22,11 @@ Modulator core
 
 - **Bleed cascode noise in the quad.** The DAC's drains held the bleed cascodes' emitters at AC ground, so their base and shot noise reached the quad emitters. Emitter resistors that drop about 160 mV, with the bleed bases lifted 0.2 V on a local node, cut the bleed share of the output noise from 16.5% to 3.1% at tt (chain block bench).
 - **Quad VCE 1.69 V at fast_cold with 0 dBm input**, once the higher gain ahead of the cells switched the pairs fully. 40 pH output coils (Q 12) with a larger tank capacitor lower the load and give 1.557 V (stress bench at fast_cold).
+- **Bleed base sagged under its base currents.** The first bleed bias fed vbb from vdd through 8 kohm into vcas, and the bleed base currents (up to 34 uA at slow_hot with the trim at its top) pulled vbb below vcas, so the bit-4 bleed drain fell to 0.11 V and its bleed carried 2.17 mA against a 3.05 mA tail. A shunt regulator in rot_vm now holds vbb 0.21 to 0.24 V above vcas with about 300 ohm of output impedance and takes no current from vcas (vm block bench).
+- **A fixed shift lost tracking over corners** (vbb 105 mV above vcas at fast_cold, 261 mV at slow_hot), because vcas carries an IR term that follows vdd. A device with its base on vcas copies that term into the regulator.
+- **Trim ends short at fast_cold** (-1.32 and +1.09 dB, schematic), because gm RE rises cold and the gain then follows a current step less. Degeneration at 0.72 of its first value gives -1.54 and +1.36 dB at fast_cold (trim bench), with the largest step 0.294 dB at slow_hot, close to the 0.3 dB row.
+- **Quad VCE 1.72 V at fast_cold with 15% more DAC current**, which lowered the noise figure 0.35 dB at slow_hot. The DAC current was set back.
+- **DAC unit current spreads -27% to +12% over corners**, because the first NMOS mirror of the reference runs in weak inversion with 8 um input and 2 um output fingers. Not fixed.
 - **Quad size.** Nx of 2, 3 or 6 in place of 4 raised the quad noise share or detuned the tank by 2.3 dB of gain.
 
 - **Uneven trim steps** (0.12 to 0.46 dB). The first sizing used the ideal gain law, and narrow trim segments suffered width effects. Segments are now whole fingers, with weights fitted to the simulated gain-versus-current curve, so steps are 0.207 to 0.217 dB at tt (vm block bench, rerun on the final DAC).
