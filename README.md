@@ -1,6 +1,6 @@
 # 40 GHz 6-bit vector-sum phase rotator
 
-A 6-bit active phase rotator for the receive path of a Q-band phased array, in IHP SG13G2 at transistor level. An emitter-follower buffer drives a two-stage RC polyphase filter, whose quadrature outputs feed two Gilbert cells. Each cell is weighted by a 5-bit binary current-steering DAC and signed by switching its quad, and both sum into one LC load. Bits that are off steer their current into the quad through a bleed cascode, so the quad carries full scale in every state. At start-up a SystemVerilog controller balances the Q path against the I path with a 4-bit gain trim, using one squaring detector shared in time and a latched comparator.
+A 6-bit active phase rotator for the receive path of a Q-band phased array, in IHP SG13G2 at transistor level. An emitter-follower buffer drives a two-stage 100 ohm RC polyphase filter, whose quadrature outputs are resonated by coils and feed two Gilbert cells. Each cell is weighted by a 5-bit binary current-steering DAC and signed by switching its quad, and both sum into one LC load. Bits that are off steer their current into the quad through a bleed cascode, so the quad carries full scale in every state. At start-up a SystemVerilog controller balances the Q path against the I path with a 4-bit gain trim, using one squaring detector shared in time and a latched comparator.
 
 ```
  inp/inn - rot_inbuf (EF) - rot_ppf -+- I - rot_cell I -+
@@ -41,17 +41,19 @@ The figures come from the `signoff run signoff/rotator.toml` that CI ran on a cl
 | block | file | contents |
 |---|---|---|
 | rotator | circuits/rotator.sp | top level of the analog part |
-| rot_inbuf | circuits/rot_inbuf.sp | input coupling, EF pair with base stoppers, vbn buffer, degenerated sinks |
-| rot_ppf | circuits/rot_ppf.sp | two-stage RC polyphase filter, base-bias feed |
-| rot_vm | circuits/rot_vm.sp | two cells, two DACs, two sign shifters, cascode and pair-base bias |
-| rot_cell | circuits/rot_cell.sp | five degenerated bit pairs, tail and bleed cascodes, neutralising capacitors, quad |
-| rot_dac | circuits/rot_dac.sp | unit sources, steering pairs, switch drivers, 4-bit gain trim, keep-alive sinks |
-| rot_sign | circuits/rot_sign.sp | current-switched loads under cascodes with keep-alive, quad bases |
-| rot_load | circuits/rot_load.sp | two coils (55 pH, Q 12 at 40 GHz) and the tank capacitor |
+| rot_inbuf | circuits/rot_inbuf.sp | input coupling, EF pair with 36 ohm base stoppers, vbn buffer, degenerated sinks |
+| rot_ppf | circuits/rot_ppf.sp | two-stage 100 ohm RC polyphase filter, 140 pH coils (Q 12) that resonate the cell bases and carry their bias |
+| rot_vm | circuits/rot_vm.sp | two cells, two DACs, two sign shifters, cascode, bleed-base and pair-base bias |
+| rot_cell | circuits/rot_cell.sp | five degenerated bit pairs, tail cascodes, bleed cascodes behind emitter resistors, neutralising capacitors, quad; drawn |
+| rot_dac | circuits/rot_dac.sp | unit sources, steering pairs, switch drivers, 4-bit gain trim, keep-alive sinks; drawn |
+| rot_sign | circuits/rot_sign.sp | current-switched loads under cascodes with keep-alive, filtered gate drivers, quad bases; drawn |
+| rot_load | circuits/rot_load.sp | two coils (40 pH, Q 12 at 40 GHz) and the tank capacitor |
 | rot_det | circuits/rot_det.sp | tapped squaring detector on a PTAT tail, level shift |
 | rot_cmp | circuits/rot_cmp.sp | hold, HBT preamplifier, latched comparator, output latch |
 | rot_bias | circuits/rot_bias.sp | npn reference from ibias, DAC references, PTAT branch |
 | rot_cal | rtl/rot_cal.sv | calibration controller and word mux |
+
+The core's leaf cells rot_cell, rot_dac and rot_sign are drawn by layout/rot_vm.py, one klayout.db script that reads their device sizes from the netlists (doc/rot_vm_layout.png). signoff/rot_vm.toml checks them with the kit's DRC, netgen LVS and a capacitance-only extraction, and holds the extracted core's gain at 40 GHz to a row of its own. The whole-circuit benches of signoff/rotator.toml still simulate the core's schematic, with each RF net's extracted wiring lumped to ground as its wire load, because the whole-circuit transient with the extracted cells did not finish in 40 CPU-minutes.
 
 ## Pins
 
@@ -66,17 +68,18 @@ The figures come from the `signoff run signoff/rotator.toml` that CI ran on a cl
 | det_en, sample, strobe, chk | in | detector enable, hold (1 tracks), comparator strobe, signal-check offset |
 | cmp | out | 1 when the live detector level is above the held one |
 
-The controller (rtl/rot_cal.sv) runs from a 500 MHz clock. After reset, or on a rising edge of cal_req held for at least two clock cycles, it holds the no-signal level, checks that the I-only level lies above it by a threshold (chk), holds the I-only level and tests the four trim bits from the top with the Q-only level. It then passes the pins to the DACs without a register and raises cal_done. With no tone it stops with trim 1000, switches the detector off, passes the pins and raises cal_fail.
+The controller (rtl/rot_cal.sv) runs from a 500 MHz clock. Each trim bit test lasts BIT_CYCLES cycles (8 in silicon, so the strobe comes 15 ns after a trim step); the whole-circuit bench runs it with 2 and a settle count of 4, which is harder. After reset, or on a rising edge of cal_req held for at least two clock cycles, it holds the no-signal level, checks that the I-only level lies above it by a threshold (chk), holds the I-only level and tests the four trim bits from the top with the Q-only level. It then passes the pins to the DACs without a register and raises cal_done. With no tone it stops with trim 1000, switches the detector off, passes the pins and raises cal_fail.
 
 ## Tools and commands
 
-The project needs `signoff`, the sign-off command installed on this machine: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. It also needs ngspice 45 with d_cosim, Icarus Verilog 13, the IHP SG13G2 kit under $PDK_ROOT, and Python 3 with numpy, pytest and matplotlib from PyPI. All packages asked for were served.
+The project needs `signoff`, the sign-off command installed on this machine: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. It also needs ngspice 45 with d_cosim, Icarus Verilog 13, the IHP SG13G2 kit under $PDK_ROOT, KLayout's Python module in $PYTHON_EXE, Magic and netgen (which signoff runs), and Python 3 with numpy, pytest and matplotlib from PyPI. All packages asked for were served.
 
 On a fresh machine:
 
 - `make sim` simulates the whole rotator at the typical corner (calibration and stepped states in transient, 64 states by .ac, .noise) and prints its table.
-- `make check` is the test command: unit tests of the measurements, the controller's sequence test in Icarus, then `signoff run signoff/rotator.toml` on the whole configuration, and the pending list. `.ci/run` installs what it needs and calls it.
-- `make blocks` runs the block benches of benches/blocks at the typical corner. They are design benches, not part of sign-off.
+- `make check` is the test command: unit tests of the measurements, the controller's sequence test in Icarus, the core's layout (`make layout`), then `signoff run signoff/rot_vm.toml` (the drawn core) and `signoff run signoff/rotator.toml` (every locked row), and the pending list. `.ci/run` installs what it needs and calls it.
+- `make layout` draws the core's leaf cells into build/layout/ (`make layout-picture` also renews doc/rot_vm_layout.png).
+- `make blocks` runs the block benches of benches/blocks at the typical corner, and `make crossings` at the crossings of the ranges that the locked corners leave out (fast and hot at the low supply, fast and cold at the low supply, slow and cold at the high supply, fast transistors with worst-case passives, slow transistors with best-case passives). They are design benches, not part of sign-off; benches/blocks/corner.py runs any of them at any named corner.
 
 ## Bench cost
 
@@ -99,4 +102,5 @@ In CI on 8 cores the rows took 16 minutes and the planted fault, which reruns th
 ## Documents
 
 - doc/design_review.rst: the faults found in the plan, their fixes and the runs that cover them.
+- doc/plan_revision.rst: the plan as revised after the first cut, and the chain as built.
 - doc/design_notes.rst: design failures met while building, with cause and fix.
