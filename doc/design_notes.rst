@@ -82,3 +82,167 @@ Core layout
 - **Off-grid devices.** Netlist lengths of 0.613, 0.781, 1.244 and 0.466 um and some origins were off the 5 nm grid. Sizes and positions are snapped to 5 nm, within the 1% that LVS allows.
 - **Latch-up spacing.** 32 um unit-source fingers lay more than 20 um from a tie. A tie column stands beside every NMOS, with a second one on devices over 15 um.
 - **Whole-circuit transient too slow with the extracted core.** Magic extracts each MOS finger as a device of its own, so the two DACs reached ngspice as 486 PSP instances instead of 166, and the states transient did not finish in 40 minutes. With the DAC's parallel fingers merged (74 devices, the same trim steps to five digits at tt) a time step still cost about 2.5 times the schematic's (1 ns power bench: 63 s against about 25 s), and the states transient at tt still did not finish in 40 CPU-minutes, nor did a 2 ps trapezoidal run. The whole-circuit benches therefore simulate the core's schematic with the extracted wiring of each RF net lumped to ground as its wire load (quad emitters 23 fF, cell inputs 17 to 18 fF, outputs 7 fF), and the extracted core is judged in its own configuration. The merge was taken out again.
+
+Crossed corners
+---------------
+
+Each block bench was run once, outside CI, at the four locked corners and at five crossings of the ranges: fast and hot at the low supply (fast_hot_low), fast and cold at the low supply (fast_cold_low), slow and cold at the high supply (slow_cold_high), fast transistors with worst-case resistors and capacitors (fast_passive_wcs) and slow transistors with best-case ones (slow_passive_bcs). `make crossings` repeats it; benches/blocks/corner.py names the model sections of each. Schematic figures, on the committed circuits.
+
+Input buffer and filter (inbuf_ppf block bench, with a stand-in for the cells):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain to the filter outputs
+     - Least Re(Zin) diff / common mode
+     - Quadrature error at 40 GHz
+     - Noise figure of the buffer and filter
+     - Largest VCE, follower / sink
+   * - tt
+     - -6.15 dB
+     - 18.9 / 4.9 ohm
+     - -0.62 deg
+     - 9.4 dB
+     - 1.32 / 1.49 V
+   * - slow_hot
+     - -6.40
+     - 21.5 / 6.7
+     - 0.26
+     - 10.4
+     - 1.33 / 1.40
+   * - slow_cold
+     - -6.00
+     - 24.9 / 6.3
+     - 0.53
+     - 9.7
+     - 1.30 / 1.46
+   * - fast_cold
+     - -6.28
+     - 19.5 / 4.3
+     - -0.24
+     - 8.6
+     - 1.34 / 1.53
+   * - fast_hot_low
+     - -6.47
+     - 15.2 / 3.7
+     - 0.00
+     - 9.1
+     - 1.33 / 1.52
+   * - fast_cold_low
+     - -6.34
+     - 20.0 / 4.4
+     - -0.24
+     - 8.6
+     - 1.34 / 1.53
+   * - slow_cold_high
+     - -5.94
+     - 24.5 / 6.2
+     - 0.53
+     - 9.6
+     - 1.30 / 1.46
+   * - fast_passive_wcs
+     - -5.84
+     - 15.7 / 3.9
+     - 0.37
+     - 8.7
+     - 1.28 / 1.49
+   * - slow_passive_bcs
+     - -6.55
+     - 22.6 / 6.0
+     - -0.11
+     - 10.1
+     - 1.36 / 1.49
+
+Sign shifter (sign block bench, 20 ps sign edges): the gate nodes stay between -0.030 V (slow_cold and slow_cold_high) and +1.28 V (fast_cold and slow_cold_high), so no driver sees more than 1.29 V; the drains stay under 1.15 V; a sign change takes 0.73 ns (fast_cold) to 1.23 ns (slow_hot).
+
+Modulator core (vm block bench: core and load driven in quadrature through 50 ohm a side; state gain average, RMS errors of the 64 states at trim 1000, the trim's ends and steps, the DAC's bit-4 drain, vbb above vcas, and the core's own stress at 0 dBm-equivalent drive):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain
+     - RMS phase / gain
+     - Trim ends
+     - Trim steps
+     - DAC drain
+     - vbb - vcas
+     - VCE / sg13_lv
+   * - tt
+     - 8.27 dB
+     - 0.54 deg / 0.10 dB
+     - -1.92 / +1.68 dB
+     - 0.236 to 0.245 dB
+     - 0.296 V
+     - 0.227 V
+     - 1.49 / 1.28 V
+   * - slow_hot
+     - 4.14
+     - 0.76 / 0.10
+     - -2.31 / +1.83
+     - 0.239 to 0.296
+     - 0.247
+     - 0.237
+     - 1.48 / 1.27
+   * - slow_cold
+     - 5.96
+     - 0.78 / 0.11
+     - -2.15 / +1.85
+     - 0.263 to 0.274
+     - 0.272
+     - 0.195
+     - 1.48 / 1.27
+   * - fast_cold
+     - 8.85
+     - 0.44 / 0.09
+     - -1.54 / +1.37
+     - 0.188 to 0.200
+     - 0.336
+     - 0.214
+     - 1.50 / 1.28
+   * - fast_hot_low
+     - 6.90
+     - 0.47 / 0.09
+     - -1.87 / +1.58
+     - 0.218 to 0.237
+     - 0.274
+     - 0.233
+     - 1.50 / 1.28
+   * - fast_cold_low
+     - 8.45
+     - 0.45 / 0.09
+     - -1.66 / +1.46
+     - 0.204 to 0.213
+     - 0.282
+     - 0.192
+     - 1.50 / 1.28
+   * - slow_cold_high
+     - 6.58
+     - 0.73 / 0.11
+     - -1.96 / +1.71
+     - 0.238 to 0.250
+     - 0.324
+     - 0.217
+     - 1.48 / 1.27
+   * - fast_passive_wcs
+     - 9.42
+     - 0.51 / 0.11
+     - -1.74 / +1.51
+     - 0.212 to 0.221
+     - 0.297
+     - 0.224
+     - 1.49 / 1.27
+   * - slow_passive_bcs
+     - 5.24
+     - 0.63 / 0.15
+     - -2.13 / +1.86
+     - 0.261 to 0.270
+     - 0.296
+     - 0.232
+     - 1.48 / 1.28
+
+Nothing stopped working at a crossing. The trim's largest step comes within 4 mdB of the 0.3 dB row at slow_hot, the tightest margin seen. The detector and comparator bench (detcmp) was not run at the crossings: its runs were stopped to give the sign-off run the cores.
+
+With 25 ohm stoppers the chain block bench had found +0.05 ohm of differential Re(Zin) at fast_hot_low and -0.18 ohm common mode at fast_passive_wcs, with the extracted core. 36 ohm stoppers mend both (see the input buffer notes).
+
