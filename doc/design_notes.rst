@@ -156,7 +156,7 @@ Input buffer and filter (inbuf_ppf block bench, with a stand-in for the cells):
 
 Sign shifter (sign block bench, 20 ps sign edges): the gate nodes stay between -0.030 V (slow_cold and slow_cold_high) and +1.28 V (fast_cold and slow_cold_high), so no driver sees more than 1.29 V; the drains stay under 1.15 V; a sign change takes 0.73 ns (fast_cold) to 1.23 ns (slow_hot).
 
-Modulator core (vm block bench: core and load driven in quadrature through 50 ohm a side; state gain average, RMS errors of the 64 states at trim 1000, the trim's ends and steps, the DAC's bit-4 drain, vbb above vcas, and the core's own stress at 0 dBm-equivalent drive):
+Modulator core (vm block bench: core and load driven in quadrature through 50 ohm a side; state gain average, RMS errors of the 64 states at trim 1000, the trim's ends and steps, the DAC's bit-4 drain, vbb above vcas, and the core's largest VCE and sg13_lv voltage with 0.5 V of drive EMF):
 
 .. list-table::
    :header-rows: 1
