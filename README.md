@@ -14,27 +14,27 @@ The 64 states are 5.625 degrees apart and the output phase falls by one step a s
 
 ## Results
 
-Schematic figures at the typical corner (tt, 2.5 V, 27 C) unless a corner is named. Each comes from the bench named in the first column, run by `signoff run signoff/rotator.toml` on this tree. Nothing here is extracted yet and the model is not built yet. Rows that are not met stand in `signoff/pending`.
+Figures from the `signoff run` of both configurations in a .ci/run on a clean clone of this tree (commit 19b927a of the circuits, 20 December 2026). The whole-circuit benches simulate every block as schematic transistors; the core's cells carry their extracted wiring as lumped wire loads. The drawn core itself is judged extracted in signoff/rot_vm.toml. Nothing comes from a model yet. Rows that are not met stand in `signoff/pending`.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | bench |
 |---|---|---|---|---|---|---|
-| average gain, after trim | at least -4 dB | 0.66 | -6.32 | -3.43 | 5.53 | states |
-| RMS phase error, after trim | at most 2.8 deg | 0.86 | 0.85 | 0.80 | 0.61 | states |
-| RMS gain error, after trim | at most 0.5 dB | 0.15 | 0.12 | 0.12 | 0.11 | states |
-| RMS phase / gain error at trim 1000 | | 0.60 / 0.12 | | | 0.46 / 0.09 | states |
-| trim code found | | 0111 | none (cal_fail) | none (cal_fail) | 0111 | states |
-| noise figure, highest-gain state | at most 13 dB | 16.4 | 21.1 | 17.1 | 12.3 | states (.noise) |
-| largest stepped-state phase error | at most 5.625 deg (2.8 at tt) | 1.11 | 0.89 | 0.59 | 0.47 | states (transient) |
-| detector decisions right, of 20 draws | every draw | 19 | 0 | 18 | 3 | detect |
-| detector margin, least to greatest | | 7.0 to 10.5 mV | 0.7 to 2.1 mV | 4.3 to 6.0 mV | -1.3 to 1.5 mV | detect |
-| input 1-dB compression | at least -15 dBm | -9.1 | | | | p1db |
-| supply power | at most 65 mW | 58.4 | | | | power |
-| largest npn13G2 VCE at 2.625 V | at most 1.6 V | 1.56 | 1.57 | 1.52 | 1.54 | stress |
-| largest sg13_lv terminal pair at 2.625 V | at most 1.3 V | 1.34 | 1.31 | 1.33 | 1.39 | stress |
-| least Re(Zin), 1 to 100 GHz | at least 0 ohm | 31.4 | 38.8 | 41.8 | 30.5 | stability |
+STATES_ROWS
+| detector decisions right, of 20 draws | every draw | 0 | 15 | 0 | 0 | detect |
+| detector margin, least to greatest | | -41.5 to 2.8 mV | 3.8 to 6.9 mV | -37.7 to 2.2 mV | -7.2 to 0.7 mV | detect |
+| I-only output for the -20 dBm tone | | 163 to 179 mV | 71 to 79 mV | 101 to 112 mV | 216 to 244 mV | detect |
+| input 1-dB compression | at least -15 dBm | -13.0 | | | | p1db |
+| supply power | at most 65 mW | 59.0 | | | | power |
+| largest npn13G2 VCE at 2.625 V | at most 1.6 V | 1.56 | 1.57 | 1.52 | 1.56 | stress |
+| largest sg13_lv terminal pair at 2.625 V | at most 1.3 V | 1.34 | 1.31 | 1.33 | 1.37 | stress |
+| least Re(Zin), 1 to 100 GHz | at least 0 ohm | 16.8 | 19.6 | 23.4 | 17.8 | stability |
+| trim steps, least to largest | 0.1 to 0.3 dB | 0.231 to 0.240 | 0.236 to 0.290 | 0.258 to 0.270 | 0.185 to 0.195 | trim |
+| trim ends against 1000 | at most -1.4 / at least +1.2 dB | -1.89 / +1.65 | -2.26 / +1.80 | -2.12 / +1.84 | -1.51 / +1.34 | trim |
+| no tone: cal_fail | 1 | 1 | | | | notone |
+| vbn loop: peaking / step overshoot | at most 1 dB / 10% | 0 / 1.2 | 0 / 2.7 | 0 / 2.0 | 0 / 0.4 | vbn_loop |
 | controller outputs unknown after reset | 0 | 0 | | | | logic (Icarus) |
+| extracted core gain at 40 GHz, I-only | at least 6 dB | | 8.43 (least of tt, slow_hot, fast_cold; most 11.80) | | | vm_core (rot_vm.toml) |
 
-The figures come from the `signoff run signoff/rotator.toml` that CI ran on a clean clone of this tree (schematic, every block as transistors). Compression and power are held at the typical corner only, and the reset test runs once. The detector margin is the smallest live-minus-held difference, taken in the right direction, ahead of the level decisions. At slow_hot and slow_cold the controller's signal check fails, so it stops with trim 1000 and cal_fail high, and the RF rows there are taken at trim 1000.
+Mismatch at tt (mismatch bench, draws 1 to 4; draw 5 lost its operating point and gave no figure): the trim covers each draw's I/Q imbalance with 1.61 to 1.69 dB to spare, and the 64 states at each draw's balance code give 0.76 to 1.59 deg and 0.12 to 0.24 dB RMS (0.76 to 1.71 deg at 1000). The detector margin is the smallest live-minus-held difference, taken in the right direction, ahead of the level decisions. Compression and power are held at the typical corner only, the no-tone check and the reset test run once.
 
 ## Blocks
 
