@@ -14,11 +14,11 @@ The 64 states are 5.625 degrees apart and the output phase falls by one step a s
 
 ## Results
 
-Figures from the `signoff run` of both configurations in a .ci/run on a clean clone of this tree (commit 19b927a of the circuits, 20 December 2026). The whole-circuit benches simulate every block as schematic transistors; the core's cells carry their extracted wiring as lumped wire loads. The drawn core itself is judged extracted in signoff/rot_vm.toml. Nothing comes from a model yet. Rows that are not met stand in `signoff/pending`.
+Figures from the `signoff run` of both configurations in a .ci/run on a clean clone of this tree (commit 19b927a; only the pending list, documents and the corner runner changed after it). The whole-circuit benches simulate every block as schematic transistors; the core's cells carry their extracted wiring as lumped wire loads. The drawn core itself is judged extracted in signoff/rot_vm.toml. Nothing comes from a model yet. Rows that are not met stand in `signoff/pending`.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | bench |
 |---|---|---|---|---|---|---|
-STATES_ROWS
+| average gain, RMS phase and gain after trim, noise figure, trim code found, stepped-state phase error | see signoff/pending | no figure | no figure | no figure | no figure | states |
 | detector decisions right, of 20 draws | every draw | 0 | 15 | 0 | 0 | detect |
 | detector margin, least to greatest | | -41.5 to 2.8 mV | 3.8 to 6.9 mV | -37.7 to 2.2 mV | -7.2 to 0.7 mV | detect |
 | I-only output for the -20 dBm tone | | 163 to 179 mV | 71 to 79 mV | 101 to 112 mV | 216 to 244 mV | detect |
@@ -33,6 +33,8 @@ STATES_ROWS
 | vbn loop: peaking / step overshoot | at most 1 dB / 10% | 0 / 1.2 | 0 / 2.7 | 0 / 2.0 | 0 / 0.4 | vbn_loop |
 | controller outputs unknown after reset | 0 | 0 | | | | logic (Icarus) |
 | extracted core gain at 40 GHz, I-only | at least 6 dB | | 8.43 (least of tt, slow_hot, fast_cold; most 11.80) | | | vm_core (rot_vm.toml) |
+
+The states bench gave no figure at any corner: its whole-circuit transient did not finish within its 3600 s limit, because with the chain's higher gain ngspice takes steps of about 0.35 ps instead of the 1 ps maximum (49 CPU-seconds a simulated ns on the first 4 ns at tt). The block benches give the chain's figures in the meantime (doc/design_notes.rst): 0.44 to 0.78 deg and 0.09 to 0.15 dB RMS at the balance code over the four corners and five crossings (vm block bench, core driven in quadrature), and a noise figure of 11.3 dB at tt and 14.5 dB at slow_hot with the extracted core (chain block bench).
 
 Mismatch at tt (mismatch bench, draws 1 to 4; draw 5 lost its operating point and gave no figure): the trim covers each draw's I/Q imbalance with 1.61 to 1.69 dB to spare, and the 64 states at each draw's balance code give 0.76 to 1.59 deg and 0.12 to 0.24 dB RMS (0.76 to 1.71 deg at 1000). The detector margin is the smallest live-minus-held difference, taken in the right direction, ahead of the level decisions. Compression and power are held at the typical corner only, the no-tone check and the reset test run once.
 
@@ -83,21 +85,20 @@ On a fresh machine:
 
 ## Bench cost
 
-CPU time of each bench at the typical corner, one ngspice thread each (`signoff sim`, schematic):
+CPU time of each bench in the sign-off run above, on 8 cores with the benches side by side (one ngspice thread each):
 
 | bench | what runs | CPU time |
 |---|---|---|
-| states | 60.5 ns transient with the controller in d_cosim, 128 .ac points, .noise | 13.5 min |
-| detect | two .ac of the whole rotator and a 55 ns transient of detector and comparator, per draw | about 1 min |
-| p1db | 16 transients of 0.75 ns | 1.9 min |
-| stress | 5.25 ns transient at 0 dBm, 314 devices scanned | 1.7 min |
-| power | 1 ns transient | 0.3 min |
-| stability | two .ac sweeps, 1 to 100 GHz | 0.1 min |
-| logic | reset test in Icarus | under 0.1 min |
+| states | 60.5 ns transient with the controller in d_cosim, then 145 .ac points and .noise | over 60 min a corner: the transient stopped at its 3600 s limit |
+| detect | two .ac of the whole rotator and a 55 ns transient of detector and comparator, per draw | about 1 to 2 min a draw, 80 draws |
+| mismatch | 17 .ac points and one or two 64-state .ac sweeps, per draw | about 3 min a draw, 5 draws |
+| stress | 5.25 ns transient at 0 dBm | about 3 to 5 min a corner |
+| p1db | 16 transients of 0.75 ns | about 3 min |
+| notone | 17 ns transient without a tone, 5 ps steps | about 1.5 min, and again for the planted fault |
+| trim, power, stability, vbn_loop, logic | .ac, short transients, Icarus | under 1 min each |
+| rot_vm.toml | layout, DRC, LVS, extraction, core gain | about 1.5 min |
 
-The states bench is over the plan's 10 minutes a corner. Most of it is the transient, 60 ns at a 1 ps step, of which 41 ns are reset and calibration. The detector needs about 12 ns from det_en before the first hold, which sets the bench's reset time and its settle count of four cycles, so the transient cannot be shortened much without a faster detector turn-on.
-
-In CI on 8 cores the rows took 16 minutes and the planted fault, which reruns the detect bench at every corner, 9 minutes. The whole of .ci/run, with its installs and the unit tests, took 26 minutes (1538 s), within the plan's aim of 30.
+The whole .ci/run took 3748 s (62 min) of wall time and spent well over the 150 CPU-minutes aimed at, most of it in the four states transients and the 80 detect draws. This stands in the pending list (ci-cpu-time).
 
 ## Documents
 
