@@ -69,6 +69,8 @@ Whole circuit and benches
 - **Mismatch run too slow.** Walking to the code of least RMS phase error took four 64-state sweeps a draw, 5.7 min at tt with the machine loaded. The trim search is now judged against the code that balances the Q-only gain against the I-only gain, from one 17-point sweep, and the 64 states are simulated at 1000 and at that code only.
 - **KLU lost the operating point of the extracted core.** KLU solved each .ac operating point of the schematic in about half the time, with the same gains to ten digits, but with the extracted cells the operating point at the bias reference failed and the .ac stopped. The sweeps are back on the default solver.
 - **vbn loop bench singular** with the buffer's AC-coupled outputs left open. The bench loads them with the filter, as in the rotator.
+- **Whole-circuit transient past its limit with the new chain.** The states transient ran into its 3600 s limit at every corner of the sign-off run. On its first 4 ns at tt ngspice took 10,908 steps (0.35 ps median, never more than 0.56 ps) against the 1 ps maximum, at about 18 ms a step, so the 60.5 ns run needs about 50 CPU-minutes where the first cut took 13.5. A spectrum of the output over those 4 ns shows only the 40 GHz tone and its harmonic, so no oscillation sets the steps; the larger swings of the higher-gain chain make the truncation-error control cut them. Not fixed: the rows of the states bench have no figure and stand in the pending list.
+- **A mismatch draw lost its operating point.** The fifth draw of the mismatch run at tt fell back to a transient operating point in the trim sweep and stopped on a time step. Not fixed.
 - **Stepped states settle in about 1 ns** (quad base RC of 1.6 kohm and 0.6 pF), so the whole-circuit bench holds each state 2 ns and measures the last 0.5 ns.
 - **Noise figure 16 dB at tt** against 13 dB. The cells carry three quarters of the output noise at the highest-gain state: the signal pairs, the quads of both cells, and the bleed cascodes of the weaker cell, whose noise enters the quad emitter node directly. The buffer's 5.4 dB loss ahead of the cells multiplies their share. Not fixed in the first cut; the row is pending.
 
