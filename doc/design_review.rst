@@ -161,7 +161,7 @@ The first cut was measured at every corner and its findings (F1 to F6) taken int
    * - 13
      - Loss alone cannot bring the noise figure to 13 dB: 117 of the noise factor's 129 at slow_hot comes from the cell bases onward.
      - fails noise_figure
-     - Noise budgeted block by block at slow_hot in the chain block bench. Degeneration at 0.72 of its first value, checked against compression (-11.8 dBm at tt on the p1db bench).
+     - Noise budgeted block by block at slow_hot in the chain block bench. Degeneration at 0.72 of its first value, checked against compression (-13.0 dBm at tt on the p1db bench of the sign-off run).
      - chain block bench (noise shares at slow_hot); states .noise at every corner. Still 13.7 dB at slow_hot (schematic), pending
    * - 14
      - The squarer's step for 0.2 dB peaks near 10 mV at tt while the HBT preamplifier pair carries 3 to 4 mV of offset sigma.
@@ -187,7 +187,7 @@ The first cut was measured at every corner and its findings (F1 to F6) taken int
      - With 2 to 2.5 dB of pins-to-bases loss the bit-4 pair compresses first, near -12.8 to -14.1 dBm at tt.
      - misses the -13 dBm target, threatens compression
      - Compression checked after each change of degeneration.
-     - p1db at tt (-11.8 dBm at 0.75 of the first degeneration)
+     - p1db at tt: -13.0 dBm in the sign-off run, with the degeneration at 0.72 of its first value
    * - T4
      - A trim that switches degeneration moves the Q path's base capacitance by about 6.5 fF, which behind a resonated load is about 4.9 deg of path phase across the trim range.
      - threatens rms_phase
