@@ -57,6 +57,7 @@ Detector, comparator and bias
 - **Comparator offset.** The kit draws the HBT area mismatch once an instance, 10% sigma whatever the size, so the preamplifier pair carries about 3.6 mV of offset. Sixteen separate devices a side cut it, but their Miller capacitance let the latch kick the held nodes, and every down decision failed. Four devices a side with a 240 fF hold settled too slowly through the hold switches. Both were reverted. One draw in twenty at tt still decides wrongly on the detect bench, and the row stays in the pending list.
 - **Offset storage behind coupling capacitors** (second attempt at the comparator offset, not kept). The latch inputs behind the storage capacitors float, so the strobe kicked them 0.15 to 0.26 V down and the cross-coupled pair decided instead of the input: 3 of 6 decisions wrong at tt without mismatch. A second gain stage between the capacitors and the latch sat at 0.2 to 0.3 V and stopped the latch.
 - **MOS preamplifier for the offset** (third attempt, not kept). A PMOS first stage of 80 by 0.5 um a side, four resistively loaded stages of about 43 in all, hold plates sampled to vss and a PMOS StrongARM latch reached 1.77 mV of offset sigma at the detector outputs (0.98 mV at the pair's gates; comparator offset bench, tt, seeds 1 to 20). One nominal draw decided right at tt, slow_hot and fast_cold and wrong at slow_cold (-1.64 mV), where the hold one cycle after the check kept 4 mV of residue. Its detect draw took 1.9 CPU-minutes against 1 for the present comparator, which CI cannot afford over 80 draws, and its whole-circuit calibration was never run, so the present comparator stays. Failures met on the way: `set rndseed` in .spiceinit does not seed the kit's agauss draws (`.option seed=N` in the deck does); the kit's 2 nm length mismatch is absolute, so matched pairs need L of 0.5 um or more; a one-piece shorting switch injected 0.2 mV of differential charge; an offset store that recovered from the check's saturation with an RC of 2 ns missed the hold window; 1.4 pF plates returned more charge after the check than a 43 uA follower sinks in a cycle.
+- **Shorter detect draw.** A detect timeline of 27 ns (first hold at 4 ns, the second pair of level decisions dropped) would have cut the draw's CPU by about half, but with the present comparator the nominal draw at tt then read its down decision wrong (margin -3.5 mV), so the 55 ns timeline stays.
 - **Comparator offset bench.** The present HBT preamplifier gives +4.59, +5.34, -1.41 and +1.03 mV in the first four seeds at tt (comparator offset bench), in line with the 3.6 mV sigma expected from the kit's 10% area mismatch. The 1 mV target is not met.
 - **vbn kicked by sign changes.** Sign shifters and other copies hang on vbn with no decoupling, and a sign change dipped vbn far enough to starve the vbn buffer. vbn now carries 2 pF.
 
