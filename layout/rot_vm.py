@@ -17,8 +17,9 @@ OUT = os.path.join(ROOT, "build", "layout")
 # LAYERS
 LAYERS = {"ACT": (1, 0), "POLY": (5, 0), "CONT": (6, 0), "PSD": (14, 0), "NSD": (7, 0), "NWELL": (31, 0),
           "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0), "V3": (49, 0),
-          "M4": (50, 0), "V4": (66, 0), "M5": (67, 0), "TV1": (125, 0), "TM1": (126, 0)}
-TEXT = {"M1": (8, 25), "M2": (10, 25), "M3": (30, 25), "M4": (50, 25), "M5": (67, 25)}
+          "M4": (50, 0), "V4": (66, 0), "M5": (67, 0), "TV1": (125, 0), "TM1": (126, 0), "TV2": (133, 0),
+          "TM2": (134, 0)}
+TEXT = {"M1": (8, 25), "M2": (10, 25), "M3": (30, 25), "M4": (50, 25), "M5": (67, 25), "TM2": (134, 25)}
 METALS = ["M1", "M2", "M3", "M4", "M5"]
 VIAS = {("M1", "M2"): "V1", ("M2", "M3"): "V2", ("M3", "M4"): "V3", ("M4", "M5"): "V4"}
 
@@ -393,12 +394,14 @@ class Block:
         # channels
         ends = {}
         self.levels = []
+        self.tracks = {}
         for number, pins in enumerate(channels):
             level = {}
             for index, track in enumerate(tracks[number]):
                 y = track_y[number] - index * PITCH
                 for net, (low, high) in track:
                     level[net] = level.get(net, []) + [y]
+                    self.tracks.setdefault(net, []).append((y, low, high))
                     canvas.rect("M3", low - PAD / 2, y - TRACK / 2, high + PAD / 2, y + TRACK / 2)
                     if net in spine_x:
                         canvas.via(spine_x[net], y, "M3", spine_metal[net])
@@ -411,9 +414,11 @@ class Block:
             self.levels.append(level)
 
         # spines
+        self.spines = {}
         for net, ys in ends.items():
             x = spine_x[net]
             canvas.rect(spine_metal[net], x - TRACK / 2, min(ys) - PAD / 2, x + TRACK / 2, max(ys) + PAD / 2)
+            self.spines[net] = (spine_metal[net], x, min(ys), max(ys))
 
         # port labels
         for net in self.ports:
@@ -641,7 +646,8 @@ def rot_cell(layout, kit):
               + parts.npn("xc0") + [cmim("xdn", False, False)], gap=1.0)
 
     block.row([kit.ptap("vss", 40.0)])
-    return block.build()
+    block.build()
+    return block
 
 
 # ROT_SIGN
@@ -668,7 +674,8 @@ def rot_sign(layout, kit):
                cmim("xgb", True, False), cmim("xgd", True, False), cmim("xken", True, True)], gap=1.0)
 
     block.row([kit.ptap("vss", 20.0)])
-    return block.build()
+    block.build()
+    return block
 
 
 # ROT_DAC
@@ -700,28 +707,314 @@ def rot_dac(layout, kit):
     block.row([mos(name) for name in ("xmn", "xmn0", "xmn1", "xmn2", "xmn3", "xsn0", "xsn1", "xsn2", "xsn3")], gap=1.0)
 
     block.row([kit.ptap("vss", 60.0)])
-    return block.build()
+    block.build()
+    return block
+
+
+# ROT_VM BIAS
+def rot_bias(layout, kit):
+    parts = Parts(kit, "rot_vm")
+    rppd, cmim, npn = parts.rppd, parts.cmim, parts.npn
+    block = Block(layout, "rot_vm_bias", ["vdd", "vss", "vcas", "vbb", "vbl"])
+
+    # decoupling of the three bias nodes
+    block.row([cmim("xcc", False, False), cmim("xcra", False, False), cmim("xcb", False, False)], gap=1.0)
+
+    # cascode base, shunt regulator and pair base resistors
+    block.row([rppd("xrc1", "vdd"), rppd("xrc2", "nc"), rppd("xru", "vdd"), rppd("xrcs", "vbb"), rppd("xra", "vbb"),
+               rppd("xrfix", "efix"), rppd("xrb1", "vdd"), rppd("xrb2", "nb")], gap=1.5)
+
+    block.row(npn("xqc") + npn("xqs") + npn("xqfix") + npn("xqb"))
+    block.row([kit.ptap("vss", 30.0)])
+    block.build()
+    return block
 
 
 # ROT_VM
-def rot_vm(layout, cells):
-    """Placement of the two paths, the Q path mirrored about the output axis; not wired."""
+class Channel:
+    """Horizontal Metal3 tracks, one a net (a net of the Q path shares its I twin's), joined by Metal4
+    verticals to targets above and below. Tracks are ordered so that no vertical crosses another."""
+
+    def __init__(self, name):
+        self.name = name
+        self.pins = []
+        self.twins = {}  # Q net: I net on the same track
+        self.widths = {}
+
+    def add(self, net, x, target=None, via=True, up=True, width=TRACK):
+        pin = {"net": net, "x": snap(x), "target": target, "via": via, "up": up, "width": width}
+        self.pins.append(pin)
+        return pin
+
+    def order(self):
+        nets = []
+        for pin in self.pins:
+            net = self.twins.get(pin["net"], pin["net"])
+            if net not in nets:
+                nets.append(net)
+        above = {net: set() for net in nets}  # net: nets whose track must lie below it
+        for first in self.pins:
+            for second in self.pins:
+                one, two = (self.twins.get(pin["net"], pin["net"]) for pin in (first, second))
+                if first["net"] == second["net"]:
+                    continue
+                if abs(first["x"] - second["x"]) >= (first["width"] + second["width"]) / 2 + 0.25:
+                    continue
+                if first["up"] == second["up"] or one == two:
+                    raise RuntimeError("%s: %s and %s meet at x=%.2f" % (self.name, first["net"], second["net"], first["x"]))
+                if first["up"]:
+                    above[one].add(two)
+        ordered = []
+        while above:
+            free = [net for net in above if not any(net in below for below in above.values())]
+            if not free:
+                raise RuntimeError("%s: verticals cross in a cycle" % self.name)
+            ordered.append(free[0])
+            del above[free[0]]
+        return ordered
+
+    def place(self, edge, downward):
+        """Track heights from the edge, downward or upward; returns the far edge of the channel."""
+        ordered = self.order()
+        if not downward:
+            ordered = ordered[::-1]
+        self.track_y = {}
+        y = edge
+        for net in ordered:
+            width = self.widths.get(net, TRACK)
+            y += -(MARGIN / 2 + width / 2) if downward else MARGIN / 2 + width / 2
+            self.track_y[net] = snap(y)
+            y += -(width / 2 + MARGIN / 2) if downward else width / 2 + MARGIN / 2
+        for net, twin in self.twins.items():
+            self.track_y[net] = self.track_y[twin]
+        return snap(y - MARGIN / 2 if downward else y + MARGIN / 2)
+
+    def draw(self, canvas, verticals):
+        spans = {}
+        for pin in self.pins:
+            low, high = spans.get(pin["net"], (pin["x"], pin["x"]))
+            spans[pin["net"]] = (min(low, pin["x"]), max(high, pin["x"]))
+        for net, (low, high) in spans.items():
+            width = self.widths.get(self.twins.get(net, net), TRACK)
+            y = self.track_y[net]
+            canvas.rect("M3", low - PAD / 2, y - width / 2, high + PAD / 2, y + width / 2)
+        for pin in self.pins:
+            y, target = self.track_y[pin["net"]], pin["target"]
+            canvas.square("V3", pin["x"], y, VIA)
+            if target is None:
+                continue
+            sign = 1 if target > y else -1
+            end = target + sign * (PAD / 2 if pin["via"] else 0.0)
+            canvas.rect("M4", pin["x"] - pin["width"] / 2, y - sign * PAD / 2, pin["x"] + pin["width"] / 2, end)
+            verticals.append((pin["net"], pin["x"], pin["width"], min(y, end), max(y, end)))
+            if pin["via"]:
+                canvas.square("V3", pin["x"], target, VIA)
+
+
+def check_verticals(verticals):
+    """Metal4 verticals of different nets must keep their spacing where their heights overlap."""
+    for index, (net, x, width, low, high) in enumerate(verticals):
+        for other, x2, width2, low2, high2 in verticals[index + 1:]:
+            if net != other and abs(x - x2) < (width + width2) / 2 + 0.25 and min(high, high2) > max(low, low2):
+                raise RuntimeError("verticals of %s and %s meet at x=%.2f" % (net, other, x))
+
+
+def stack_to_top(canvas, x, y):
+    """Via stack from Metal3 to TopMetal2."""
+    canvas.via(x, y, "M3", "M5")
+    canvas.square("M5", x, y, 0.70)
+    canvas.square("TV1", x, y, 0.42)
+    canvas.square("TM1", x, y, 1.90)
+    canvas.square("TV2", x, y, 0.90)
+    canvas.square("TM2", x, y, 2.00)
+
+
+def rot_vm(layout, blocks):
     top = layout.create_cell("rot_vm")
-    cell, sign, dac = (cells[name] for name in ("rot_cell", "rot_sign", "rot_dac"))
-    gap = 4000
+    canvas = Canvas(layout, top)
+    cell, sign, dac, bias = (blocks[name] for name in ("rot_cell", "rot_sign", "rot_dac", "rot_bias"))
+    boxes = {name: block.cell.dbbox() for name, block in blocks.items()}
+    verticals = []
 
-    def shift(child, right, upper):
-        bbox = child.bbox()
-        return db.Trans(right - bbox.right, upper - bbox.top)
+    # Placement of the I path, x < 0; the Q path is its mirror image about x = 0.
+    axis = 4.0   # room for the tail verticals of both paths between the cells
+    side = 4.0   # between sign shifter and cell, for the vdd feed
+    cell_x, cell_y = -axis - boxes["rot_cell"].right, -boxes["rot_cell"].top
+    sign_x = cell_x + boxes["rot_cell"].left - side - boxes["rot_sign"].right
+    sign_y = -boxes["rot_sign"].top
+    dac_x = -axis - boxes["rot_dac"].right
+    gap_x = cell_x + boxes["rot_cell"].left - side / 2
 
-    places = [(cell, shift(cell, -gap // 2, 0))]
-    places.append((sign, shift(sign, -gap // 2 - cell.bbox().width() - gap, 0)))
-    places.append((dac, shift(dac, -gap // 2, -cell.bbox().height() - gap)))
-    for child, trans in places:
-        top.insert(db.CellInstArray(child.cell_index(), trans))
-        top.insert(db.CellInstArray(child.cell_index(), db.Trans(db.Trans.M90) * trans))
+    def names(path):
+        letter = path.lower()
+        table = {"tail%d" % bit: "t%s%d" % (letter, bit) for bit in range(5)}
+        table.update({"bleed%d" % bit: "b%s%d" % (letter, bit) for bit in range(5)})
+        table.update({"sgnp": "s%sp" % letter, "sgnn": "s%sn" % letter})
+        return table
+
+    def track(block, net, index=0):
+        return block.tracks[net][index]
+
+    # PAIRS: each I-path connection and its mirror image on the Q path
+    def both(channel, net, x, target=None, via=True, up=True, width=TRACK):
+        first, second = names("I").get(net, net), names("Q").get(net, net)
+        channel.add(first, x, target, via, up, width)
+        channel.add(second, -x, target, via, up, width)
+        if first != second:
+            channel.twins[second] = first
+
+    # MID CHANNEL: cell above, DAC below
+    middle = Channel("middle channel")
+    middle.widths.update({"vdd": 2.0, "vss": 2.0, "vddd": 2.0})
+    cell_bottom = snap(cell_y + boxes["rot_cell"].bottom)
+    tails = {4: -1.0, 3: -1.8, 2: -2.6}
+    for bit, x in tails.items():
+        both(middle, "tail%d" % bit, x, cell_bottom, via=False)
+    both(middle, "vdd", gap_x, cell_bottom, via=False, width=1.0)
+    for net in ("tail1", "tail0", "bleed4", "bleed3", "bleed2", "bleed1", "bleed0", "vss"):
+        y, low, _ = track(cell, net)
+        both(middle, net, cell_x + low, cell_y + y)
+    y, low, _ = track(cell, "vdd")
+    both(middle, "vdd", cell_x + low, cell_y + y)
+    downs = []
+    for net in ["tail%d" % bit for bit in range(5)] + ["bleed%d" % bit for bit in range(5)] + ["vss"]:
+        downs.append((net, net, cell))
+    for bit in range(4):
+        downs.append(("vddd" if bit == 3 else "vss", "t%d" % bit, None))  # the I DAC's trim is fixed at 1000
+    pins = []
+    for net, port, _ in downs:
+        _, x, _, high = dac.spines[port]
+        if port.startswith("t") and not port.startswith("tail"):
+            pins.append((middle.add(net, dac_x + x, None, via=False, up=False), high))
+            continue
+        first = names("I").get(net, net)
+        pin = middle.add(first, dac_x + x, None, via=False, up=False)
+        twin = middle.add(names("Q").get(net, net), -(dac_x + x), None, via=False, up=False)
+        if twin["net"] != first:
+            middle.twins[twin["net"]] = first
+        pins += [(pin, high), (twin, high)]
+    vddd_x = dac_x + 50.0
+    vddd_pins = [middle.add("vddd", vddd_x, None, up=False), middle.add("vddd", -vddd_x, None, up=False)]
+    middle_bottom = middle.place(cell_bottom - MARGIN, downward=True)
+
+    dac_y = min(middle_bottom, sign_y + boxes["rot_sign"].bottom) - 1.5 - boxes["rot_dac"].top
+    dac_y = snap(dac_y)
+    for pin, high in pins:
+        pin["target"] = dac_y + high
+    vddd_y = dac_y + track(dac, "vddd")[0]
+    for pin in vddd_pins:
+        pin["target"] = vddd_y
+    middle.draw(canvas, verticals)
+
+    # BIAS BLOCK AND TOP CHANNEL: cells and sign shifters below, bias block above
+    upper = Channel("top channel")
+    upper.widths.update({"vdd": 2.0, "vss": 2.0})
+    for bit, x in tails.items():
+        both(upper, "tail%d" % bit, x, cell_bottom, via=False, up=False)
+        y, low, high = track(cell, "tail%d" % bit)
+        both(upper, "tail%d" % bit, cell_x + (low if bit == 2 else high), cell_y + y, up=False)
+    both(upper, "vdd", gap_x, cell_bottom, via=False, up=False, width=1.0)
+    for net in ("sgnp", "sgnn", "vcas", "vbb"):
+        _, x, low, high = cell.spines[net]
+        both(upper, net, cell_x + x, cell_y + high, via=False, up=False)
+    y, low, high = track(sign, "sgnp")
+    both(upper, "sgnp", sign_x + low, sign_y + y, up=False)
+    y, low, high = track(sign, "sgnn")
+    both(upper, "sgnn", sign_x + high, sign_y + y, up=False)
+    y, low, high = track(sign, "vdd")
+    both(upper, "vdd", sign_x + low, sign_y + y, up=False)
+    for net in ("vbn", "vss"):
+        _, x, low, high = sign.spines[net]
+        both(upper, net, sign_x + x, sign_y + high, via=False, up=False)
+    bias_pins = []
+    for net in ("vdd", "vss", "vcas", "vbb"):
+        if net in bias.spines:
+            _, x, low, high = bias.spines[net]
+            bias_pins.append((upper.add(net, x, None, via=False), low))
+        else:
+            y, low, high = track(bias, net)
+            bias_pins.append((upper.add(net, high, None), y))
+    upper_top = upper.place(0.0 + MARGIN, downward=False)
+    bias_x = 0.0
+    bias_y = snap(upper_top + MARGIN - boxes["rot_bias"].bottom)
+    for pin, y in bias_pins:
+        pin["x"] = snap(pin["x"] + bias_x)
+        pin["target"] = bias_y + y
+    upper.draw(canvas, verticals)
+
+    # SIGN SHIFTER TO DAC: vddd, and vss onto the DAC's upper ground track
+    y, low, high = track(sign, "vddd")
+    x = sign_x + low + 2.0
+    for mirror in (1, -1):
+        canvas.rect("M4", mirror * x - TRACK / 2, vddd_y - PAD / 2, mirror * x + TRACK / 2, sign_y + y + PAD / 2)
+        canvas.square("V3", mirror * x, vddd_y, VIA)
+        canvas.square("V3", mirror * x, sign_y + y, VIA)
+        verticals.append(("vddd", mirror * x, TRACK, vddd_y, sign_y + y))
+    _, x, low, high = sign.spines["vss"]
+    ground = dac_y + track(dac, "vss")[0]
+    x = sign_x + x
+    for mirror in (1, -1):
+        canvas.rect("M4", mirror * x - TRACK / 2, ground - PAD / 2, mirror * x + TRACK / 2, sign_y + low)
+        canvas.square("V3", mirror * x, ground, VIA)
+        verticals.append(("vss", mirror * x, TRACK, ground, sign_y + low))
+
+    # ground strap under the DACs
+    _, x, low, high = dac.spines["vss"]
+    strap = snap(dac_y + boxes["rot_dac"].bottom - 2.5)
+    x = dac_x + x
+    left = dac_x + boxes["rot_dac"].left
+    canvas.rect("M3", left, strap - 1.5, -left, strap + 1.5)
+    for mirror in (1, -1):
+        canvas.rect("M4", mirror * x - TRACK / 2, strap - PAD / 2, mirror * x + TRACK / 2, dac_y + low)
+        canvas.square("V3", mirror * x, strap, VIA)
+    check_verticals(verticals)
+
+    # OUTPUTS
+    # Each output leaves its quad channel through a stack to TopMetal2, the layer furthest from the
+    # substrate and the cell's wiring. outn's stacks lie nearer the axis, so its bends are longer by the
+    # difference and both outputs carry the same length of wire.
+    output_y = cell_y + track(cell, "outp")[0]
+    outp_x = cell_x + track(cell, "outp")[2] - 0.75
+    outn_x = cell_x + track(cell, "outn")[1] + 1.15
+    rise = 5.0
+    fall = -(rise + abs(outp_x) - abs(outn_x))
+    for x, offset in ((outp_x, rise), (outn_x, fall)):
+        for mirror in (1, -1):
+            stack_to_top(canvas, mirror * x, output_y)
+            canvas.rect("TM2", mirror * x - 1.0, output_y, mirror * x + 1.0, output_y + offset)
+        canvas.rect("TM2", x - 1.0, output_y + offset - 1.0, -x + 1.0, output_y + offset + 1.0)
+
+    # INSTANCES
+    for block, x, y in ((cell, cell_x, cell_y), (sign, sign_x, sign_y), (dac, dac_x, dac_y)):
+        for mirror in (False, True):
+            trans = db.DCplxTrans(1.0, 180.0 if mirror else 0.0, mirror, -x if mirror else x, y)
+            top.insert(db.DCellInstArray(block.cell.cell_index(), trans))
+    top.insert(db.DCellInstArray(bias.cell.cell_index(), db.DCplxTrans(bias_x, bias_y)))
+
+    # PORT LABELS
+    labels = [("outp", "TM2", 0.0, output_y + rise), ("outn", "TM2", 0.0, output_y + fall),
+              ("vbn", "M3", 0.0, upper.track_y["vbn"]), ("vdd", "M3", 0.0, upper.track_y["vdd"]),
+              ("vss", "M3", 0.0, strap), ("vddd", "M3", 0.0, middle.track_y["vddd"])]
+    y, low, high = track(bias, "vbl") if "vbl" not in bias.spines else (bias.spines["vbl"][3], bias.spines["vbl"][1], 0)
+    labels.append(("vbl", "M4" if "vbl" in bias.spines else "M3", bias_x + low, bias_y + y))
+    for path, mirror in (("i", 1), ("q", -1)):
+        for port, net in (("%sp" % path, "rfp"), ("%sn" % path, "rfn")):
+            _, x, low, high = cell.spines[net]
+            labels.append((port, "M5", mirror * (cell_x + x), cell_y + high))
+        y, low, high = track(sign, "sgn")
+        labels.append(("%ssgn" % path, "M3", mirror * (sign_x + low), sign_y + y))
+        for bit in range(5):
+            _, x, low, high = dac.spines["m%d" % bit]
+            labels.append(("%sm%d" % (path, bit), "M4", mirror * (dac_x + x), dac_y + high))
+        _, x, low, high = dac.spines["iref"]
+        labels.append(("iref_%s" % path, "M4", mirror * (dac_x + x), dac_y + high))
+    for bit in range(4):
+        _, x, low, high = dac.spines["t%d" % bit]
+        labels.append(("trim%d" % bit, "M4", -(dac_x + x), dac_y + high))
+    for net, layer, x, y in labels:
+        canvas.square(layer, x, y, 2.0 if layer == "TM2" else PAD)
+        canvas.label(layer, net, x, y)
     return top
-
 
 def picture(layout, cell, path):
     import klayout.lay as lay
@@ -752,11 +1045,11 @@ def main():
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
     kit = Kit(layout)
-    cells = {}
-    for builder in (rot_cell, rot_sign, rot_dac):
-        cells[builder.__name__] = builder(layout, kit)
-        print("wrote", write(cells[builder.__name__], layout))
-    assembly = rot_vm(layout, cells)
+    blocks = {}
+    for builder in (rot_cell, rot_sign, rot_dac, rot_bias):
+        blocks[builder.__name__] = builder(layout, kit)
+        print("wrote", write(blocks[builder.__name__].cell, layout))
+    assembly = rot_vm(layout, blocks)
     print("wrote", write(assembly, layout))
     if "--picture" in sys.argv:
         picture(layout, assembly, os.path.join(ROOT, "doc", "rot_vm_layout.png"))
