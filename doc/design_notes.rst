@@ -85,6 +85,30 @@ Core layout
 - **Off-grid devices.** Netlist lengths of 0.613, 0.781, 1.244 and 0.466 um and some origins were off the 5 nm grid. Sizes and positions are snapped to 5 nm, within the 1% that LVS allows.
 - **Latch-up spacing.** 32 um unit-source fingers lay more than 20 um from a tie. A tie column stands beside every NMOS, with a second one on devices over 15 um.
 - **Whole-circuit transient too slow with the extracted core.** Magic extracts each MOS finger as a device of its own, so the two DACs reached ngspice as 486 PSP instances instead of 166, and the states transient did not finish in 40 minutes. With the DAC's parallel fingers merged (74 devices, the same trim steps to five digits at tt) a time step still cost about 2.5 times the schematic's (1 ns power bench: 63 s against about 25 s), and the states transient at tt still did not finish in 40 CPU-minutes, nor did a 2 ps trapezoidal run. The whole-circuit benches therefore simulate the core's schematic with the extracted wiring of each RF net lumped to ground as its wire load (quad emitters 23 fF, cell inputs 17 to 18 fF, outputs 7 fF), and the extracted core is judged in its own configuration. The merge was taken out again.
+- **Assembly.** The rot_vm level is drawn and wired, with the Q path the mirror image of the I path about the output axis. A channel under the cells takes each cell's ten tail and bleed nets down to its DAC's Metal4 spines. A channel over the cells carries the sign nets from each sign shifter to its cell, the three upper tail nets to verticals between the two cells, and vcas, vbb, vbn, vdd and vss to both paths. The level's own bias devices form one block (rot_vm_bias) on the axis above that channel. Supplies run on 2 um tracks in both channels and on a 3 um ground strap under the DACs. The I DAC's trim inputs hold the word 1000 (t3 on vddd, the others on vss).
+- **Outputs joined on TopMetal2.** Each output leaves its quad channel through a via stack at the quad end nearest the axis and crosses to the other cell on a 2 um TopMetal2 line, the layer furthest from the substrate and the cells' wiring. The outn stacks lie 7.5 um nearer the axis than the outp stacks, so outn's bends are longer by that much and both outputs carry the same length of wire. The two lines run 15.5 um apart. outp's line passes outn's stacks at the 2 um TopMetal2 spacing and runs 4 um beside outn's quad track, which brings the coupling between the outputs to 0.70 fF against 0.09 fF in the two cells alone. Moving the line further out would cost more wire to ground on both outputs than it saves in coupling.
+- **Output wiring costs 0.9 dB at slow_hot.** The join adds 9.3 fF to each output, which detunes the load. The same slow_hot deck with that wiring cancelled by negative capacitors gave 8.36 dB instead of 7.50 dB (ngspice run outside signoff). The wiring is already close to the shortest that the mirrored cells allow, because each outp stack lies 49 um from the axis. The load's tuning could take it up. The whole-circuit benches do not carry it yet (pending list).
+- **I DAC's trim on the wrong rail.** The first LVS of the assembly found vddd short of two NMOS gates and one PMOS gate, which vss had instead. All four trim inputs of the I DAC had been tied to vss, but the schematic holds the I path at trim 1000 with t3 on vddd. t3 now goes to the vddd track of the lower channel.
+
+Extracted assembly (signoff/rot_vm.toml, sign-off run of this tree: DRC without violation, LVS with 305 devices and 29 ports matched):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted
+     - Cells alone
+   * - outp / outn
+     - 22.75 / 22.68 fF
+     - 13.48 / 13.38 fF
+   * - ip / in, and qp / qn
+     - 18.27 / 16.65 fF
+     - 18.11 / 16.62 fF
+   * - quad emitters xa / xb, each cell
+     - 22.88 / 23.18 fF
+     - 22.59 / 22.93 fF
+
+The core gain row now simulates the extracted assembly, bias devices included: 11.92 dB at tt, 7.50 dB at slow_hot and 12.82 dB at fast_cold, against 8.43 to 11.80 dB with the extracted cells and the schematic's bias.
 
 Crossed corners
 ---------------

@@ -837,7 +837,7 @@ def rot_vm(layout, blocks):
     verticals = []
 
     # Placement of the I path, x < 0; the Q path is its mirror image about x = 0.
-    axis = 4.0   # room for the tail verticals of both paths between the cells
+    axis = 3.0   # room for the tail verticals of both paths between the cells
     side = 4.0   # between sign shifter and cell, for the vdd feed
     cell_x, cell_y = -axis - boxes["rot_cell"].right, -boxes["rot_cell"].top
     sign_x = cell_x + boxes["rot_cell"].left - side - boxes["rot_sign"].right
@@ -867,7 +867,7 @@ def rot_vm(layout, blocks):
     middle = Channel("middle channel")
     middle.widths.update({"vdd": 2.0, "vss": 2.0, "vddd": 2.0})
     cell_bottom = snap(cell_y + boxes["rot_cell"].bottom)
-    tails = {4: -1.0, 3: -1.8, 2: -2.6}
+    tails = {4: -0.6, 3: -1.3, 2: -2.0}
     for bit, x in tails.items():
         both(middle, "tail%d" % bit, x, cell_bottom, via=False)
     both(middle, "vdd", gap_x, cell_bottom, via=False, width=1.0)
@@ -876,17 +876,13 @@ def rot_vm(layout, blocks):
         both(middle, net, cell_x + low, cell_y + y)
     y, low, _ = track(cell, "vdd")
     both(middle, "vdd", cell_x + low, cell_y + y)
-    downs = []
-    for net in ["tail%d" % bit for bit in range(5)] + ["bleed%d" % bit for bit in range(5)] + ["vss"]:
-        downs.append((net, net, cell))
-    for bit in range(4):
-        downs.append(("vddd" if bit == 3 else "vss", "t%d" % bit, None))  # the I DAC's trim is fixed at 1000
     pins = []
-    for net, port, _ in downs:
-        _, x, _, high = dac.spines[port]
-        if port.startswith("t") and not port.startswith("tail"):
-            pins.append((middle.add(net, dac_x + x, None, via=False, up=False), high))
-            continue
+    for bit in range(4):
+        _, x, _, high = dac.spines["t%d" % bit]
+        net = "vddd" if bit == 3 else "vss"  # the I DAC's trim is fixed at 1000
+        pins.append((middle.add(net, dac_x + x, None, via=False, up=False), high))
+    for net in ["tail%d" % bit for bit in range(5)] + ["bleed%d" % bit for bit in range(5)] + ["vss"]:
+        _, x, _, high = dac.spines[net]
         first = names("I").get(net, net)
         pin = middle.add(first, dac_x + x, None, via=False, up=False)
         twin = middle.add(names("Q").get(net, net), -(dac_x + x), None, via=False, up=False)
@@ -976,7 +972,7 @@ def rot_vm(layout, blocks):
     output_y = cell_y + track(cell, "outp")[0]
     outp_x = cell_x + track(cell, "outp")[2] - 0.75
     outn_x = cell_x + track(cell, "outn")[1] + 1.15
-    rise = 5.0
+    rise = 4.0
     fall = -(rise + abs(outp_x) - abs(outn_x))
     for x, offset in ((outp_x, rise), (outn_x, fall)):
         for mirror in (1, -1):
@@ -995,8 +991,8 @@ def rot_vm(layout, blocks):
     labels = [("outp", "TM2", 0.0, output_y + rise), ("outn", "TM2", 0.0, output_y + fall),
               ("vbn", "M3", 0.0, upper.track_y["vbn"]), ("vdd", "M3", 0.0, upper.track_y["vdd"]),
               ("vss", "M3", 0.0, strap), ("vddd", "M3", 0.0, middle.track_y["vddd"])]
-    y, low, high = track(bias, "vbl") if "vbl" not in bias.spines else (bias.spines["vbl"][3], bias.spines["vbl"][1], 0)
-    labels.append(("vbl", "M4" if "vbl" in bias.spines else "M3", bias_x + low, bias_y + y))
+    _, x, low, high = bias.spines["vbl"]
+    labels.append(("vbl", "M4", bias_x + x, bias_y + high))
     for path, mirror in (("i", 1), ("q", -1)):
         for port, net in (("%sp" % path, "rfp"), ("%sn" % path, "rfn")):
             _, x, low, high = cell.spines[net]

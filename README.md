@@ -32,7 +32,7 @@ Figures from the `signoff run` of both configurations in a .ci/run on a clean cl
 | no tone: cal_fail | 1 | 1 | | | | notone |
 | vbn loop: peaking / step overshoot | at most 1 dB / 10% | 0 / 1.2 | 0 / 2.7 | 0 / 2.0 | 0 / 0.4 | vbn_loop |
 | controller outputs unknown after reset | 0 | 0 | | | | logic (Icarus) |
-| extracted core gain at 40 GHz, I-only | at least 6 dB | | 8.43 (least of tt, slow_hot, fast_cold; most 11.80) | | | vm_core (rot_vm.toml) |
+| extracted core gain at 40 GHz, I-only | at least 6 dB | | 7.50 (least of tt, slow_hot, fast_cold; most 12.82) | | | vm_core (rot_vm.toml) |
 
 The states bench gave no figure at any corner: its whole-circuit transient did not finish within its 3600 s limit, because with the chain's higher gain ngspice takes steps of about 0.35 ps instead of the 1 ps maximum (49 CPU-seconds a simulated ns on the first 4 ns at tt). The block benches give the chain's figures in the meantime (doc/design_notes.rst): 0.44 to 0.78 deg and 0.09 to 0.15 dB RMS at the balance code over the four corners and five crossings (vm block bench, core driven in quadrature), and a noise figure of 11.3 dB at tt and 14.5 dB at slow_hot with the extracted core (chain block bench).
 
@@ -55,7 +55,7 @@ Mismatch at tt (mismatch bench, draws 1 to 4; draw 5 lost its operating point an
 | rot_bias | circuits/rot_bias.sp | npn reference from ibias, DAC references, PTAT branch |
 | rot_cal | rtl/rot_cal.sv | calibration controller and word mux |
 
-The core's leaf cells rot_cell, rot_dac and rot_sign are drawn by layout/rot_vm.py, one klayout.db script that reads their device sizes from the netlists (doc/rot_vm_layout.png). signoff/rot_vm.toml checks them with the kit's DRC, netgen LVS and a capacitance-only extraction, and holds the extracted core's gain at 40 GHz to a row of its own. The whole-circuit benches of signoff/rotator.toml still simulate the core's schematic, with each RF net's extracted wiring lumped to ground as its wire load, because the whole-circuit transient with the extracted cells did not finish in 40 CPU-minutes.
+The core is drawn by layout/rot_vm.py, one klayout.db script that reads the device sizes from the netlists and draws the leaf cells rot_cell, rot_dac and rot_sign and the wired rot_vm level with its bias devices (doc/rot_vm_layout.png). signoff/rot_vm.toml checks all four with the kit's DRC, netgen LVS and a capacitance-only extraction, and holds the extracted core's gain at 40 GHz to a row of its own. The whole-circuit benches of signoff/rotator.toml still simulate the core's schematic, with each RF net's extracted wiring lumped to ground as its wire load, because the whole-circuit transient with the extracted cells did not finish in 40 CPU-minutes.
 
 ## Pins
 
@@ -80,7 +80,7 @@ On a fresh machine:
 
 - `make sim` simulates the whole rotator at the typical corner (calibration and stepped states in transient, 64 states by .ac, .noise) and prints its table.
 - `make check` is the test command: unit tests of the measurements, the controller's sequence test in Icarus, the core's layout (`make layout`), then `signoff run signoff/rot_vm.toml` (the drawn core) and `signoff run signoff/rotator.toml` (every locked row), and the pending list. `.ci/run` installs what it needs and calls it.
-- `make layout` draws the core's leaf cells into build/layout/ (`make layout-picture` also renews doc/rot_vm_layout.png).
+- `make layout` draws the core into build/layout/ (`make layout-picture` also renews doc/rot_vm_layout.png).
 - `make blocks` runs the block benches of benches/blocks at the typical corner, and `make crossings` at the crossings of the ranges that the locked corners leave out (fast and hot at the low supply, fast and cold at the low supply, slow and cold at the high supply, fast transistors with worst-case passives, slow transistors with best-case passives). They are design benches, not part of sign-off; benches/blocks/corner.py runs any of them at any named corner.
 
 ## Bench cost
