@@ -106,7 +106,10 @@ def ac_gains(corner, points, name="ac", title="64 states by .ac"):
     lines += supplies(corner) + load() + ac_source() + [top_instance()]
     lines += dc_pins(state_levels(*points[0]), corner)
     lines += dc_pins({pin: 0 for pin in CONTROL_PINS}, corner)
-    lines += [".control"]
+    # Every operating point goes straight to gmin stepping from zero. Plain Newton from the previous
+    # point's solution failed on every point, and in one mismatch draw it ran into a NaN that ngspice's
+    # thermal limiting clears only once a run, after which every fallback failed.
+    lines += [".control", "option noopiter"]
     for n, (k, code) in enumerate(points):
         for pin, level in state_levels(k, code).items():
             lines.append(f"alter v{pin} dc={corner.vddd if level else 0}")
@@ -120,6 +123,8 @@ def ac_gains(corner, points, name="ac", title="64 states by .ac"):
         ]
     lines += [".endc", ".end"]
     log = run("\n".join(lines) + "\n", name, corner.folder)
+    if "Transient op started" in log:
+        raise rotmeas.MeasurementError(f"{name}: an operating point fell back to a transient one")
     values = rotmeas.read_figures(log, [f"{part}_{n}" for n in range(len(points)) for part in ("re", "im")])
     return {point: complex(values[f"re_{n}"], values[f"im_{n}"]) for n, point in enumerate(points)}
 

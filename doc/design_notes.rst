@@ -71,7 +71,7 @@ Whole circuit and benches
 - **KLU lost the operating point of the extracted core.** KLU solved each .ac operating point of the schematic in about half the time, with the same gains to ten digits, but with the extracted cells the operating point at the bias reference failed and the .ac stopped. The sweeps are back on the default solver.
 - **vbn loop bench singular** with the buffer's AC-coupled outputs left open. The bench loads them with the filter, as in the rotator.
 - **Whole-circuit transient past its limit with the new chain.** The states transient ran into its 3600 s limit at every corner of the sign-off run. On its first 4 ns at tt ngspice took 10,908 steps (0.35 ps median, never more than 0.56 ps) against the 1 ps maximum, at about 18 ms a step, so the 60.5 ns run needs about 50 CPU-minutes where the first cut took 13.5. A spectrum of the output over those 4 ns shows only the 40 GHz tone and its harmonic, so no oscillation sets the steps; the larger swings of the higher-gain chain make the truncation-error control cut them. Not fixed: the rows of the states bench have no figure and stand in the pending list.
-- **A mismatch draw lost its operating point.** The fifth draw of the mismatch run at tt fell back to a transient operating point in the trim sweep and stopped on a time step. Not fixed.
+- **A mismatch draw lost its operating point.** The fifth draw at tt (seed 5) failed at the tenth point of the trim sweep, the Q-only state at trim 1000. Plain Newton failed on every point of that sweep, and at the ninth point it failed even when started from that point's own solution, with self-heating on or off, so gmin stepping rescued every point. At that point the Newton run, which starts from the previous point's solution, ran into NaN. ngspice clears a NaN in the HBT temperature limiting only once a run (its message is printed once), and here gmin stepping, source stepping and the transient fallback all failed after it. Started on its own, or straight from gmin stepping after the ninth point, the same point converges. We found no node at fault. Turning self-heating off in any one block, in the zero-current devices of the detector and comparator, or in one of several single devices of the bias and input buffer each let the sequence converge, so the failure follows the Newton path rather than one device. The .ac sweeps now skip plain Newton (`option noopiter`), so every point starts gmin stepping from zero, and a sweep fails if any point falls back to a transient operating point. The first nine points of the draw agree with the old run to eight digits, and its trim sweep takes 32 s instead of 211 s. Draws 1 to 4 give the figures of the sign-off run to the digits it reported.
 - **Stepped states settle in about 1 ns** (quad base RC of 1.6 kohm and 0.6 pF), so the whole-circuit bench holds each state 2 ns and measures the last 0.5 ns.
 - **Noise figure 16 dB at tt** against 13 dB. The cells carry three quarters of the output noise at the highest-gain state: the signal pairs, the quads of both cells, and the bleed cascodes of the weaker cell, whose noise enters the quad emitter node directly. The buffer's 5.4 dB loss ahead of the cells multiplies their share. Not fixed in the first cut; the row is pending.
 

@@ -36,7 +36,7 @@ Figures from the `signoff run` of both configurations in a .ci/run on a clean cl
 
 The states bench gave no figure at any corner: its whole-circuit transient did not finish within its 3600 s limit, because with the chain's higher gain ngspice takes steps of about 0.35 ps instead of the 1 ps maximum (49 CPU-seconds a simulated ns on the first 4 ns at tt). The block benches give the chain's figures in the meantime (doc/design_notes.rst): 0.44 to 0.78 deg and 0.09 to 0.15 dB RMS at the balance code over the four corners and five crossings (vm block bench, core driven in quadrature), and a noise figure of 11.3 dB at tt and 14.5 dB at slow_hot with the extracted core (chain block bench).
 
-Mismatch at tt (mismatch bench, draws 1 to 4; draw 5 lost its operating point and gave no figure): the trim covers each draw's I/Q imbalance with 1.61 to 1.69 dB to spare, and the 64 states at each draw's balance code give 0.76 to 1.59 deg and 0.12 to 0.24 dB RMS (0.76 to 1.71 deg at 1000). The detector margin is the smallest live-minus-held difference, taken in the right direction, ahead of the level decisions. Compression and power are held at the typical corner only, the no-tone check and the reset test run once.
+Mismatch at tt (mismatch bench, five draws, from a `signoff sim` of the bench alone and not yet from a .ci/run): the trim covers each draw's I/Q imbalance with 1.61 to 1.73 dB to spare, and the 64 states at each draw's balance code give 0.76 to 1.59 deg and 0.12 to 0.24 dB RMS (0.76 to 1.71 deg at 1000). The detector margin is the smallest live-minus-held difference, taken in the right direction, ahead of the level decisions. Compression and power are held at the typical corner only, the no-tone check and the reset test run once.
 
 ## Blocks
 
