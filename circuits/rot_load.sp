@@ -8,5 +8,5 @@ ln vdd nn 40p
 rn nn outn 0.84
 
 * TANK TRIM
-xct outp outn cap_cmim w=8.7u l=8.7u            ; differential, centres the tank at 40 GHz at tt with the 100 fF load
+xct outp outn cap_cmim w=8.4u l=8.4u            ; differential, centres the tank at 40 GHz at tt with the 100 fF load and the output join
 .ends
