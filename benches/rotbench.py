@@ -41,10 +41,10 @@ class Corner:
                 raise rotmeas.MeasurementError(f"missing {path}")
 
 
-def head(corner, title):
+def head(corner, title, options="method=gear reltol=1e-4"):
     lines = [title, f".include {corner.header}", f".include {corner.netlist}"]
     lines += [f".include {ROOT / level}" for level in LEVELS]
-    lines += [".option method=gear reltol=1e-4", NODESET, ""]
+    lines += [f".option {options}", NODESET, ""]
     return lines
 
 

@@ -15,6 +15,7 @@ RESET_NS = 6.5                                 # the detector needs about 12 ns 
 STEPPED = [0, 1, 15, 16, 31, 32, 47, 63]
 STATE_NS = 2.0
 WINDOW_NS = 0.5
+TRANSIENT_OPTIONS = "method=trap reltol=1e-3"
 TONE_DBM = -20.0
 K_BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -65,7 +66,10 @@ def transient_deck(corner, vvp, stimulus_file, tone_dbm=TONE_DBM, stop_ns=None, 
     amplitude = emf_peak(tone_dbm) / 2 if tone_dbm is not None else 0.0
     vddd = corner.vddd
     controls = rotbench.WORD_PINS + rotbench.TRIM_PINS + rotbench.CONTROL_PINS + ["cal_done", "cal_fail"]
-    lines = rotbench.head(corner, "states: calibration and stepped states in transient")
+    # Trapezoidal steps of the maximum length: with gear at reltol 1e-4 the higher-gain chain held
+    # the steps near 0.35 ps (50 CPU-minutes a corner). The stepped states' phase errors stay within
+    # 0.2 deg of the .ac figures.
+    lines = rotbench.head(corner, "states: calibration and stepped states in transient", TRANSIENT_OPTIONS)
     lines += rotbench.supplies(corner) + rotbench.load()
     lines += [
         "* SOURCE",
@@ -207,18 +211,18 @@ def noise_figure(corner, k, trim_code):
 
 def measure(corner):
     figures, trim_code = measure_transient(corner)
-    gains = {code: rotbench.constellation_gains(corner, code, f"ac_{code:04b}")
-             for code in sorted({trim_code, rotmeas.TRIM_MID})}
-    balance, _ = rotmeas.balance_code(*rotbench.trim_gains(corner))
-    trimmed = rotmeas.constellation(gains[trim_code])
-    untrimmed = rotmeas.constellation(gains[8])
-    highest = int(np.argmax(np.abs(gains[trim_code])))
+    # The constellation at 1000 is left to the mismatch bench and the design benches, to keep CI's time.
+    gains = rotbench.constellation_gains(corner, trim_code, f"ac_{trim_code:04b}")
+    i_gain, q_gains = rotbench.trim_gains(corner)
+    balance, _ = rotmeas.balance_code(i_gain, q_gains)
+    i_db, q_db = rotmeas.trim_gains_db(i_gain, q_gains)
+    trimmed = rotmeas.constellation(gains)
+    highest = int(np.argmax(np.abs(gains)))
     figures.update({
         "gain_avg_db": trimmed["gain_avg_db"],
         "rms_phase_deg": trimmed["rms_phase_deg"],
         "rms_gain_db": trimmed["rms_gain_db"],
-        "untrimmed_rms_phase_deg": untrimmed["rms_phase_deg"],
-        "untrimmed_rms_gain_db": untrimmed["rms_gain_db"],
+        "imbalance_1000_db": i_db - q_db[rotmeas.TRIM_MID],
         "highest_gain_state": highest,
         "balance_code": balance,
         "trim_distance": abs(balance - trim_code),

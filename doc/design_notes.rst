@@ -70,7 +70,7 @@ Whole circuit and benches
 - **Mismatch run too slow.** Walking to the code of least RMS phase error took four 64-state sweeps a draw, 5.7 min at tt with the machine loaded. The trim search is now judged against the code that balances the Q-only gain against the I-only gain, from one 17-point sweep, and the 64 states are simulated at 1000 and at that code only.
 - **KLU lost the operating point of the extracted core.** KLU solved each .ac operating point of the schematic in about half the time, with the same gains to ten digits, but with the extracted cells the operating point at the bias reference failed and the .ac stopped. The sweeps are back on the default solver.
 - **vbn loop bench singular** with the buffer's AC-coupled outputs left open. The bench loads them with the filter, as in the rotator.
-- **Whole-circuit transient past its limit with the new chain.** The states transient ran into its 3600 s limit at every corner of the sign-off run. On its first 4 ns at tt ngspice took 10,908 steps (0.35 ps median, never more than 0.56 ps) against the 1 ps maximum, at about 18 ms a step, so the 60.5 ns run needs about 50 CPU-minutes where the first cut took 13.5. A spectrum of the output over those 4 ns shows only the 40 GHz tone and its harmonic, so no oscillation sets the steps; the larger swings of the higher-gain chain make the truncation-error control cut them. Not fixed: the rows of the states bench have no figure and stand in the pending list.
+- **Whole-circuit transient past its limit with the new chain.** The states transient ran into its 3600 s limit at every corner of the sign-off run. On its first 4 ns at tt ngspice took 10,908 steps (0.35 ps median, never more than 0.56 ps) against the 1 ps maximum, at about 18 ms a step, so the 60.5 ns run needed about 50 CPU-minutes where the first cut took 13.5. A spectrum of the output over those 4 ns shows only the 40 GHz tone and its harmonic, so no oscillation set the steps. Raising trtol changed nothing (the same step count to the step), and Newton rejections cut a quarter of the steps. The transient now runs trapezoidal at reltol 1e-3, which holds the 1 ps maximum step with 33 rejected steps in 60,601 and takes 14.4 CPU-minutes at tt. Its eight stepped states, at the trim code the calibration found (0011), give phase errors within 0.18 deg of an .ac of the same states, and magnitudes 0.15 to 0.42 dB below the .ac (ngspice runs at tt outside signoff, schematic). Gear at reltol 1e-3 lost 1.8 dB and 25 deg of absolute phase on a fixed state, and trapezoidal at reltol 1e-4 had not finished after about 38 CPU-minutes, when it was stopped. Maximum steps of 1.5 and 2 ps ran no faster, because the truncation-error control then rejected a quarter of the steps, and they moved the phase errors by up to 0.4 deg.
 - **A mismatch draw lost its operating point.** The fifth draw at tt (seed 5) failed at the tenth point of the trim sweep, the Q-only state at trim 1000. Plain Newton failed on every point of that sweep, and at the ninth point it failed even when started from that point's own solution, with self-heating on or off, so gmin stepping rescued every point. At that point the Newton run, which starts from the previous point's solution, ran into NaN. ngspice clears a NaN in the HBT temperature limiting only once a run (its message is printed once), and here gmin stepping, source stepping and the transient fallback all failed after it. Started on its own, or straight from gmin stepping after the ninth point, the same point converges. We found no node at fault. Turning self-heating off in any one block, in the zero-current devices of the detector and comparator, or in one of several single devices of the bias and input buffer each let the sequence converge, so the failure follows the Newton path rather than one device. The .ac sweeps now skip plain Newton (`option noopiter`), so every point starts gmin stepping from zero, and a sweep fails if any point falls back to a transient operating point. The first nine points of the draw agree with the old run to eight digits, and its trim sweep takes 32 s instead of 211 s. Draws 1 to 4 give the figures of the sign-off run to the digits it reported.
 - **Stepped states settle in about 1 ns** (quad base RC of 1.6 kohm and 0.6 pF), so the whole-circuit bench holds each state 2 ns and measures the last 0.5 ns.
 - **Noise figure 16 dB at tt** against 13 dB. The cells carry three quarters of the output noise at the highest-gain state: the signal pairs, the quads of both cells, and the bleed cascodes of the weaker cell, whose noise enters the quad emitter node directly. The buffer's 5.4 dB loss ahead of the cells multiplies their share. Not fixed in the first cut; the row is pending.
@@ -87,7 +87,7 @@ Core layout
 - **Whole-circuit transient too slow with the extracted core.** Magic extracts each MOS finger as a device of its own, so the two DACs reached ngspice as 486 PSP instances instead of 166, and the states transient did not finish in 40 minutes. With the DAC's parallel fingers merged (74 devices, the same trim steps to five digits at tt) a time step still cost about 2.5 times the schematic's (1 ns power bench: 63 s against about 25 s), and the states transient at tt still did not finish in 40 CPU-minutes, nor did a 2 ps trapezoidal run. The whole-circuit benches therefore simulate the core's schematic with the extracted wiring of each RF net lumped to ground as its wire load (quad emitters 23 fF, cell inputs 17 to 18 fF, outputs 7 fF), and the extracted core is judged in its own configuration. The merge was taken out again.
 - **Assembly.** The rot_vm level is drawn and wired, with the Q path the mirror image of the I path about the output axis. A channel under the cells takes each cell's ten tail and bleed nets down to its DAC's Metal4 spines. A channel over the cells carries the sign nets from each sign shifter to its cell, the three upper tail nets to verticals between the two cells, and vcas, vbb, vbn, vdd and vss to both paths. The level's own bias devices form one block (rot_vm_bias) on the axis above that channel. Supplies run on 2 um tracks in both channels and on a 3 um ground strap under the DACs. The I DAC's trim inputs hold the word 1000 (t3 on vddd, the others on vss).
 - **Outputs joined on TopMetal2.** Each output leaves its quad channel through a via stack at the quad end nearest the axis and crosses to the other cell on a 2 um TopMetal2 line, the layer furthest from the substrate and the cells' wiring. The outn stacks lie 7.5 um nearer the axis than the outp stacks, so outn's bends are longer by that much and both outputs carry the same length of wire. The two lines run 15.5 um apart. outp's line passes outn's stacks at the 2 um TopMetal2 spacing and runs 4 um beside outn's quad track, which brings the coupling between the outputs to 0.70 fF against 0.09 fF in the two cells alone. Moving the line further out would cost more wire to ground on both outputs than it saves in coupling.
-- **Output wiring costs 0.9 dB at slow_hot.** The join adds 9.3 fF to each output, which detunes the load. The same slow_hot deck with that wiring cancelled by negative capacitors gave 8.36 dB instead of 7.50 dB (ngspice run outside signoff). The wiring is already close to the shortest that the mirrored cells allow, because each outp stack lies 49 um from the axis. The load's tuning could take it up. The whole-circuit benches do not carry it yet (pending list).
+- **Output wiring costs 0.9 dB at slow_hot.** The join adds 9.3 fF to each output, which detunes the load. The same slow_hot deck with that wiring cancelled by negative capacitors gave 8.36 dB instead of 7.50 dB (ngspice run outside signoff). The wiring is already close to the shortest that the mirrored cells allow, because each outp stack lies 49 um from the axis. The whole-circuit benches now carry it as a wire load of 9.3 fF on each output in rot_vm, and the tank capacitor went from 8.7 to 8.4 um square, which puts the gain peak of the whole rotator at 40.1 GHz at tt (39.35 GHz before the retune, .ac outside signoff). The extracted core gain is then 11.41 dB at tt, 8.92 dB at slow_hot and 11.37 dB at fast_cold (signoff run of signoff/rot_vm.toml).
 - **I DAC's trim on the wrong rail.** The first LVS of the assembly found vddd short of two NMOS gates and one PMOS gate, which vss had instead. All four trim inputs of the I DAC had been tied to vss, but the schematic holds the I path at trim 1000 with t3 on vddd. t3 now goes to the vddd track of the lower channel.
 
 Extracted assembly (signoff/rot_vm.toml, sign-off run of this tree: DRC without violation, LVS with 305 devices and 29 ports matched):
