@@ -110,6 +110,15 @@ Extracted assembly (signoff/rot_vm.toml, sign-off run of this tree: DRC without 
 
 The core gain row now simulates the extracted assembly, bias devices included: 11.92 dB at tt, 7.50 dB at slow_hot and 12.82 dB at fast_cold, against 8.43 to 11.80 dB with the extracted cells and the schematic's bias.
 
+Noise figure at slow_hot
+------------------------
+
+The noise figure at the highest-gain state stays above 13 dB at slow_hot after three attempts. The filter (25% of the output noise, its coils 5%), the Q cell's pairs (18%), the two quads (15% each), the input buffer (11%) and the tank (5%) share it, so no single block carries enough to close the gap (chain block bench at slow_hot, schematic with the extracted wire loads).
+
+- **Attempt 1.** The resonated 100 ohm filter, bleed cascodes isolated from the DAC's drains and the tank centred at 40 GHz took it from 21.1 to 13.86 dB (chain block bench, schematic without wire loads).
+- **Attempt 2.** The buffered bleed bias, 36 ohm stoppers and less degeneration gave 13.70 dB without wire loads. Follower and DAC current, bleed resistors, filter and coil values each moved it by 0.35 dB or less. With the drawn core's wiring as wire loads it is 14.67 dB (14.53 with the extracted core).
+- **Attempt 3.** A noise deck of the whole rotator at state 17 and trim 1000, slow_hot, on the present circuits (14.67 dB) against four changes: the quad emitters at the layout's 11 fF aim instead of 23 fF gave 14.33 dB, half the degeneration 14.18 dB (with 1 dB more gain, at a cost in compression), a 150 ohm filter 14.89 dB and a 70 ohm filter 15.18 dB. None of them reaches 13 dB, nor do the two best together (13.88 dB), so none was kept.
+
 Crossed corners
 ---------------
 
