@@ -1,11 +1,18 @@
 .subckt rot_cmp vdet vref sample strobe chk det_en cmp vdd vddd vss
+* INPUT FILTERS
+* The RC slows the controller's 20 ps edges, which otherwise kick the inverters' outputs past a rail.
+xrfs sample smpf vss rppd w=0.5u l=4u
+xcfs smpf vss cap_cmim w=3u l=3u
+xrfe det_en den vss rppd w=0.5u l=4u
+xcfe den vss cap_cmim w=3u l=3u
+
 * CONTROL INVERTERS
-xmi2n smp_b sample vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmi2p smp_b sample vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+xmi2n smp_b smpf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmi2p smp_b smpf vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
 xmi3n chk_b chk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmi3p chk_b chk vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
-xmi4n en_b det_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmi4p en_b det_en vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+xmi4n en_b den vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmi4p en_b den vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * KICK DELAY
 * The offset kick must land after the hold switches are off, so sample is delayed by three more stages.
@@ -20,15 +27,16 @@ xmd3p sd3 sd2 vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
 * kick = chk and not sample, with sd3 = sample delayed
 xmk1n kick sd3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmk2n kick chk_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmk1p kick sd3 nk vddd sg13_lv_pmos w=1u l=0.13u ng=1
-xmk2p nk chk_b vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+xcks kick vss cap_cmim w=2u l=2u                   ; holds kick at vss while the plates jump
+xmk1p nk sd3 vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+xmk2p kick chk_b nk vddd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * SAMPLING BIAS
 * Fed from vddd so that nothing on the hold side can rise above vddd when the block is off.
 xrs vddd vbc vss rppd w=0.5u l=30u
 xqc vbc vbc ec vss npn13G2 Nx=1
 xrc ec ecs vss rppd w=0.5u l=14u
-xmc ecs det_en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmc ecs den vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xcbc vbc vss cap_cmim w=16u l=16u
 
 * HOLD
@@ -41,8 +49,8 @@ xmsh h smp_b vbc vddd sg13_lv_pmos w=1u l=0.13u ng=1
 xmsr r smp_b vbc vddd sg13_lv_pmos w=1u l=0.13u ng=1
 xmnh h sd1 vbc vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmnr r sd1 vbc vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmeq h smp_b r vddd sg13_lv_pmos w=1u l=0.13u ng=1
-xmeqn h sd1 r vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmeq h smp_b r vddd sg13_lv_pmos w=4u l=0.13u ng=1   ; wide, so base current after the check drops little across it
+xmeqn h sd1 r vss sg13_lv_nmos w=2u l=0.13u ng=1
 * Clamps hold both plates at vss while the block is off, so they never float.
 xmoh h en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmor r en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -54,9 +62,34 @@ xckr vss r cap_cmim w=1.8u l=1.8u                  ; matches the kick load on h
 xqp1 pa h ep vss npn13G2 Nx=1
 xqp2 pb r ep vss npn13G2 Nx=1
 xrt ep ets vss rppd w=1u l=14u
-xmt2 ets det_en vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-xrl1 vddd pa vss rppd w=0.5u l=35u
-xrl2 vddd pb vss rppd w=0.5u l=35u
+xmt2 ets den vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xrl1 vddd pa vss rppd w=0.5u l=50u
+xrl2 vddd pb vss rppd w=0.5u l=50u
+
+* OFFSET STORE
+* While the plates are shorted in the zero hold, each PMOS is diode-connected and takes about a third
+* of its side's current off the load. Its gate keeps that current afterwards, which cancels the pair's
+* offset and the plates' switch charge to a tenth or less.
+xmza pa za vddd vddd sg13_lv_pmos w=8u l=0.5u ng=1
+xmzb pb zb vddd vddd sg13_lv_pmos w=8u l=0.5u ng=1
+xmsa za az_b pa vddd sg13_lv_pmos w=1u l=0.13u ng=1
+xmsb zb az_b pb vddd sg13_lv_pmos w=1u l=0.13u ng=1
+xcza za vddd cap_cmim w=4u l=4u
+xczb zb vddd cap_cmim w=4u l=4u
+xmoa za den vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; store PMOS off while the block is off
+xmob zb den vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1
+
+* STORE GATE
+* The store closes only after sample has been high for about 3 ns, which only the zero hold lasts.
+* The 2 ns holds after the check would otherwise store the preamplifier's recovery from saturation.
+* The ramp is discharged as soon as sample falls, so the short holds always start it from zero.
+xrsl smpf slow vss rppd w=0.5u l=80u
+xcsl slow vss cap_cmim w=9u l=9u
+xmsl slow smp_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmz1n az_b slow nz vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmz2n nz sd1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmz1p az_b slow vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmz2p az_b sd1 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * LATCH
 xmt tl strobe vss vss sg13_lv_nmos w=2u l=0.13u ng=1
@@ -72,15 +105,21 @@ xmrc da strobe vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmrd db strobe vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * OUTPUT LATCH
-* oa low sets, ob low resets, both high during reset holds
-xms1n q oa ns1 vss sg13_lv_nmos w=1u l=0.13u ng=1
-xms2n ns1 qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xms1p q oa vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
-xms2p q qb vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
-xmr1n qb ob nr1 vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmr2n nr1 q vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmr1p qb ob vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
-xmr2p qb q vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+* Inverters keep the set-reset latch's state off oa and ob, whose unequal load otherwise
+* gave the next decision about 2 mV of hysteresis.
+* sa high sets, sb high resets, both low during reset holds
+xmban sa oa vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmbap sa oa vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+xmbbn sb ob vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmbbp sb ob vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+xms1n qb sa vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xms2n qb q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xms1p ns1 sa vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+xms2p qb q ns1 vddd sg13_lv_pmos w=1u l=0.13u ng=1
+xmr1n q sb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmr2n q qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmr1p nr1 sb vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+xmr2p q qb nr1 vddd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * OUTPUT BUFFER
 xmo1n cmp qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
