@@ -61,35 +61,36 @@ xckr vss r cap_cmim w=1.8u l=1.8u                  ; matches the kick load on h
 * The tail copies the vbc diode at twice its current.
 xqp1 pa h ep vss npn13G2 Nx=1
 xqp2 pb r ep vss npn13G2 Nx=1
-xrt ep ets vss rppd w=1u l=14u
+xrt ep ets vss rppd w=1u l=7u
 xmt2 ets den vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xrl1 vddd pa vss rppd w=0.5u l=50u
-xrl2 vddd pb vss rppd w=0.5u l=50u
+xrl1 vddd pa vss rppd w=0.5u l=90u
+xrl2 vddd pb vss rppd w=0.5u l=90u
 
 * OFFSET STORE
 * While the plates are shorted in the zero hold, each PMOS is diode-connected and takes about a third
 * of its side's current off the load. Its gate keeps that current afterwards, which cancels the pair's
 * offset and the plates' switch charge to a tenth or less.
-xmza pa za vddd vddd sg13_lv_pmos w=8u l=0.5u ng=1
-xmzb pb zb vddd vddd sg13_lv_pmos w=8u l=0.5u ng=1
-xmsa za az_b pa vddd sg13_lv_pmos w=1u l=0.13u ng=1
-xmsb zb az_b pb vddd sg13_lv_pmos w=1u l=0.13u ng=1
+xmza pa za vddd vddd sg13_lv_pmos w=24u l=0.5u ng=4
+xmzb pb zb vddd vddd sg13_lv_pmos w=24u l=0.5u ng=4
+xmsa za az_b pa vddd sg13_lv_pmos w=2u l=0.13u ng=1
+xmsb zb az_b pb vddd sg13_lv_pmos w=2u l=0.13u ng=1
 xcza za vddd cap_cmim w=4u l=4u
 xczb zb vddd cap_cmim w=4u l=4u
 xmoa za den vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; store PMOS off while the block is off
 xmob zb den vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * STORE GATE
-* The store closes only after sample has been high for about 3 ns, which only the zero hold lasts.
+* The store closes only after sample has been high for about 4 ns, which only the zero hold lasts.
 * The 2 ns holds after the check would otherwise store the preamplifier's recovery from saturation.
-* The ramp is discharged as soon as sample falls, so the short holds always start it from zero.
+* It opens about 0.6 ns after the plates, so it also cancels their switch charge, and the ramp is
+* then discharged at once, so the short holds always start it from zero.
 xrsl smpf slow vss rppd w=0.5u l=80u
 xcsl slow vss cap_cmim w=9u l=9u
-xmsl slow smp_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmz1n az_b slow nz vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmz2n nz sd1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmz1p az_b slow vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xmz2p az_b sd1 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xrlt smp_b late vss rppd w=0.5u l=4u
+xclt late vss cap_cmim w=3u l=3u
+xmsl slow late vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmzn az_b slow vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmzp az_b slow vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * LATCH
 xmt tl strobe vss vss sg13_lv_nmos w=2u l=0.13u ng=1
