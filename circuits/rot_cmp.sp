@@ -27,7 +27,7 @@ xmd3p sd3 sd2 vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
 * kick = chk and not sample, with sd3 = sample delayed
 xmk1n kick sd3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmk2n kick chk_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xcks kick vss cap_cmim w=2u l=2u                   ; holds kick at vss while the plates jump
+xcks kick vss cap_cmim w=5u l=5u                   ; holds kick at vss while the plates jump
 xmk1p nk sd3 vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
 xmk2p kick chk_b nk vddd sg13_lv_pmos w=1u l=0.13u ng=1
 
@@ -49,16 +49,16 @@ xmsh h smp_b vbc vddd sg13_lv_pmos w=1u l=0.13u ng=1
 xmsr r smp_b vbc vddd sg13_lv_pmos w=1u l=0.13u ng=1
 xmnh h sd1 vbc vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmnr r sd1 vbc vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmeq h smp_b r vddd sg13_lv_pmos w=4u l=0.13u ng=1   ; wide, so base current after the check drops little across it
-xmeqn h sd1 r vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmeq h smp_b r vddd sg13_lv_pmos w=2u l=0.13u ng=1   ; wide, so base current after the check drops little across it
+xmeqn h sd1 r vss sg13_lv_nmos w=1u l=0.13u ng=1
 * Clamps hold both plates at vss while the block is off, so they never float.
-xmoh h en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmor r en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmoh h en_b vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+xmor r en_b vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 xckh kick h cap_cmim w=1.8u l=1.8u               ; about 55 mV offset against the live side
 xckr vss r cap_cmim w=1.8u l=1.8u                  ; matches the kick load on h
 
 * PREAMPLIFIER
-* The tail copies the vbc diode at twice its current.
+* The tail copies the vbc diode at four times its current.
 xqp1 pa h ep vss npn13G2 Nx=1
 xqp2 pb r ep vss npn13G2 Nx=1
 xrt ep ets vss rppd w=1u l=7u
@@ -67,9 +67,9 @@ xrl1 vddd pa vss rppd w=0.5u l=90u
 xrl2 vddd pb vss rppd w=0.5u l=90u
 
 * OFFSET STORE
-* While the plates are shorted in the zero hold, each PMOS is diode-connected and takes about a third
-* of its side's current off the load. Its gate keeps that current afterwards, which cancels the pair's
-* offset and the plates' switch charge to a tenth or less.
+* While the plates are shorted in the zero hold, each PMOS is diode-connected in weak inversion and
+* carries most of its side's current. Its gate keeps that current afterwards, which cancels the pair's
+* offset and the plates' switch charge.
 xmza pa za vddd vddd sg13_lv_pmos w=24u l=0.5u ng=4
 xmzb pb zb vddd vddd sg13_lv_pmos w=24u l=0.5u ng=4
 xmsa za az_b pa vddd sg13_lv_pmos w=2u l=0.13u ng=1
@@ -80,9 +80,9 @@ xmoa za den vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; store PMOS off while th
 xmob zb den vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * STORE GATE
-* The store closes only after sample has been high for about 4 ns, which only the zero hold lasts.
+* The store closes only after sample has been high for 3.5 to 5.4 ns, which only the zero hold lasts.
 * The 2 ns holds after the check would otherwise store the preamplifier's recovery from saturation.
-* It opens about 0.6 ns after the plates, so it also cancels their switch charge, and the ramp is
+* It opens 0.15 to 0.28 ns after the plates, so it also cancels their switch charge, and the ramp is
 * then discharged at once, so the short holds always start it from zero.
 xrsl smpf slow vss rppd w=0.5u l=80u
 xcsl slow vss cap_cmim w=9u l=9u
