@@ -22,6 +22,9 @@ xmd2n sd2 sd1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmd2p sd2 sd1 vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
 xmd3n sd3 sd2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmd3p sd3 sd2 vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+* Without these loads the fast sd2 edge kicked sd3 84 mV above vddd at fast_cold.
+xcd2 sd2 vss cap_cmim w=3u l=3u
+xcd3 sd3 vss cap_cmim w=3u l=3u
 
 * KICK GATE
 * kick = chk and not sample, with sd3 = sample delayed

@@ -1,7 +1,10 @@
 .subckt rot_det outp outn det_en vdet vref vdd vddd vss vptat
 * ENABLE
-xmi1 den_b det_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmi2 den_b det_en vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+* The RC slows the controller's 20 ps edge, which otherwise kicked den_b 50 mV below vss at fast_cold.
+xrfe det_en denf vss rppd w=0.5u l=4u
+xcfe denf vss cap_cmim w=3u l=3u
+xmi1 den_b denf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmi2 den_b denf vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * TAIL BIAS GATE
 * Wide gate because the tail Miller current pulls vtail while e slews down at turn-on.
