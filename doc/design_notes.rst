@@ -61,13 +61,13 @@ Detector, comparator and bias
 - **Comparator offset bench.** The present HBT preamplifier gives +4.59, +5.34, -1.41 and +1.03 mV in the first four seeds at tt (comparator offset bench), in line with the 3.6 mV sigma expected from the kit's 10% area mismatch. The 1 mV target is not met.
 - **vbn kicked by sign changes.** Sign shifters and other copies hang on vbn with no decoupling, and a sign change dipped vbn far enough to starve the vbn buffer. vbn now carries 2 pF.
 - **Detect bench drove twice the measured level.** Each half of the decision deck's source carried the whole EMF found from a differential .ac of 1 V, so the detector saw twice the level (341 mV differential at tt for a level of 171 mV). Its output then sat at 766 mV, the followers were nearly cut off, 0.2 dB moved the output by less than the hold residue, and the plates recovered from the check with a time constant near 1 ns. Each half now carries half the EMF. At the true level the present detector moves its output by about 14 mV per 0.2 dB at tt (163 to 179 mV), 4.7 mV at slow_hot (71 to 79 mV), 9 to 10 mV at slow_cold and 5 to 7.5 mV at fast_cold (216 to 244 mV), from a detector-only transient of the schematic without mismatch, so the taps were left as they were.
-- **Offset stored at the preamplifier's output** (fourth attempt at the comparator offset, kept). A PMOS on each collector is diode-connected while the plates are shorted in the zero hold and keeps its current afterwards, which cancels the pair's offset. Without mismatch the offset bench first read -1.03 mV, from the latch below. With 27 kohm loads, 8 um PMOS and the first tail the store's loop gain was only about 3 (the PMOS sat in moderate inversion and carried a quarter of the current), and seeds 1 to 3 read -1.78, -3.09 and +1.03 mV. 50 kohm loads, 24 um PMOS in weak inversion that carry most of the current, and twice the tail current raise the loop gain and the gain ahead of the latch.
+- **Offset stored at the preamplifier's output** (fourth attempt at the comparator offset, kept). A PMOS on each collector is diode-connected while the plates are shorted in the zero hold and keeps its current afterwards, which cancels the pair's offset. Without mismatch the offset bench first read -1.03 mV, from the latch below. With 27 kohm loads, 8 um PMOS and the first tail the store's loop gain was only about 3 (the PMOS sat in moderate inversion and carried a quarter of the current), and seeds 1 to 3 read -1.78, -3.09 and +1.03 mV. 50 kohm loads, 24 um PMOS in weak inversion that carry most of the current, and twice the tail current raise the loop gain and the gain ahead of the latch. The offset bench now reads 0.55 mV sigma at the detector outputs (0.35 mV at the pair's gates), mean -0.07 mV and worst 1.41 mV (tt, seeds 1 to 20, schematic).
 - **Seeds compare only between equal netlists.** The kit draws the mismatch instance by instance in netlist order, so adding or removing any device changes every later draw. A kick capacitor added on its own moved seed 2 from -3.09 to +1.03 mV. Variants were compared on one seed only where their instance lists were the same.
 - **Latch hysteresis.** The set-reset latch loaded oa and ob unequally and by its state, which gave -1.03 mV of offset without mismatch and +0.84 mV with the output buffer copied onto q. Inverters between the dynamic latch and the set-reset latch bring it to -0.09 mV.
 - **Offset store upset by the check.** The check drives the preamplifier into saturation, and the 2 ns hold that follows was too short for the store to recover: at slow_hot the first up decision after the check read 0 with 4.5 mV at the plates. A slow ramp on sample now closes the store only after 3.5 to 5.4 ns, which only the zero hold lasts, so the short holds leave it alone. The plates' equaliser was widened from 1 to 2 um, because the base current of the pair recovering from the check dropped about 1 mV across it at the end of that hold, and with 1 um the down decision after the check read 1 at slow_hot.
 - **Equaliser charge at fast_cold.** A 4 um equaliser left about 4 mV between the plates after every short hold at fast_cold against 0.05 mV after the zero hold. Its charge moves both plates up together by about 30 mV. The likely path to a difference is the pair's poor common-mode rejection with high-impedance loads and a resistive tail, which was not confirmed. The store cancels the step only in the zero hold. 2 um leaves about 1.9 mV at fast_cold and keeps the slow_hot decision after the check right.
 - **lv stress in the comparator.** The enable inverter's output and the kick gate passed 1.3 V when det_en switched (1.31 to 1.37 V). An rppd and cmim filter on sample and det_en, as in the sign shifter, brought tt to 1.299 V, but fast_cold still reached 1.345 V at the kick gate's NMOS. The cause was sd3, the last stage of the kick delay, which the fast sd2 edge kicked 84 mV above vddd through its Miller capacitance because it drives only two small gates. A 38 fF capacitor on the kick node and slower plate clamps (L of 0.5 um) had been tried first on a wrong guess and made it 1.352 V. sd2 and sd3 now carry about 14 fF each, which leaves 1.291 V in rot_cmp at fast_cold. The detector's enable inverter then stood at 1.310 V (den_b kicked below vss) and got the same filter.
-- **Down decision after the check at slow_hot** (not fixed). In the slow_hot draws with the final comparator, some draws read 1 for the first down decision after the check although the plates were 1.5 mV the right way (sample 3, -1.47 mV) where the nominal draw decides right at -0.8 mV. The comparator's zero moves during the check. A likely cause is the store PMOS whose drain swings to vddd while the pair is overdriven, so its gate charge does not return exactly, which was not confirmed. A cascode on the store PMOS, or a limit on the pair's overdrive, are the next things to try.
+- **Down decision after the check at slow_hot** (not fixed). The detect bench decided right in 15 of 20 draws at slow_hot (default draw set, schematic, at commit 357d06f, before the kick-delay loads). All five failures read 1 for the first down decision after the check, and every other decision was right in every draw. In sample 3 the plates were 1.47 mV the right way, where the nominal draw decides right at 0.8 mV. The comparator's zero moves during the check. A likely cause is the store PMOS whose drain swings to vddd while the pair is overdriven, so its gate charge does not return exactly, which was not confirmed. A cascode on the store PMOS, or a limit on the pair's overdrive, are the next things to try.
 - **Detect draw slower.** The decision deck of one detect draw took 102 s against 84 s before the comparator changes (tt, nominal draw, on a loaded machine), and the whole draw 1.9 CPU-minutes against 1.55. The 0.6 CPU-minute target is not met.
 - **Hold charge not cancelled.** The store first opened one gate after the plates, before its loop could answer their switch charge. It now opens 0.15 to 0.28 ns after them, through a second short RC on the ramp's discharge. A first RC of 1.4 to 2.3 ns would have left the store closed when the check's kick arrives 1 ns after the zero hold.
 - **Decision later than the controller reads it.** With 38 kohm loads and 4 um store PMOS the preamplifier's outputs sat near 0.6 V at slow_hot, the latch pair barely conducted, and the check's tone decision came between 0.9 and 1.9 ns after the strobe. 27 kohm loads and 8 um PMOS raise the outputs and fixed it.
