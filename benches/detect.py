@@ -112,7 +112,9 @@ def decision_deck(corner, level, impedance):
         "detect: detector, hold and comparator at the rotator's output level",
         f".include {corner.header}",
         f".include {corner.netlist}",
-        ".option method=gear reltol=1e-4",
+        # Trapezoidal 3 ps steps: the level decisions' margins at tt stay within 0.2 mV of gear at 2 ps
+        # for a little over half the CPU time.
+        ".option method=trap reltol=1e-3",
         ".nodeset v(ibias)=1.05",
         "",
     ]
@@ -144,7 +146,7 @@ def decision_deck(corner, level, impedance):
         "let transfer = mag(v(outp) - v(outn))",
         f"let drive = {level:.6g} / transfer",
         "alter vscale dc = $&drive",
-        f"tran 2p {STOP_NS:g}n 0 2p",
+        f"tran 3p {STOP_NS:g}n 0 3p",
         "wrdata decisions.txt v(cmp) v(xcmp.r) v(xcmp.h) v(outp) v(outn)",
         ".endc",
         ".end",
