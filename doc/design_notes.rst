@@ -71,11 +71,6 @@ Detector, comparator and bias
 - **Detect draw slower.** The decision deck of one detect draw took 102 s against 84 s before the comparator changes (tt, nominal draw, on a loaded machine), and the whole draw 1.9 CPU-minutes against 1.55. The 0.6 CPU-minute target is not met.
 - **Hold charge not cancelled.** The store first opened one gate after the plates, before its loop could answer their switch charge. It now opens 0.15 to 0.28 ns after them, through a second short RC on the ramp's discharge. A first RC of 1.4 to 2.3 ns would have left the store closed when the check's kick arrives 1 ns after the zero hold.
 - **Decision later than the controller reads it.** With 38 kohm loads and 4 um store PMOS the preamplifier's outputs sat near 0.6 V at slow_hot, the latch pair barely conducted, and the check's tone decision came between 0.9 and 1.9 ns after the strobe. 27 kohm loads and 8 um PMOS raise the outputs and fixed it.
-- **vbn kicked by sign changes.** Sign shifters and other copies hang on vbn with no decoupling, and a sign change dipped vbn far enough to starve the vbn buffer. vbn now carries 2 pF.
-- **Detect bench drove twice the measured level.** Each half of the decision deck's source carried the whole EMF found from a differential .ac of 1 V, so the detector saw twice the level (341 mV differential at tt for a level of 171 mV). Its output then sat at 766 mV, the followers were nearly cut off, 0.2 dB moved the output by less than the hold residue, and the plates recovered from the check with a time constant near 1 ns. Each half now carries half the EMF. At the true level the present detector moves its output by about 14 mV per 0.2 dB at tt (163 to 179 mV), 4.7 mV at slow_hot (71 to 79 mV), 9 to 10 mV at slow_cold and 5 to 7.5 mV at fast_cold (216 to 244 mV), from a detector-only transient of the schematic without mismatch, so the taps were left as they were.
-- **Offset stored at the preamplifier's output** (fourth attempt at the comparator offset). A PMOS on each collector is diode-connected while the plates are shorted and keeps its current after the hold, which cancels the pair's offset. Without mismatch the offset bench first read -1.03 mV, from the latch below.
-- **Latch hysteresis.** The set-reset latch loaded oa and ob unequally and by its state, which gave -1.03 mV of offset without mismatch and +0.84 mV with the output buffer copied onto q. Inverters between the dynamic latch and the set-reset latch bring it to -0.09 mV.
-- **Offset store upset by the check** (not fixed). The check drives the preamplifier into saturation, and the 2 ns hold that follows is too short for the store to recover. At slow_hot the first up decision after the check read 0 with a 4.5 mV input (nominal draw, 13 kohm loads and 8 um PMOS), and with the 25 kohm loads the check's own decision came later than the controller reads it. The store should close only in the second half of a hold, or only in the zero hold.
 
 Whole circuit and benches
 -------------------------
