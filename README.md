@@ -70,7 +70,7 @@ The core is drawn by layout/rot_vm.py, one klayout.db script that reads the devi
 | det_en, sample, strobe, chk | in | detector enable, hold (1 tracks), comparator strobe, signal-check offset |
 | cmp | out | 1 when the live detector level is above the held one |
 
-The controller (rtl/rot_cal.sv) runs from a 500 MHz clock. Each trim bit test lasts BIT_CYCLES cycles (8 in silicon, so the strobe comes 15 ns after a trim step); the whole-circuit bench runs it with 2 and a settle count of 4, which is harder. After reset, or on a rising edge of cal_req held for at least two clock cycles, it holds the no-signal level, checks that the I-only level lies above it by a threshold (chk), holds the I-only level and tests the four trim bits from the top with the Q-only level. It then passes the pins to the DACs without a register and raises cal_done. With no tone it stops with trim 1000, switches the detector off, passes the pins and raises cal_fail.
+The controller (rtl/rot_cal.sv) runs from a 500 MHz clock. Each trim bit test lasts BIT_CYCLES cycles (8 in silicon, so the strobe comes 15 ns after a trim step); the whole-circuit bench runs it with 8 as well and with a settle count of 4. After reset, or on a rising edge of cal_req held for at least two clock cycles, it holds the no-signal level, checks that the I-only level lies above it by a threshold (chk), holds the I-only level and tests the four trim bits from the top with the Q-only level. It then passes the pins to the DACs without a register and raises cal_done. With no tone it stops with trim 1000, switches the detector off, passes the pins and raises cal_fail.
 
 ## Tools and commands
 
