@@ -289,7 +289,7 @@ Modulator core (vm block bench: core and load driven in quadrature through 50 oh
      - 0.232
      - 1.48 / 1.28
 
-Nothing stopped working at a crossing. The trim's largest step comes within 4 mdB of the 0.3 dB row at slow_hot, the tightest margin seen. The detector and comparator bench (detcmp) was not run at the crossings: its runs were stopped to give the sign-off run the cores.
+Nothing stopped working at a crossing. The trim's largest step comes within 4 mdB of the 0.3 dB row at slow_hot, the tightest margin seen. The detector and comparator bench (detcmp) was not run at the crossings, because its timing predates the comparator's offset store. In its place the comparator offset bench ran three fixed seeds (1 to 3) at each crossing with the present comparator (schematic): the comparator decided at every bisection step, with offsets within 1.03 mV and sigmas of 0.47 mV (slow_cold_high), 0.57 (slow_passive_bcs), 0.75 (fast_cold_low), 0.76 (fast_passive_wcs) and 1.03 mV (fast_hot_low, seeds +1.03, -1.03 and +0.09 mV). Three seeds do not make a sigma, so these only show that the store works there. The detect bench, which drives the detector from the whole rotator, runs only at the locked corners through signoff and was not run at the crossings.
 
 With 25 ohm stoppers the chain block bench had found +0.05 ohm of differential Re(Zin) at fast_hot_low and -0.18 ohm common mode at fast_passive_wcs, with the extracted core. 36 ohm stoppers mend both (see the input buffer notes).
 
