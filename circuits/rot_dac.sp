@@ -63,26 +63,50 @@ xk0t tail0 bg vss vss sg13_lv_nmos w=1u l=2u
 xk0b bleed0 bg vss vss sg13_lv_nmos w=1u l=2u
 
 * SWITCH DRIVERS
-xi4a m4n m4 vddd vddd sg13_lv_pmos w=4u l=0.13u
-xi4b m4n m4 vss vss sg13_lv_nmos w=2u l=0.13u
-xi4c m4p m4n vddd vddd sg13_lv_pmos w=4u l=0.13u
-xi4d m4p m4n vss vss sg13_lv_nmos w=2u l=0.13u
-xi3a m3n m3 vddd vddd sg13_lv_pmos w=4u l=0.13u
-xi3b m3n m3 vss vss sg13_lv_nmos w=2u l=0.13u
-xi3c m3p m3n vddd vddd sg13_lv_pmos w=4u l=0.13u
-xi3d m3p m3n vss vss sg13_lv_nmos w=2u l=0.13u
-xi2a m2n m2 vddd vddd sg13_lv_pmos w=2u l=0.13u
-xi2b m2n m2 vss vss sg13_lv_nmos w=1u l=0.13u
-xi2c m2p m2n vddd vddd sg13_lv_pmos w=2u l=0.13u
-xi2d m2p m2n vss vss sg13_lv_nmos w=1u l=0.13u
-xi1a m1n m1 vddd vddd sg13_lv_pmos w=2u l=0.13u
-xi1b m1n m1 vss vss sg13_lv_nmos w=1u l=0.13u
-xi1c m1p m1n vddd vddd sg13_lv_pmos w=2u l=0.13u
-xi1d m1p m1n vss vss sg13_lv_nmos w=1u l=0.13u
-xi0a m0n m0 vddd vddd sg13_lv_pmos w=2u l=0.13u
-xi0b m0n m0 vss vss sg13_lv_nmos w=1u l=0.13u
-xi0c m0p m0n vddd vddd sg13_lv_pmos w=2u l=0.13u
-xi0d m0p m0n vss vss sg13_lv_nmos w=1u l=0.13u
+* The RC slows the controller's 20 ps edge, which otherwise kicks the first inverter's output past a
+* rail through its Miller capacitance. The gate capacitors hold both switch gates inside the rails
+* while the unit source node jumps at the break, and the second inverter is twice the first so that
+* a bit still reaches 90% of its step within 0.65 ns at slow_hot.
+xrf4 m4 m4f vss rppd w=0.5u l=4u
+xcf4 m4f vss cap_cmim w=3u l=3u
+xi4a m4n m4f vddd vddd sg13_lv_pmos w=4u l=0.13u
+xi4b m4n m4f vss vss sg13_lv_nmos w=2u l=0.13u
+xi4c m4p m4n vddd vddd sg13_lv_pmos w=8u l=0.13u
+xi4d m4p m4n vss vss sg13_lv_nmos w=4u l=0.13u
+xgn4 m4n vss cap_cmim w=3.5u l=3.5u
+xgp4 m4p vss cap_cmim w=3.5u l=3.5u
+xrf3 m3 m3f vss rppd w=0.5u l=4u
+xcf3 m3f vss cap_cmim w=3u l=3u
+xi3a m3n m3f vddd vddd sg13_lv_pmos w=4u l=0.13u
+xi3b m3n m3f vss vss sg13_lv_nmos w=2u l=0.13u
+xi3c m3p m3n vddd vddd sg13_lv_pmos w=8u l=0.13u
+xi3d m3p m3n vss vss sg13_lv_nmos w=4u l=0.13u
+xgn3 m3n vss cap_cmim w=3.5u l=3.5u
+xgp3 m3p vss cap_cmim w=3.5u l=3.5u
+xrf2 m2 m2f vss rppd w=0.5u l=4u
+xcf2 m2f vss cap_cmim w=3u l=3u
+xi2a m2n m2f vddd vddd sg13_lv_pmos w=2u l=0.13u
+xi2b m2n m2f vss vss sg13_lv_nmos w=1u l=0.13u
+xi2c m2p m2n vddd vddd sg13_lv_pmos w=4u l=0.13u
+xi2d m2p m2n vss vss sg13_lv_nmos w=2u l=0.13u
+xgn2 m2n vss cap_cmim w=3.5u l=3.5u
+xgp2 m2p vss cap_cmim w=3.5u l=3.5u
+xrf1 m1 m1f vss rppd w=0.5u l=4u
+xcf1 m1f vss cap_cmim w=3u l=3u
+xi1a m1n m1f vddd vddd sg13_lv_pmos w=2u l=0.13u
+xi1b m1n m1f vss vss sg13_lv_nmos w=1u l=0.13u
+xi1c m1p m1n vddd vddd sg13_lv_pmos w=4u l=0.13u
+xi1d m1p m1n vss vss sg13_lv_nmos w=2u l=0.13u
+xgn1 m1n vss cap_cmim w=3.5u l=3.5u
+xgp1 m1p vss cap_cmim w=3.5u l=3.5u
+xrf0 m0 m0f vss rppd w=0.5u l=4u
+xcf0 m0f vss cap_cmim w=3u l=3u
+xi0a m0n m0f vddd vddd sg13_lv_pmos w=2u l=0.13u
+xi0b m0n m0f vss vss sg13_lv_nmos w=1u l=0.13u
+xi0c m0p m0n vddd vddd sg13_lv_pmos w=4u l=0.13u
+xi0d m0p m0n vss vss sg13_lv_nmos w=2u l=0.13u
+xgn0 m0n vss cap_cmim w=3.5u l=3.5u
+xgp0 m0p vss cap_cmim w=3.5u l=3.5u
 
 xj3a t3b t3 vddd vddd sg13_lv_pmos w=1u l=0.13u
 xj3b t3b t3 vss vss sg13_lv_nmos w=0.5u l=0.13u

@@ -32,6 +32,33 @@ Modulator core
 - **Uneven trim steps** (0.12 to 0.46 dB). The first sizing used the ideal gain law, and narrow trim segments suffered width effects. Segments are now whole fingers, with weights fitted to the simulated gain-versus-current curve, so steps are 0.207 to 0.217 dB at tt (vm block bench, rerun on the final DAC).
 - **Sign-shifter drain spike** to 1.30 V after a sign change, from the 20 ps gate edge through Cgd. Weak gate drivers and 55 fF on each drain hold it to 1.09 V. The switch drains then kick the weak gate nodes outside the rails (1.31 V across an inverter at 2.625 V). 30 fF on each gate node held them inside, but at slow_hot a sign change then took more than 2 ns and the whole-circuit run lost the sign of every stepped state after one. The capacitors were removed, and the overshoot stays open in the pending list.
 - **Sign-shifter driver nodes past a rail** (1.385 V across the second inverter at fast_cold, stress bench). When the sign rises, the switch that turns off releases the common source node before the other switch turns on, and the node's drop pulls the low gate 0.125 V below vss through the gate-source capacitance. The controller's 20 ps edge also kicks the first inverter's output 30 mV above vddd. An RC (rppd and 13 fF) at the sign input, 18 fF on each gate node and drivers two to six times wider hold the gates between -0.024 V and +1.279 V at fast_cold (sign block bench), with a sign change in 0.73 ns at fast_cold and 1.23 ns at slow_hot.
+- **DAC switch drivers past a rail** (1.340 V gate to bulk on the I DAC's bit-0 tail switch at fast_cold, stress bench, schematic). It has the sign shifter's two causes. The controller's 20 ps edge kicks the first inverter's output up to 70 mV past a rail through its Miller capacitance, and that fast edge kicks the second inverter's output 80 mV above vddd the same way. When a bit turns on, the bleed switch also lets go one inverter delay before the tail switch takes over, so the unit source node falls to 0.03 to 0.09 V and pulls the low gate below vss. Wider drivers for bits 0 to 2 made it worse (1.370 V), and half-width drivers for bits 0 and 1 moved it to 1.323 V on xi1c. Each bit now has an RC at its input (rppd 0.5 by 4 um and 13 fF), 18 fF on both driver nodes, and a second inverter twice as wide as the first, which holds the gates better against the source node than the first cut's. The DAC block bench (the cell's cascodes as its load, words 31, 0, 31, 22, 9 and 0 held 1.5 ns each, schematic) gives these figures.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Driver nodes past vddd / vss, before
+       - After
+       - Bit 4 / bit 0 to 90% after 0 to 31, before
+       - After
+     * - fast_cold
+       - 76 / 70 mV
+       - 24 / 19 mV
+       - 242 / 288 ps
+       - 311 / 353 ps
+     * - tt
+       - 78 / 77 mV
+       - 24 / 23 mV
+       - 325 / 387 ps
+       - 404 / 461 ps
+     * - slow_hot
+       - 81 / 83 mV
+       - 23 / 28 mV
+       - 455 / 535 ps
+       - 546 / 622 ps
+
+  The stress bench (whole rotator, schematic) now reads 1.296 V at fast_cold, on the detector's xmi2, with the DAC's worst at 1.285 V (xdaci.xst0, gate to bulk). At slow_cold it reads 1.201 V in rot_cmp (DAC 1.195 V, xdaci.xi4c), and at tt 1.236 V on the detector's xmi2 (DAC 1.231 V, xdaci.xi4c). A residue of 2 to 5% of the step, common to every bit and the same with the old drivers, decays slowly after a large word change (3.6% of bit 4 still 1.45 ns after the edge at slow_hot). It likely comes through the master mirror, which was not confirmed, and it was not addressed here. The drawn DAC has the filters and gate capacitors in a row under the NMOS drivers, 31 um taller than before, and the bit inputs keep their Metal4 spines for the assembly.
 - **Sign-shifter sink saturated** (VCE 0.06 to 0.17 V) behind a narrow switch. The switch is now 10 um wide.
 - **DAC unit current 22% high** from the master mirror ratio. The master width was set for 159 uA.
 - **DAC headroom at slow_hot** (drain 0.19 V). vcas was raised to one VBE plus 0.39 V. The unit current is still 12% low at slow_hot.

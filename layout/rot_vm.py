@@ -303,11 +303,12 @@ class Kit:
 
 # PLACEMENT AND CHANNEL ROUTING
 class Block:
-    def __init__(self, layout, name, ports, zoned=False, spines=None, left=(), apart=()):
+    def __init__(self, layout, name, ports, zoned=False, spines=None, left=(), apart=(), spined=()):
         self.zoned = zoned  # tracks of the row above and of the row below kept apart, joined on spines
         self.fixed = spines or {}  # net: (x, metal) of a spine drawn inside the block
         self.left = set(left)  # nets whose spine runs down the left edge
         self.apart = set(apart)  # nets kept a free track away from any other net that runs beside them
+        self.spined = set(spined)  # nets given a spine even where they reach one channel only
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.canvas = Canvas(layout, self.cell)
@@ -349,7 +350,8 @@ class Block:
         for number, pins in enumerate(channels):
             for pin in pins:
                 spread.setdefault(pin.net, set()).add((number, pin.up and self.zoned))
-        spines = [net for net in sorted(spread) if len(spread[net]) > 1 and net not in self.fixed]
+        spines = [net for net in sorted(spread)
+                  if (len(spread[net]) > 1 or net in self.spined) and net not in self.fixed]
         spine_x = {net: right + 1.5 + index * PITCH for index, net in enumerate(
             net for net in spines if net not in self.left)}
         spine_x.update({net: left - 1.5 - index * PITCH for index, net in enumerate(
@@ -682,7 +684,8 @@ def rot_sign(layout, kit):
 def rot_dac(layout, kit):
     parts = Parts(kit, "rot_dac")
     mos = parts.mos
-    block = Block(layout, "rot_dac", parts.ports, zoned=True)
+    # The level above reaches the bit inputs on their spines, and each now meets only its filter.
+    block = Block(layout, "rot_dac", parts.ports, zoned=True, spined=["m%d" % bit for bit in range(5)])
     bits = (4, 3, 2, 1, 0)
     trims = (3, 2, 1, 0)
 
@@ -691,6 +694,11 @@ def rot_dac(layout, kit):
               + [mos("xmp1"), mos("xmp2")], gap=1.0)
     block.row([mos("xi%d%s" % (bit, side)) for bit in bits for side in "bd"] + [mos("xj%db" % bit) for bit in trims]
               + [mos("xmm")], gap=1.0)
+
+    # input filters and gate capacitors of the drivers
+    block.row(sum(([parts.rppd("xrf%d" % bit, "m%d" % bit), parts.cmim("xcf%d" % bit, True, True),
+                    parts.cmim("xgn%d" % bit, True, True), parts.cmim("xgp%d" % bit, True, True)] for bit in bits), []),
+              gap=1.0)
 
     # steering pairs
     block.row([mos("x%s%d" % (kind, bit)) for bit in bits for kind in ("st", "sb")], gap=1.0)
