@@ -58,7 +58,7 @@ Modulator core
        - 455 / 535 ps
        - 546 / 622 ps
 
-  The stress bench (whole rotator, schematic) now reads 1.296 V at fast_cold, on the detector's xmi2, with the DAC's worst at 1.285 V (xdaci.xst0, gate to bulk). At slow_cold it reads 1.201 V in rot_cmp (DAC 1.195 V, xdaci.xi4c), and at tt 1.236 V on the detector's xmi2 (DAC 1.231 V, xdaci.xi4c). A residue of 2 to 5% of the step, common to every bit and the same with the old drivers, decays slowly after a large word change (3.6% of bit 4 still 1.45 ns after the edge at slow_hot). It likely comes through the master mirror, which was not confirmed, and it was not addressed here. The drawn DAC has the filters and gate capacitors in a row under the NMOS drivers, 31 um taller than before, and the bit inputs keep their Metal4 spines for the assembly.
+  The stress bench (whole rotator, schematic) now reads 1.296 V at fast_cold, on the detector's xmi2, with the DAC's worst at 1.285 V (xdaci.xst0, gate to bulk). At slow_cold it reads 1.201 V in rot_cmp (DAC 1.195 V, xdaci.xi4c), and at tt 1.236 V on the detector's xmi2 (DAC 1.231 V, xdaci.xi4c). A residue of 2 to 5% of the step, common to every bit and the same with the old drivers, decays slowly after a large word change (3.6% of bit 4 still 1.45 ns after the edge at slow_hot). It likely comes through the master mirror, which was not confirmed, and it was not addressed here. The drawn DAC has the filters and gate capacitors in a row under the NMOS drivers, 31 um taller than before, and the bit inputs keep their Metal4 spines for the assembly. The extracted core gain is unchanged at 11.41 dB at tt, 8.92 dB at slow_hot and 11.37 dB at fast_cold (sign-off run of the drawn core, DRC and LVS clean).
 - **Sign-shifter sink saturated** (VCE 0.06 to 0.17 V) behind a narrow switch. The switch is now 10 um wide.
 - **DAC unit current 22% high** from the master mirror ratio. The master width was set for 159 uA.
 - **DAC headroom at slow_hot** (drain 0.19 V). vcas was raised to one VBE plus 0.39 V. The unit current is still 12% low at slow_hot.
