@@ -64,7 +64,7 @@ Modulator core
 - **DAC headroom at slow_hot** (drain 0.19 V). vcas was raised to one VBE plus 0.39 V. The unit current is still 12% low at slow_hot.
 - **Tank peaked at 39.2 GHz.** The tuning capacitor was trimmed.
 - **Zero-current devices.** Pairs and cascodes of bits steered away carried no current, and the HBT self-heating model then stalls the operating point. Every DAC output now sinks about 2.5 uA all the time.
-- **Trim settling.** The trim moves the master mirror of the DAC, whose gate carries several picofarads, so a trim step settled with a time constant near 20 ns against the 3 ns between a trim change and its strobe. The whole-circuit calibration then kept bits that it should have cleared and ended at 1100 where 1001 was right. Four times the current in the last mirror diode brings the time constant to about 6 ns. The search still lands high, and this stays open in the pending list.
+- **Trim settling.** The trim moves the master mirror of the DAC, whose gate carries several picofarads, so a trim step settled with a time constant near 20 ns against the 3 ns between a trim change and its strobe. The whole-circuit calibration then kept bits that it should have cleared and ended at 1100 where 1001 was right. Four times the current in the last mirror diode brings the time constant to about 6 ns. The search still landed high with the whole-circuit bench's shortened bit test of 2 cycles, and with the new comparator it landed at 0011 at tt and slow_hot, because the Q level was still moving 3 ns after each trim step (the output fell from 6.50 to 5.30 dB over the 11 ns after the step from 1000 to 0100 at tt, states transient). The bench now runs the silicon bit test of 8 cycles, 15 ns from a trim step to its strobe, which makes the transient 108.5 ns long. At tt the search then ends at 0111, one code from the balance code 1000, with 0.82 deg and 0.12 dB RMS (states bench, schematic, signoff sim at tt).
 
 Detector, comparator and bias
 -----------------------------

@@ -148,4 +148,4 @@ As built in the calibration
 - The comparator stores its preamplifier's offset at the preamplifier's output. A PMOS on each collector is diode-connected while the hold plates are shorted and keeps its current afterwards. A slow ramp on sample closes the store only after 3.5 to 5.4 ns of tracking, which the zero hold lasts and the 2 ns holds of the search do not, so the short holds and the overdrive of the signal check leave the stored offset alone. The offset bench gives 0.55 mV sigma at the detector outputs over seeds 1 to 20 at tt (schematic).
 - Inverters between the dynamic latch and the set-reset latch remove the latch's state-dependent load, and RC filters on sample and det_en keep the comparator's MOS devices inside 1.3 V.
 - The detector is unchanged apart from an RC on its enable. At the chain's present level its step for 0.2 dB is about 14 mV at tt and 4.7 mV at slow_hot (detector alone, schematic, no mismatch).
-- The whole-circuit bench runs the controller with the silicon bit test of 8 cycles. With 2 cycles the Q DAC was still settling from each trim step at its strobe, and the search ended at 0011 at tt and slow_hot where .ac puts the balance at 1000.
+- The whole-circuit bench runs the controller with the silicon bit test of 8 cycles. With 2 cycles the Q DAC was still settling from each trim step at its strobe, and the search ended at 0011 at tt and slow_hot where .ac puts the balance at 1000. With 8 cycles it ends at 0111 at tt.
