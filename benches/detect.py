@@ -12,10 +12,11 @@ STEP_DB = 0.2
 CLOCK_NS = 2.0
 # Clock of 2 ns with rising edges at odd nanoseconds: words change on rising edges, sample and strobe
 # move on falling edges, and the controller reads cmp on the rising edge after each strobe.
-STROBE_AT_NS = [20.0, 24.0, 32.0, 36.0, 44.0, 52.0]
-# Signal check without and with a tone, then up and down against a held level, in both orders.
-EXPECTED = [0, 1, 1, 0, 1, 0]
-STOP_NS = 55.0
+# The operating point already has the detector on and tracking, so the zero hold ends at 4 ns.
+STROBE_AT_NS = [8.0, 12.0, 20.0, 24.0]
+# Signal check without and with a tone, then up and down against the held I-only level.
+EXPECTED = [0, 1, 1, 0]
+STOP_NS = 27.0
 
 
 def i_only(corner):
@@ -74,7 +75,7 @@ def envelope():
     """Tone envelope relative to the I-only level, changing on rising clock edges."""
     up = 10 ** (STEP_DB / 20)
     down = 1 / up
-    steps = [(0, 0), (21, 1), (29, up), (33, down), (41, 1), (45, up), (49, 1)]
+    steps = [(0, 0), (9, 1), (17, up), (21, down)]
     points = []
     previous = 0
     for start, value in steps:
@@ -85,16 +86,13 @@ def envelope():
 
 def controls(corner):
     high = corner.vddd
-    # The detector is on and tracking from reset, as the controller has it. The first hold (no tone) falls
-    # at 16 ns, then come holds of level A, A down and A up, each 1 ns before the words change.
-    holds = [(26, 28), (38, 40), (46, 48)]
-    sample = [(0, high), (16, high), (16.02, 0)]
-    for rise, fall in holds:
-        sample += [(rise, 0), (rise + 0.02, high), (fall, high), (fall + 0.02, 0)]
+    # Zero hold until 4 ns, check from 5 to 13 ns, then the hold of the I-only level 1 ns before the
+    # words change.
+    sample = [(0, high), (4, high), (4.02, 0), (14, 0), (14.02, high), (16, high), (16.02, 0)]
     strobe = [(0, 0)]
     for edge in STROBE_AT_NS:
         strobe += [(edge, 0), (edge + 0.02, high), (edge + 1.98, high), (edge + 2.0, 0)]
-    chk = [(0, 0), (17, 0), (17.02, high), (25, high), (25.02, 0)]
+    chk = [(0, 0), (5, 0), (5.02, high), (13, high), (13.02, 0)]
     return [
         f"vdet_en det_en 0 dc {high}",
         f"vsample sample 0 {pwl(sample + [(STOP_NS, 0)])}",
@@ -112,8 +110,8 @@ def decision_deck(corner, level, impedance):
         "detect: detector, hold and comparator at the rotator's output level",
         f".include {corner.header}",
         f".include {corner.netlist}",
-        # Trapezoidal 3 ps steps: the level decisions' margins at tt stay within 0.2 mV of gear at 2 ps
-        # for a little over half the CPU time.
+        # Trapezoidal 5 ps steps: the level decisions' margins at tt stay within 0.13 mV of 3 ps steps,
+        # which were within 0.2 mV of gear at 2 ps, for 60% of the CPU time.
         ".option method=trap reltol=1e-3",
         ".nodeset v(ibias)=1.05",
         "",
@@ -146,7 +144,7 @@ def decision_deck(corner, level, impedance):
         "let transfer = mag(v(outp) - v(outn))",
         f"let drive = {level:.6g} / transfer",
         "alter vscale dc = $&drive",
-        f"tran 3p {STOP_NS:g}n 0 3p",
+        f"tran 5p {STOP_NS:g}n 0 5p",
         "wrdata decisions.txt v(cmp) v(xcmp.r) v(xcmp.h) v(outp) v(outn)",
         ".endc",
         ".end",

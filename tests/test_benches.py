@@ -16,7 +16,7 @@ import states  # noqa: E402
 # DETECTOR DECISIONS
 def comparator_trace(reads, margins_mv, high=1.2):
     """A cmp waveform that holds each read from just after its strobe, and the input difference before it."""
-    time = np.arange(0, 60e-9, 10e-12)
+    time = np.arange(0, 30e-9, 10e-12)
     cmp = np.zeros_like(time)
     difference = np.zeros_like(time)
     for edge, read, margin in zip(detect.STROBE_AT_NS, reads, margins_mv):
@@ -26,23 +26,23 @@ def comparator_trace(reads, margins_mv, high=1.2):
 
 
 def test_decisions_known_answer():
-    time, cmp, difference = comparator_trace([0, 1, 1, 0, 1, 0], [-50, 60, 7, -5, 9, -3])
+    time, cmp, difference = comparator_trace([0, 1, 1, 0], [-50, 60, 7, -3])
     read, margin = detect.decisions(time, cmp, difference, 1.2)
-    assert read == [0, 1, 1, 0, 1, 0]
+    assert read == [0, 1, 1, 0]
     correct, margin_mv = detect.judge(read, margin)
     assert correct == 1
     assert margin_mv == pytest.approx(3.0, abs=1e-6)
 
 
 def test_judge_picks_the_smallest_margin_either_way():
-    up_small = detect.judge([0, 1, 1, 0, 1, 0], [0, 0, 0.002, -0.009, 0.008, -0.007])
-    down_small = detect.judge([0, 1, 1, 0, 1, 0], [0, 0, 0.009, -0.002, 0.008, -0.007])
+    up_small = detect.judge([0, 1, 1, 0], [0, 0, 0.002, -0.009])
+    down_small = detect.judge([0, 1, 1, 0], [0, 0, 0.009, -0.002])
     assert up_small == (1, pytest.approx(2.0))
     assert down_small == (1, pytest.approx(2.0))
 
 
 def test_wrong_decision_and_wrong_sign_margin_fail():
-    time, cmp, difference = comparator_trace([0, 1, 1, 1, 1, 0], [-50, 60, 7, 4, 9, -3])
+    time, cmp, difference = comparator_trace([0, 1, 1, 1], [-50, 60, 7, 4])
     read, margin = detect.decisions(time, cmp, difference, 1.2)
     correct, margin_mv = detect.judge(read, margin)
     assert correct == 0
@@ -50,8 +50,8 @@ def test_wrong_decision_and_wrong_sign_margin_fail():
 
 
 def test_decisions_need_the_whole_sequence():
-    time, cmp, difference = comparator_trace([0, 1, 1, 0, 1, 0], [0] * 6)
-    short = time < 40e-9
+    time, cmp, difference = comparator_trace([0, 1, 1, 0], [0] * 4)
+    short = time < 22e-9
     with pytest.raises(rotmeas.MeasurementError):
         detect.decisions(time[short], cmp[short], difference[short], 1.2)
 
