@@ -86,8 +86,10 @@ xmob zb den vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1
 * Shorts pa and pb in the short holds only (sample high, store ramp still low). The check leaves the
 * collectors hundreds of mV apart, and their slow recovery through the loads otherwise coupled about
 * 1.5 mV onto the floating plates through the pair's base-collector capacitance after the hold.
-xmqa pa smp_b mq vddd sg13_lv_pmos w=2u l=0.13u ng=1
-xmqb mq slow pb vddd sg13_lv_pmos w=2u l=0.13u ng=1
+* Both outer switches open on the same edge, so their charge lands on pa and pb alike.
+xmqa pa smp_b mqa vddd sg13_lv_pmos w=2u l=0.13u ng=1
+xmqm mqa slow mqb vddd sg13_lv_pmos w=2u l=0.13u ng=1
+xmqb pb smp_b mqb vddd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * STORE GATE
 * The store closes only after sample has been high for 3.5 to 5.4 ns, which only the zero hold lasts.
