@@ -57,7 +57,7 @@ Detector, comparator and bias
 - **Comparator offset.** The kit draws the HBT area mismatch once an instance, 10% sigma whatever the size, so the preamplifier pair carries about 3.6 mV of offset. Sixteen separate devices a side cut it, but their Miller capacitance let the latch kick the held nodes, and every down decision failed. Four devices a side with a 240 fF hold settled too slowly through the hold switches. Both were reverted. One draw in twenty at tt still decides wrongly on the detect bench, and the row stays in the pending list.
 - **Offset storage behind coupling capacitors** (second attempt at the comparator offset, not kept). The latch inputs behind the storage capacitors float, so the strobe kicked them 0.15 to 0.26 V down and the cross-coupled pair decided instead of the input: 3 of 6 decisions wrong at tt without mismatch. A second gain stage between the capacitors and the latch sat at 0.2 to 0.3 V and stopped the latch.
 - **MOS preamplifier for the offset** (third attempt, not kept). A PMOS first stage of 80 by 0.5 um a side, four resistively loaded stages of about 43 in all, hold plates sampled to vss and a PMOS StrongARM latch reached 1.77 mV of offset sigma at the detector outputs (0.98 mV at the pair's gates; comparator offset bench, tt, seeds 1 to 20). One nominal draw decided right at tt, slow_hot and fast_cold and wrong at slow_cold (-1.64 mV), where the hold one cycle after the check kept 4 mV of residue. Its detect draw took 1.9 CPU-minutes against 1 for the present comparator, which CI cannot afford over 80 draws, and its whole-circuit calibration was never run, so the present comparator stays. Failures met on the way: `set rndseed` in .spiceinit does not seed the kit's agauss draws (`.option seed=N` in the deck does); the kit's 2 nm length mismatch is absolute, so matched pairs need L of 0.5 um or more; a one-piece shorting switch injected 0.2 mV of differential charge; an offset store that recovered from the check's saturation with an RC of 2 ns missed the hold window; 1.4 pF plates returned more charge after the check than a 43 uA follower sinks in a cycle.
-- **Shorter detect draw.** A detect timeline of 27 ns (first hold at 4 ns, the second pair of level decisions dropped) would have cut the draw's CPU by about half, but with the present comparator the nominal draw at tt then read its down decision wrong (margin -3.5 mV), so the 55 ns timeline stays.
+- **Shorter detect draw.** The detect timeline is now 27 ns: the zero hold ends at 4 ns, because the operating point already has the detector on and tracking, and the check, the hold of the I-only level, one up and one down decision follow on the controller's clock. With the comparator of the time this timeline had read the down decision wrong at tt (margin -3.5 mV). With the offset store and the collector equaliser the nominal draws decide right at tt (7.37 mV), slow_hot, slow_cold (4.33 mV) and fast_cold (2.94 mV). Trapezoidal steps of 5 ps in place of 3 ps moved the level decisions' margins at tt by at most 0.13 mV and cut the transient from 41 to 24 CPU-seconds (nominal draw, before the equaliser). A whole draw now takes 0.56 CPU-minutes at tt (nominal draw) and 0.60 at slow_hot (mean of 20 draws), of which the two .ac of the whole rotator take about 10 s, against a 0.5 CPU-minute target.
 - **Comparator offset bench.** The present HBT preamplifier gives +4.59, +5.34, -1.41 and +1.03 mV in the first four seeds at tt (comparator offset bench), in line with the 3.6 mV sigma expected from the kit's 10% area mismatch. The 1 mV target is not met.
 - **vbn kicked by sign changes.** Sign shifters and other copies hang on vbn with no decoupling, and a sign change dipped vbn far enough to starve the vbn buffer. vbn now carries 2 pF.
 - **Detect bench drove twice the measured level.** Each half of the decision deck's source carried the whole EMF found from a differential .ac of 1 V, so the detector saw twice the level (341 mV differential at tt for a level of 171 mV). Its output then sat at 766 mV, the followers were nearly cut off, 0.2 dB moved the output by less than the hold residue, and the plates recovered from the check with a time constant near 1 ns. Each half now carries half the EMF. At the true level the present detector moves its output by about 14 mV per 0.2 dB at tt (163 to 179 mV), 4.7 mV at slow_hot (71 to 79 mV), 9 to 10 mV at slow_cold and 5 to 7.5 mV at fast_cold (216 to 244 mV), from a detector-only transient of the schematic without mismatch, so the taps were left as they were.
@@ -67,8 +67,9 @@ Detector, comparator and bias
 - **Offset store upset by the check.** The check drives the preamplifier into saturation, and the 2 ns hold that follows was too short for the store to recover: at slow_hot the first up decision after the check read 0 with 4.5 mV at the plates. A slow ramp on sample now closes the store only after 3.5 to 5.4 ns, which only the zero hold lasts, so the short holds leave it alone. The plates' equaliser was widened from 1 to 2 um, because the base current of the pair recovering from the check dropped about 1 mV across it at the end of that hold, and with 1 um the down decision after the check read 1 at slow_hot.
 - **Equaliser charge at fast_cold.** A 4 um equaliser left about 4 mV between the plates after every short hold at fast_cold against 0.05 mV after the zero hold. Its charge moves both plates up together by about 30 mV. The likely path to a difference is the pair's poor common-mode rejection with high-impedance loads and a resistive tail, which was not confirmed. The store cancels the step only in the zero hold. 2 um leaves about 1.9 mV at fast_cold and keeps the slow_hot decision after the check right.
 - **lv stress in the comparator.** The enable inverter's output and the kick gate passed 1.3 V when det_en switched (1.31 to 1.37 V). An rppd and cmim filter on sample and det_en, as in the sign shifter, brought tt to 1.299 V, but fast_cold still reached 1.345 V at the kick gate's NMOS. The cause was sd3, the last stage of the kick delay, which the fast sd2 edge kicked 84 mV above vddd through its Miller capacitance because it drives only two small gates. A 38 fF capacitor on the kick node and slower plate clamps (L of 0.5 um) had been tried first on a wrong guess and made it 1.352 V. sd2 and sd3 now carry about 14 fF each, which leaves 1.291 V in rot_cmp at fast_cold. The detector's enable inverter then stood at 1.310 V (den_b kicked below vss) and got the same filter.
-- **Down decision after the check at slow_hot** (not fixed). The detect bench decided right in 15 of 20 draws at slow_hot (default draw set, schematic, at commit 357d06f, before the kick-delay loads). All five failures read 1 for the first down decision after the check, and every other decision was right in every draw. In sample 3 the plates were 1.47 mV the right way, where the nominal draw decides right at 0.8 mV. The comparator's zero moves during the check. A likely cause is the store PMOS whose drain swings to vddd while the pair is overdriven, so its gate charge does not return exactly, which was not confirmed. A cascode on the store PMOS, or a limit on the pair's overdrive, are the next things to try.
-- **Detect draw slower.** The decision deck of one detect draw took 102 s against 84 s before the comparator changes (tt, nominal draw, on a loaded machine), and the whole draw 1.9 CPU-minutes against 1.55. The 0.6 CPU-minute target is not met.
+- **Down decision after the check at slow_hot.** The detect bench decided right in 15 of 20 draws at slow_hot, and every failure read 1 for the first down decision after the check. The offset store was not the cause. In a failing draw (27 ns timeline, slow_hot sample 7) the store gates moved only by what the collectors' swing couples onto them, within 0.2 mV. The check leaves the collectors up to 0.79 V apart with one transistor of the pair saturated, and through the 47 kohm loads they recover in a few nanoseconds. The 2 ns hold of the I-only level ended with the collectors still 136 mV apart, and their further recovery coupled about 1.5 mV onto the floating plates through the pair's base-collector capacitance, toward an up decision. The plates then read 4.9 mV for the up decision and only 0.7 mV for the down decision, which the comparator's offset can beat. Two diode-connected lv MOS across the collectors hardly limited the swing (the lower collector rose only from 0.18 to 0.23 V) and were not kept. Three PMOS in series now short pa and pb while sample is high and the store ramp is still low, so only in the short holds. In the same draw the plate residue after the hold fell from 1.8 to 0.46 mV and the down decision read right with 2.0 mV. Over 20 draws at slow_hot the detect bench went from 18 right (27 ns timeline at 3 ps steps, samples 7 and 12 wrong) to 20 right (5 ps steps), with margins from 1.06 to 2.97 mV, and the comparator offset bench reads 0.48 mV sigma, mean -0.05 mV and worst 0.84 mV at the detector outputs (tt, seeds 1 to 20). Both are schematic figures with the symmetric equaliser below.
+- **Equaliser charge on one collector.** The first equaliser was two PMOS in series, the one on pa switched by sample and the one on pb by the store ramp. At the end of the zero hold only the pa switch opened, its charge kicked pa, and the kick reached the plates through the pair's base-collector capacitance: the comparator offset bench read +3.47 mV without mismatch and +3.1 to +4.6 mV in seeds 1, 2, 11 and 12 (tt, schematic). Two outer switches on sample with the ramp's switch between them bring it back to -0.09 mV without mismatch.
+- **Detect draw slower.** The decision deck of one detect draw took 102 s against 84 s before the comparator changes (tt, nominal draw, on a loaded machine), and the whole draw 1.9 CPU-minutes against 1.55. The shorter timeline above brings it to 0.56 CPU-minutes.
 - **Hold charge not cancelled.** The store first opened one gate after the plates, before its loop could answer their switch charge. It now opens 0.15 to 0.28 ns after them, through a second short RC on the ramp's discharge. A first RC of 1.4 to 2.3 ns would have left the store closed when the check's kick arrives 1 ns after the zero hold.
 - **Decision later than the controller reads it.** With 38 kohm loads and 4 um store PMOS the preamplifier's outputs sat near 0.6 V at slow_hot, the latch pair barely conducted, and the check's tone decision came between 0.9 and 1.9 ns after the strobe. 27 kohm loads and 8 um PMOS raise the outputs and fixed it.
 - **vbn kicked by sign changes.** Sign shifters and other copies hang on vbn with no decoupling, and a sign change dipped vbn far enough to starve the vbn buffer. vbn now carries 2 pF.
