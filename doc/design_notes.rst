@@ -67,7 +67,7 @@ Detector, comparator and bias
 - **Offset store upset by the check.** The check drives the preamplifier into saturation, and the 2 ns hold that follows was too short for the store to recover: at slow_hot the first up decision after the check read 0 with 4.5 mV at the plates. A slow ramp on sample now closes the store only after 3.5 to 5.4 ns, which only the zero hold lasts, so the short holds leave it alone. The plates' equaliser was widened from 1 to 2 um, because the base current of the pair recovering from the check dropped about 1 mV across it at the end of that hold, and with 1 um the down decision after the check read 1 at slow_hot.
 - **Equaliser charge at fast_cold.** A 4 um equaliser left about 4 mV between the plates after every short hold at fast_cold against 0.05 mV after the zero hold. Its charge moves both plates up together by about 30 mV. The likely path to a difference is the pair's poor common-mode rejection with high-impedance loads and a resistive tail, which was not confirmed. The store cancels the step only in the zero hold. 2 um leaves about 1.9 mV at fast_cold and keeps the slow_hot decision after the check right.
 - **lv stress in the comparator.** The enable inverter's output and the kick gate passed 1.3 V when det_en switched (1.31 to 1.37 V). An rppd and cmim filter on sample and det_en, as in the sign shifter, brought tt to 1.299 V, but fast_cold still reached 1.345 V at the kick gate's NMOS. The cause was sd3, the last stage of the kick delay, which the fast sd2 edge kicked 84 mV above vddd through its Miller capacitance because it drives only two small gates. A 38 fF capacitor on the kick node and slower plate clamps (L of 0.5 um) had been tried first on a wrong guess and made it 1.352 V. sd2 and sd3 now carry about 14 fF each, which leaves 1.291 V in rot_cmp at fast_cold. The detector's enable inverter then stood at 1.310 V (den_b kicked below vss) and got the same filter.
-- **Down decision after the check at slow_hot.** The detect bench decided right in 15 of 20 draws at slow_hot, and every failure read 1 for the first down decision after the check. The offset store was not the cause. In a failing draw (27 ns timeline, slow_hot sample 7) the store gates moved only by what the collectors' swing couples onto them, within 0.2 mV. The check leaves the collectors up to 0.79 V apart with one transistor of the pair saturated, and through the 47 kohm loads they recover in a few nanoseconds. The 2 ns hold of the I-only level ended with the collectors still 136 mV apart, and their further recovery coupled about 1.5 mV onto the floating plates through the pair's base-collector capacitance, toward an up decision. The plates then read 4.9 mV for the up decision and only 0.7 mV for the down decision, which the comparator's offset can beat. Two diode-connected lv MOS across the collectors hardly limited the swing (the lower collector rose only from 0.18 to 0.23 V) and were not kept. Three PMOS in series now short pa and pb while sample is high and the store ramp is still low, so only in the short holds. In the same draw the plate residue after the hold fell from 1.8 to 0.46 mV and the down decision read right with 2.0 mV. Over 20 draws at slow_hot the detect bench went from 18 right (27 ns timeline at 3 ps steps, samples 7 and 12 wrong) to 20 right (5 ps steps), with margins from 1.06 to 2.97 mV, and the comparator offset bench reads 0.48 mV sigma, mean -0.05 mV and worst 0.84 mV at the detector outputs (tt, seeds 1 to 20). At tt all 20 draws decide right, with margins from 5.60 to 8.91 mV. These are schematic figures with the symmetric equaliser below. In rot_cmp the largest lv voltage stays 1.290 V (kick gate) and in rot_det 1.296 V (stress bench, fast_cold, vdd 2.625 V).
+- **Down decision after the check at slow_hot.** The detect bench decided right in 15 of 20 draws at slow_hot, and every failure read 1 for the first down decision after the check. The offset store was not the cause. In a failing draw (27 ns timeline, slow_hot sample 7) the store gates moved only by what the collectors' swing couples onto them, within 0.2 mV. The check leaves the collectors up to 0.79 V apart with one transistor of the pair saturated, and through the 47 kohm loads they recover in a few nanoseconds. The 2 ns hold of the I-only level ended with the collectors still 136 mV apart, and their further recovery coupled about 1.5 mV onto the floating plates through the pair's base-collector capacitance, toward an up decision. The plates then read 4.9 mV for the up decision and only 0.7 mV for the down decision, which the comparator's offset can beat. Two diode-connected lv MOS across the collectors hardly limited the swing (the lower collector rose only from 0.18 to 0.23 V) and were not kept. Three PMOS in series now short pa and pb while sample is high and the store ramp is still low, so only in the short holds. In the same draw the plate residue after the hold fell from 1.8 to 0.46 mV and the down decision read right with 2.0 mV. Over 20 draws at slow_hot the detect bench went from 18 right (27 ns timeline at 3 ps steps, samples 7 and 12 wrong) to 20 right (5 ps steps), with margins from 1.06 to 2.97 mV, and the comparator offset bench reads 0.48 mV sigma, mean -0.05 mV and worst 0.84 mV at the detector outputs (tt, seeds 1 to 20). At tt all 20 draws decide right, with margins from 5.60 to 8.91 mV, and at fast_cold all 20 with 1.85 to 4.30 mV. These are schematic figures with the symmetric equaliser below. In rot_cmp the largest lv voltage stays 1.290 V (kick gate) and in rot_det 1.296 V (stress bench, fast_cold, vdd 2.625 V).
 - **Equaliser charge on one collector.** The first equaliser was two PMOS in series, the one on pa switched by sample and the one on pb by the store ramp. At the end of the zero hold only the pa switch opened, its charge kicked pa, and the kick reached the plates through the pair's base-collector capacitance: the comparator offset bench read +3.47 mV without mismatch and +3.1 to +4.6 mV in seeds 1, 2, 11 and 12 (tt, schematic). Two outer switches on sample with the ramp's switch between them bring it back to -0.09 mV without mismatch.
 - **Detect draw slower.** The decision deck of one detect draw took 102 s against 84 s before the comparator changes (tt, nominal draw, on a loaded machine), and the whole draw 1.9 CPU-minutes against 1.55. The shorter timeline above brings it to 0.56 CPU-minutes.
 - **Hold charge not cancelled.** The store first opened one gate after the plates, before its loop could answer their switch charge. It now opens 0.15 to 0.28 ns after them, through a second short RC on the ramp's discharge. A first RC of 1.4 to 2.3 ns would have left the store closed when the check's kick arrives 1 ns after the zero hold.
