@@ -85,7 +85,7 @@ Detector, comparator and bias
 - **Offset storage behind coupling capacitors** (second attempt at the comparator offset, not kept). The latch inputs behind the storage capacitors float, so the strobe kicked them 0.15 to 0.26 V down and the cross-coupled pair decided instead of the input: 3 of 6 decisions wrong at tt without mismatch. A second gain stage between the capacitors and the latch sat at 0.2 to 0.3 V and stopped the latch.
 - **MOS preamplifier for the offset** (third attempt, not kept). A PMOS first stage of 80 by 0.5 um a side, four resistively loaded stages of about 43 in all, hold plates sampled to vss and a PMOS StrongARM latch reached 1.77 mV of offset sigma at the detector outputs (0.98 mV at the pair's gates; comparator offset bench, tt, seeds 1 to 20). One nominal draw decided right at tt, slow_hot and fast_cold and wrong at slow_cold (-1.64 mV), where the hold one cycle after the check kept 4 mV of residue. Its detect draw took 1.9 CPU-minutes against 1 for the present comparator, which CI cannot afford over 80 draws, and its whole-circuit calibration was never run, so the present comparator stays. Failures met on the way: `set rndseed` in .spiceinit does not seed the kit's agauss draws (`.option seed=N` in the deck does); the kit's 2 nm length mismatch is absolute, so matched pairs need L of 0.5 um or more; a one-piece shorting switch injected 0.2 mV of differential charge; an offset store that recovered from the check's saturation with an RC of 2 ns missed the hold window; 1.4 pF plates returned more charge after the check than a 43 uA follower sinks in a cycle.
 - **Shorter detect draw.** The detect timeline is now 27 ns: the zero hold ends at 4 ns, because the operating point already has the detector on and tracking, and the check, the hold of the I-only level, one up and one down decision follow on the controller's clock. With the comparator of the time this timeline had read the down decision wrong at tt (margin -3.5 mV). With the offset store and the collector equaliser the nominal draws decide right at tt (7.37 mV), slow_hot, slow_cold (4.33 mV) and fast_cold (2.94 mV). Trapezoidal steps of 5 ps in place of 3 ps moved the level decisions' margins at tt by at most 0.13 mV and cut the transient from 41 to 24 CPU-seconds (nominal draw, before the equaliser). A whole draw now takes 0.56 CPU-minutes at tt (nominal draw) and 0.60 at slow_hot (mean of 20 draws), of which the two .ac of the whole rotator take about 10 s, against a 0.5 CPU-minute target.
-- **Comparator offset bench.** The present HBT preamplifier gives +4.59, +5.34, -1.41 and +1.03 mV in the first four seeds at tt (comparator offset bench), in line with the 3.6 mV sigma expected from the kit's 10% area mismatch. The 1 mV target is not met.
+- **Comparator offset bench.** Without an offset store the HBT preamplifier gave +4.59, +5.34, -1.41 and +1.03 mV in the first four seeds at tt (comparator offset bench), in line with the 3.6 mV sigma expected from the kit's 10% area mismatch. With the store and the collector equaliser the offset is 0.48 mV sigma over seeds 1 to 20 at tt (worst 0.84 mV).
 - **vbn kicked by sign changes.** Sign shifters and other copies hang on vbn with no decoupling, and a sign change dipped vbn far enough to starve the vbn buffer. vbn now carries 2 pF.
 - **Detect bench drove twice the measured level.** Each half of the decision deck's source carried the whole EMF found from a differential .ac of 1 V, so the detector saw twice the level (341 mV differential at tt for a level of 171 mV). Its output then sat at 766 mV, the followers were nearly cut off, 0.2 dB moved the output by less than the hold residue, and the plates recovered from the check with a time constant near 1 ns. Each half now carries half the EMF. At the true level the present detector moves its output by about 14 mV per 0.2 dB at tt (163 to 179 mV), 4.7 mV at slow_hot (71 to 79 mV), 9 to 10 mV at slow_cold and 5 to 7.5 mV at fast_cold (216 to 244 mV), from a detector-only transient of the schematic without mismatch, so the taps were left as they were.
 - **Offset stored at the preamplifier's output** (fourth attempt at the comparator offset, kept). A PMOS on each collector is diode-connected while the plates are shorted in the zero hold and keeps its current afterwards, which cancels the pair's offset. Without mismatch the offset bench first read -1.03 mV, from the latch below. With 27 kohm loads, 8 um PMOS and the first tail the store's loop gain was only about 3 (the PMOS sat in moderate inversion and carried a quarter of the current), and seeds 1 to 3 read -1.78, -3.09 and +1.03 mV. 50 kohm loads, 24 um PMOS in weak inversion that carry most of the current, and twice the tail current raise the loop gain and the gain ahead of the latch. The offset bench now reads 0.55 mV sigma at the detector outputs (0.35 mV at the pair's gates), mean -0.07 mV and worst 1.41 mV (tt, seeds 1 to 20, schematic).
