@@ -143,7 +143,8 @@ def measure_transient(corner):
     vvp = compile_controller(corner.folder)
     done_ns, starts, stop_ns = timeline()
     (corner.folder / "stimulus.txt").write_text(stimulus(starts, stop_ns)[1])
-    rotbench.run(transient_deck(corner, vvp, "stimulus.txt"), "transient", corner.folder)
+    # About 28 CPU-minutes at tt; the limit leaves room for a loaded machine inside the bench's 120 minutes.
+    rotbench.run(transient_deck(corner, vvp, "stimulus.txt"), "transient", corner.folder, timeout_s=6000)
     time, values = rotmeas.read_table(corner.folder / "transient.txt", 10)
     output = values[:, 0] - values[:, 1]
     source = values[:, 2] - values[:, 3]
