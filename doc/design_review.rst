@@ -146,18 +146,18 @@ The first cut was measured at every corner and its findings (F1 to F6) taken int
    * - F4
      - The search ended at 0111 at tt, where the constellation is worse than at 1000.
      - shifts the trim
-     - The controller's bit test length is a parameter, eight cycles in silicon (15 ns from a trim step to its strobe against a 6 ns time constant). The whole-circuit bench keeps two cycles, which is harder.
-     - trim_search row (states, trim code found against the balance code by .ac, every corner)
+     - The controller's bit test length is a parameter, eight cycles in silicon (15 ns from a trim step to its strobe against a 6 ns time constant). The whole-circuit bench now runs the 8 cycles too: with 2 cycles the Q DAC was still settling at each strobe and the search ended at 0011.
+     - trim_search row: 1 code at tt, slow_cold and fast_cold, 2 at slow_hot (.ci/run of commit 545ff48; pending)
    * - F5
      - With the tone 6 dB below -20 dBm the calibration stops with cal_fail at tt.
      - calibration window too narrow
-     - not fixed: the comparator offset is not cancelled
-     - not built: the tone window is pending (tone-window)
+     - Offset stored at the preamplifier's output and a collector equaliser (0.48 mV sigma at tt).
+     - tone window at tt: -29 to -17 dBm on the detect bench's nominal draw. Other corners pending (tone-window)
    * - F6
      - One draw of the detect bench at tt stopped on a time step.
      - a stopped draw is a miss
-     - not fixed
-     - detector row, 20 draws at every corner (pending)
+     - The decision transient runs trapezoidal at 5 ps over a 27 ns timeline.
+     - detector row: 80 draws over the four corners, none stopped, all right (.ci/run of commit 545ff48)
    * - 13
      - Loss alone cannot bring the noise figure to 13 dB: 117 of the noise factor's 129 at slow_hot comes from the cell bases onward.
      - fails noise_figure
@@ -166,13 +166,13 @@ The first cut was measured at every corner and its findings (F1 to F6) taken int
    * - 14
      - The squarer's step for 0.2 dB peaks near 10 mV at tt while the HBT preamplifier pair carries 3 to 4 mV of offset sigma.
      - fails detector
-     - Not fixed. A MOS preamplifier reached 1.77 mV sigma at the detector outputs but doubled the detect bench's CPU and was not kept.
-     - comparator offset block bench (5.5 mV sigma at tt, 20 draws); detector row pending
+     - Offset stored at the preamplifier's output in the zero hold, with a collector equaliser in the short holds (an earlier MOS preamplifier reached 1.77 mV and was not kept).
+     - comparator offset block bench: 0.48 mV sigma at tt, seeds 1 to 20; detector row 20 of 20 at every corner (.ci/run of commit 545ff48)
    * - 15
      - A 12 dB tone range conflicts with the fixed signal-check threshold and the squarer's curve.
      - calibration window too narrow
-     - not built
-     - pending (tone-window)
+     - No coarse level step was built.
+     - tone window at tt, -29 to -17 dBm (detect bench, nominal draw); other corners pending (tone-window)
    * - T1
      - With the revised targets (-9 dB pins to bases at slow_hot, quads and bleed 3 dB quieter) the first cut's noise shares scale to about 16 dB at slow_hot; 13 dB needs about -4.3 dB pins to bases at slow_hot, and the Q 12 base coils add 0.16 to 0.59 source units.
      - fails noise_figure
@@ -196,13 +196,13 @@ The first cut was measured at every corner and its findings (F1 to F6) taken int
    * - T5
      - Auto-zero has no control and no place in the sequence, and a hold-switch pedestal of 1 to 3 mV is left if it releases with the sample switch.
      - fails detector
-     - Not fixed; the offset-storage attempt failed on the latch's floating inputs.
-     - detector row at every corner, 20 draws (pending)
+     - The store closes on a ramp of sample after 3.5 to 5.4 ns of tracking, so only the zero hold stores, and opens 0.15 to 0.28 ns after the plates, so it cancels their pedestal.
+     - comparator offset bench (0.48 mV sigma at tt); detector row, 20 of 20 at every corner (.ci/run of commit 545ff48)
    * - T6
      - 0.2 dB is 4.7% of the detector level, and the level spreads over about 21 dB across corners and a 12 dB tone window, more than one squarer setting covers.
      - fails detector at fast_cold, narrows the window
-     - not built
-     - pending (tone-window)
+     - No coarse level step was built.
+     - detector row at every corner (20 of 20); tone window at tt only (pending, tone-window)
 
 Review of the as-built chain
 ----------------------------
@@ -239,3 +239,77 @@ The as-built changes of the chain (bleed emitter resistors with a lifted base, r
      - The regulator of U2 feeds nothing into vcas, and the vcas divider was resized.
      - vm block bench operating point
 
+Review of the calibration as built
+----------------------------------
+
+The calibration as built (offset stored at the preamplifier's output, the store's timing on a ramp of sample, the unchanged detector, the silicon bit test of 8 cycles in the whole-circuit bench) was read by one reviewer who had only the specification and the revised plan. The reviewer ran no simulation and derived every estimate by hand from the figures in those two documents, so some findings rest on parts of the plan that had changed since (R10, R12).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The noise figure at slow_hot is over 13 dB before extraction, and tt misses the plan's own 11 dB target.
+     - fails noise_figure
+     - Three attempts recorded (design notes, "Noise figure at slow_hot"); none closes the gap.
+     - states .noise at every corner, at the code found: 11.70 dB tt, 14.68 slow_hot, 11.43 slow_cold, 9.26 fast_cold (.ci/run of commit 545ff48). noise_figure pending at slow_hot
+   * - R2
+     - With the balance at 1000 and a tie at the first test, the search ends at 0111 whatever the trim's settling, so the result at tt does not show that the Q path settles within a bit test. The search stays within one code only if less than 0.16 of a 4-code step is left at the strobe (a time constant of 7 ns or less).
+     - threatens trim_search, rms_phase
+     - Not changed. The trim's time constant was about 6 ns when the last mirror diode was resized (design notes, "Trim settling"), which leaves about 0.11 of a step after 13 ns.
+     - trim_search row at every corner (1 code at tt, slow_cold and fast_cold, 2 at slow_hot, .ci/run of commit 545ff48; the slow_hot miss is a wrong last decision, not settling (design notes, "Search two codes off at slow_hot")). Not run: a calibration with the balance moved off 1000, which would show the settling; open
+   * - R3
+     - The store's ramp may open late after the zero hold or conduct in the short holds, and it depends on the clock.
+     - threatens detector
+     - The controller's clock is 500 MHz, so the short holds last 2 ns and the zero hold lasts through the settle count. The ramp closes the store after 3.5 to 5.4 ns of tracking and opens it 0.15 to 0.28 ns after the plates.
+     - detector row, 20 draws at every corner on the controller's sequence (20 of 20 right at each corner, least margins 5.60, 0.92, 1.43 and 1.92 mV at tt, slow_hot, slow_cold and fast_cold, .ci/run of commit 545ff48); states calibration at every corner
+   * - R4
+     - The check's overdrive switches the preamplifier pair fully, which can stress the store devices and leave the stored offset moved.
+     - threatens lv_stress, detector
+     - A collector equaliser in the short holds recovers the collectors after the check (design notes, "Down decision after the check at slow_hot").
+     - detector row (first down decision after the check, every corner). Not covered: the stress bench holds chk low, so no stress figure is taken during the check; open
+   * - R5
+     - The offset bench runs at tt only, with shorted plates, and leaves out common-mode shift, droop and noise.
+     - threatens detector
+     - None beyond the runs listed.
+     - comparator offset bench at tt (0.48 mV sigma, seeds 1 to 20) and at the five crossings (three seeds each); detector row with the real sequence and the tone at every corner. Not covered: the comparator's noise (no .noise of the preamplifier and store was run); open
+   * - R6
+     - One bench tone serves every corner, and the usable tone window is unstated.
+     - narrows the window
+     - No coarse level step was built.
+     - tone window at tt on the detect bench's nominal draw: right from -29 to -17 dBm. Other corners not measured (pending, tone-window)
+   * - R7
+     - The signal check's threshold is unstated; a low threshold lets a weak tone through to random decisions.
+     - threatens rms_phase, rms_gain
+     - The check's kick sets the threshold at the plates.
+     - no_tone_check at tt (cal_fail without a tone); tone window at tt (the check fails at -32 dBm, 44 mV of output, and passes at -29 dBm with every decision right). Other corners not run; open
+   * - R8
+     - The I-only level is held after 2 ns of tracking while the Q-only level is judged live, which biases every decision one way unless the hold tracks with 0.53 ns or less.
+     - threatens detector
+     - None beyond the runs listed.
+     - detector row: an up and a down decision against the held level, 20 draws at every corner (20 of 20 right at each corner, least margins 5.60, 0.92, 1.43 and 1.92 mV at tt, slow_hot, slow_cold and fast_cold, .ci/run of commit 545ff48)
+   * - R9
+     - The chain's figures were taken at trim 1000, not at the code found.
+     - threatens gain_avg, rms_phase
+     - The states bench takes gain, RMS errors and noise at the code found.
+     - states at every corner (gain 6.49, 0.30, 3.06 and 8.18 dB, RMS 0.82 to 1.52 deg and 0.11 to 0.19 dB at the codes found, .ci/run of commit 545ff48); trim rows (every step and both ends)
+   * - R10
+     - The bleed base node fed with 22 uA cannot carry the bleed base currents.
+     - threatens rms_gain
+     - Already changed before this review: a shunt regulator holds vbb (as-built review, U2).
+     - vm block bench: vbb moves 5 mV from trim 0000 to 1111 at slow_hot
+   * - R11
+     - Compression was not rerun after the gain ahead of the cells rose by 7.3 dB.
+     - threatens compression
+     - None needed.
+     - p1db at tt: -13.0 dBm in the .ci/run of commit 545ff48
+   * - R12
+     - The 25 ohm stoppers leave no margin on Re(Zin).
+     - threatens stability
+     - Already 36 ohm (as-built review, U3).
+     - stability row at every corner (16.8 to 23.4 ohm, .ci/run of commit 545ff48); chain block bench at the five crossings

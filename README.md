@@ -14,29 +14,37 @@ The 64 states are 5.625 degrees apart and the output phase falls by one step a s
 
 ## Results
 
-Figures from the `signoff run` of both configurations in a .ci/run on a clean clone of this tree (commit 19b927a; only the pending list, documents and the corner runner changed after it). The whole-circuit benches simulate every block as schematic transistors; the core's cells carry their extracted wiring as lumped wire loads. The drawn core itself is judged extracted in signoff/rot_vm.toml. Nothing comes from a model yet. Rows that are not met stand in `signoff/pending`.
+Figures from the `signoff run` of both configurations in a .ci/run on a clean clone of commit 545ff48 with an empty HOME (only the pending list and documents changed after it). The whole-circuit benches simulate every block as schematic transistors; the core's cells carry their extracted wiring as lumped wire loads, and the join of the two cells' outputs in the drawn assembly is a wire load in rot_vm. The drawn core itself is judged extracted in signoff/rot_vm.toml. Nothing comes from a model yet. Rows that are not met stand in `signoff/pending`.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | bench |
 |---|---|---|---|---|---|---|
-| average gain, RMS phase and gain after trim, noise figure, trim code found, stepped-state phase error | see signoff/pending | no figure | no figure | no figure | no figure | states |
-| detector decisions right, of 20 draws | every draw | 0 | 15 | 0 | 0 | detect |
-| detector margin, least to greatest | | -41.5 to 2.8 mV | 3.8 to 6.9 mV | -37.7 to 2.2 mV | -7.2 to 0.7 mV | detect |
-| I-only output for the -20 dBm tone | | 163 to 179 mV | 71 to 79 mV | 101 to 112 mV | 216 to 244 mV | detect |
+| calibration completes | 1 | 1 | 1 | 1 | 1 | states |
+| trim code found / balance code by .ac | within 1 code | 0111 / 1000 | 0110 / 1000 (missed) | 0111 / 1000 | 0111 / 1000 | states |
+| average gain of the 64 states after trim | at least -4 dB | 6.49 | 0.30 | 3.06 | 8.18 | states |
+| RMS phase error after trim | at most 2.8 deg | 0.82 | 1.52 | 1.00 | 0.69 | states |
+| RMS gain error after trim | at most 0.5 dB | 0.12 | 0.19 | 0.15 | 0.11 | states |
+| noise figure, highest-gain state | at most 13 dB | 11.70 | 14.68 (missed) | 11.43 | 9.26 | states (.noise) |
+| largest phase error of eight stepped states, transient | at most 5.625 deg (2.8 at tt) | 0.91 | 2.83 | 1.93 | 0.43 | states |
+| detector decisions right, of 20 draws | every draw | 20 | 20 | 20 | 20 | detect |
+| detector margin, least to greatest | | 5.60 to 8.90 mV | 0.92 to 2.90 mV | 1.43 to 5.12 mV | 1.92 to 4.24 mV | detect |
+| I-only output for the -20 dBm tone | | 164 to 181 mV | 77 to 86 mV | 110 to 121 mV | 207 to 229 mV | detect |
 | input 1-dB compression | at least -15 dBm | -13.0 | | | | p1db |
 | supply power | at most 65 mW | 59.0 | | | | power |
-| largest npn13G2 VCE at 2.625 V | at most 1.6 V | 1.56 | 1.57 | 1.52 | 1.56 | stress |
-| largest sg13_lv terminal pair at 2.625 V | at most 1.3 V | 1.34 | 1.31 | 1.33 | 1.37 | stress |
+| largest npn13G2 VCE at 2.625 V | at most 1.6 V | 1.56 | 1.57 | 1.52 | 1.55 | stress |
+| largest sg13_lv terminal pair at 2.625 V | at most 1.3 V | 1.24 | 1.18 | 1.20 | 1.30 (1.296) | stress |
 | least Re(Zin), 1 to 100 GHz | at least 0 ohm | 16.8 | 19.6 | 23.4 | 17.8 | stability |
-| trim steps, least to largest | 0.1 to 0.3 dB | 0.231 to 0.240 | 0.236 to 0.290 | 0.258 to 0.270 | 0.185 to 0.195 | trim |
-| trim ends against 1000 | at most -1.4 / at least +1.2 dB | -1.89 / +1.65 | -2.26 / +1.80 | -2.12 / +1.84 | -1.51 / +1.34 | trim |
+| trim steps, least to largest | 0.1 to 0.3 dB | 0.231 to 0.240 | 0.237 to 0.290 | 0.258 to 0.270 | 0.185 to 0.195 | trim |
+| trim ends against 1000 | at most -1.4 / at least +1.2 dB | -1.89 / +1.65 | -2.26 / +1.81 | -2.12 / +1.84 | -1.51 / +1.34 | trim |
 | no tone: cal_fail | 1 | 1 | | | | notone |
 | vbn loop: peaking / step overshoot | at most 1 dB / 10% | 0 / 1.2 | 0 / 2.7 | 0 / 2.0 | 0 / 0.4 | vbn_loop |
 | controller outputs unknown after reset | 0 | 0 | | | | logic (Icarus) |
-| extracted core gain at 40 GHz, I-only | at least 6 dB | | 7.50 (least of tt, slow_hot, fast_cold; most 12.82) | | | vm_core (rot_vm.toml) |
+| extracted core gain at 40 GHz, I-only | at least 6 dB | 11.41 | 8.92 | | 11.37 | vm_core (rot_vm.toml) |
 
-The states bench gave no figure at any corner: its whole-circuit transient did not finish within its 3600 s limit, because with the chain's higher gain ngspice takes steps of about 0.35 ps instead of the 1 ps maximum (49 CPU-seconds a simulated ns on the first 4 ns at tt). The block benches give the chain's figures in the meantime (doc/design_notes.rst): 0.44 to 0.78 deg and 0.09 to 0.15 dB RMS at the balance code over the four corners and five crossings (vm block bench, core driven in quadrature), and a noise figure of 11.3 dB at tt and 14.5 dB at slow_hot with the extracted core (chain block bench).
+Mismatch at tt (mismatch bench, five draws, same run): the trim covers each draw's I/Q imbalance with 1.48 to 1.81 dB to spare, and the 64 states at each draw's balance code give 0.63 to 1.65 deg and 0.10 to 0.23 dB RMS (0.61 to 1.93 deg at 1000). The detector margin is the smallest live-minus-held difference, taken in the right direction, ahead of the level decisions. Compression and power are held at the typical corner only, the no-tone check and the reset test run once. The comparator's offset is 0.48 mV sigma at the detector outputs (comparator offset bench, tt, seeds 1 to 20, schematic).
 
-Mismatch at tt (mismatch bench, five draws, from a `signoff sim` of the bench alone and not yet from a .ci/run): the trim covers each draw's I/Q imbalance with 1.61 to 1.73 dB to spare, and the 64 states at each draw's balance code give 0.76 to 1.59 deg and 0.12 to 0.24 dB RMS (0.76 to 1.71 deg at 1000). The detector margin is the smallest live-minus-held difference, taken in the right direction, ahead of the level decisions. Compression and power are held at the typical corner only, the no-tone check and the reset test run once.
+The calibration's tone window at tt is -29 to -17 dBm: the detect bench's nominal draw at tt decides every step right over that range, the signal check fails at -32 dBm, so the calibration then stops with cal_fail, and at -14 dBm the squarer compresses and a down decision reads wrong (separate runs of the detect bench with the tone changed, schematic). The window at the other corners is not measured yet.
+
+At slow_hot the search ended two codes from the balance: its last bit test read "Q stronger" while the Q-only output was 0.23 dB below the held I-only level, some 63 ns after that level was held (pending list). The noise figure at slow_hot stays above 13 dB after three recorded attempts (doc/design_notes.rst).
 
 ## Blocks
 
@@ -85,20 +93,18 @@ On a fresh machine:
 
 ## Bench cost
 
-CPU time of each bench in the sign-off run above, on 8 cores with the benches side by side (one ngspice thread each):
+Wall time of each bench in the .ci/run above, on 8 cores with the benches side by side (one ngspice thread each, so wall time is close to CPU time on a loaded machine). The whole run took 41 minutes and 234 CPU-minutes, over the 150 CPU-minutes that CI may spend (pending list).
 
-| bench | what runs | CPU time |
+| bench | what runs | time |
 |---|---|---|
-| states | 60.5 ns transient with the controller in d_cosim, then 145 .ac points and .noise | over 60 min a corner: the transient stopped at its 3600 s limit |
-| detect | two .ac of the whole rotator and a 55 ns transient of detector and comparator, per draw | about 1 to 2 min a draw, 80 draws |
-| mismatch | 17 .ac points and one or two 64-state .ac sweeps, per draw | about 3 min a draw, 5 draws |
-| stress | 5.25 ns transient at 0 dBm | about 3 to 5 min a corner |
-| p1db | 16 transients of 0.75 ns | about 3 min |
+| states | 108.5 ns transient with the controller in d_cosim (trapezoidal, 1 ps steps), then 81 .ac points and .noise | 33 to 38 min a corner |
+| detect | two .ac of the whole rotator and a 27 ns transient of detector and comparator, per draw | about 35 s a draw, 80 draws |
+| mismatch | 17 .ac points and one or two 64-state .ac sweeps, per draw | 2.5 to 6 min a draw, 5 draws |
+| stress | 5.25 ns transient at 0 dBm | 3.5 to 4.5 min a corner |
+| p1db | 16 transients of 0.75 ns | about 8 min |
 | notone | 17 ns transient without a tone, 5 ps steps | about 1.5 min, and again for the planted fault |
 | trim, power, stability, vbn_loop, logic | .ac, short transients, Icarus | under 1 min each |
-| rot_vm.toml | layout, DRC, LVS, extraction, core gain | about 1.5 min |
-
-The whole .ci/run took 3748 s (62 min) of wall time and spent well over the 150 CPU-minutes aimed at, most of it in the four states transients and the 80 detect draws. This stands in the pending list (ci-cpu-time).
+| rot_vm.toml | layout, DRC, LVS, extraction, core gain | about 2 min |
 
 ## Documents
 
