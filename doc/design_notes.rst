@@ -113,6 +113,7 @@ Whole circuit and benches
 - **Whole-circuit transient past its limit with the new chain.** The states transient ran into its 3600 s limit at every corner of the sign-off run. On its first 4 ns at tt ngspice took 10,908 steps (0.35 ps median, never more than 0.56 ps) against the 1 ps maximum, at about 18 ms a step, so the 60.5 ns run needed about 50 CPU-minutes where the first cut took 13.5. A spectrum of the output over those 4 ns shows only the 40 GHz tone and its harmonic, so no oscillation set the steps. Raising trtol changed nothing (the same step count to the step), and Newton rejections cut a quarter of the steps. The transient now runs trapezoidal at reltol 1e-3, which holds the 1 ps maximum step with 33 rejected steps in 60,601 and takes 14.4 CPU-minutes at tt. Its eight stepped states, at the trim code the calibration found (0011), give phase errors within 0.18 deg of an .ac of the same states, and magnitudes 0.15 to 0.42 dB below the .ac (ngspice runs at tt outside signoff, schematic). Gear at reltol 1e-3 lost 1.8 dB and 25 deg of absolute phase on a fixed state, and trapezoidal at reltol 1e-4 had not finished after about 38 CPU-minutes, when it was stopped. Maximum steps of 1.5 and 2 ps ran no faster, because the truncation-error control then rejected a quarter of the steps, and they moved the phase errors by up to 0.4 deg.
 - **A mismatch draw lost its operating point.** The fifth draw at tt (seed 5) failed at the tenth point of the trim sweep, the Q-only state at trim 1000. Plain Newton failed on every point of that sweep, and at the ninth point it failed even when started from that point's own solution, with self-heating on or off, so gmin stepping rescued every point. At that point the Newton run, which starts from the previous point's solution, ran into NaN. ngspice clears a NaN in the HBT temperature limiting only once a run (its message is printed once), and here gmin stepping, source stepping and the transient fallback all failed after it. Started on its own, or straight from gmin stepping after the ninth point, the same point converges. We found no node at fault. Turning self-heating off in any one block, in the zero-current devices of the detector and comparator, or in one of several single devices of the bias and input buffer each let the sequence converge, so the failure follows the Newton path rather than one device. The .ac sweeps now skip plain Newton (`option noopiter`), so every point starts gmin stepping from zero, and a sweep fails if any point falls back to a transient operating point. The first nine points of the draw agree with the old run to eight digits, and its trim sweep takes 32 s instead of 211 s. Draws 1 to 4 give the figures of the sign-off run to the digits it reported.
 - **Search two codes off at slow_hot** (not fixed). In the .ci/run of commit 545ff48 the calibration at slow_hot ended at 0110 where .ac puts the balance at 1000. The Q-only output, read from the states transient, shows the first three bit tests right and settled to within about 0.02 dB at their strobes (Q 0.07 dB above the held I-only level at 1000, 1.01 dB below at 0100, 0.52 dB below at 0110). The last test, at 0111, read "Q stronger" with the Q-only output 0.23 dB below the held level, about 5 mV at the detector, 63 ns after the I-only level was held. The detect bench holds its level for about 10 ns and decides 0.2 dB right in 20 of 20 draws at slow_hot, so a droop of the held level over the long search is the suspect: the preamplifier's base currents discharge the hold plates, and any difference between the two sides moves the held difference. It was not measured (the states bench saves neither plate). A hold that the preamplifier does not load (a MOS input or a buffer), or a detect bench that holds as long as the search does, are the next steps.
+- **Search with the balance off 1000.** To see the trim settle, a copy of the tree with the Q DAC's reference 12.5% low (xmp2 in rot_bias 35 um wide) was run through the states bench at slow_hot (signoff sim outside CI, schematic). The I/Q imbalance at 1000 was 0.60 dB and the balance code by .ac 1010. The search went 1000, 1100, 1010, 1001 and ended at 1001, one code off, with 1.08 deg and 0.13 dB RMS. The Q-only output rose 0.035 dB in the last 2 ns before the 1100 strobe after a 1.17 dB step, so about 4% of that step was left at the strobe.
 - **Stepped states settle in about 1 ns** (quad base RC of 1.6 kohm and 0.6 pF), so the whole-circuit bench holds each state 2 ns and measures the last 0.5 ns.
 - **Noise figure 16 dB at tt** against 13 dB. The cells carry three quarters of the output noise at the highest-gain state: the signal pairs, the quads of both cells, and the bleed cascodes of the weaker cell, whose noise enters the quad emitter node directly. The buffer's 5.4 dB loss ahead of the cells multiplies their share. Not fixed in the first cut; the row is pending.
 

@@ -262,7 +262,7 @@ The calibration as built (offset stored at the preamplifier's output, the store'
      - With the balance at 1000 and a tie at the first test, the search ends at 0111 whatever the trim's settling, so the result at tt does not show that the Q path settles within a bit test. The search stays within one code only if less than 0.16 of a 4-code step is left at the strobe (a time constant of 7 ns or less).
      - threatens trim_search, rms_phase
      - Not changed. The trim's time constant was about 6 ns when the last mirror diode was resized (design notes, "Trim settling"), which leaves about 0.11 of a step after 13 ns.
-     - trim_search row at every corner (1 code at tt, slow_cold and fast_cold, 2 at slow_hot, .ci/run of commit 545ff48; the slow_hot miss is a wrong last decision, not settling (design notes, "Search two codes off at slow_hot")). Not run: a calibration with the balance moved off 1000, which would show the settling; open
+     - trim_search row at every corner (1 code at tt, slow_cold and fast_cold, 2 at slow_hot, .ci/run of commit 545ff48; the slow_hot miss is a wrong last decision, not settling (design notes, "Search two codes off at slow_hot")); a calibration at slow_hot with the balance moved to 1010 ended one code off, with about 4% of a 1.17 dB trim step left at its strobe (design notes, "Search with the balance off 1000"). Settling shown at slow_hot only
    * - R3
      - The store's ramp may open late after the zero hold or conduct in the short holds, and it depends on the clock.
      - threatens detector
