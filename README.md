@@ -53,13 +53,13 @@ At slow_hot the search ended two codes from the balance: its last bit test read 
 | rotator | circuits/rotator.sp | top level of the analog part |
 | rot_inbuf | circuits/rot_inbuf.sp | input coupling, EF pair with 36 ohm base stoppers, vbn buffer, degenerated sinks |
 | rot_ppf | circuits/rot_ppf.sp | two-stage 100 ohm RC polyphase filter, 140 pH coils (Q 12) that resonate the cell bases and carry their bias |
-| rot_vm | circuits/rot_vm.sp | two cells, two DACs, two sign shifters, cascode, bleed-base and pair-base bias |
+| rot_vm | circuits/rot_vm.sp | two cells, two DACs, two sign shifters, cascode, bleed-base and pair-base bias, output join; drawn |
 | rot_cell | circuits/rot_cell.sp | five degenerated bit pairs, tail cascodes, bleed cascodes behind emitter resistors, neutralising capacitors, quad; drawn |
-| rot_dac | circuits/rot_dac.sp | unit sources, steering pairs, switch drivers, 4-bit gain trim, keep-alive sinks; drawn |
+| rot_dac | circuits/rot_dac.sp | unit sources, steering pairs, filtered switch drivers, 4-bit gain trim, keep-alive sinks; drawn |
 | rot_sign | circuits/rot_sign.sp | current-switched loads under cascodes with keep-alive, filtered gate drivers, quad bases; drawn |
 | rot_load | circuits/rot_load.sp | two coils (40 pH, Q 12 at 40 GHz) and the tank capacitor |
 | rot_det | circuits/rot_det.sp | tapped squaring detector on a PTAT tail, level shift |
-| rot_cmp | circuits/rot_cmp.sp | hold, HBT preamplifier, latched comparator, output latch |
+| rot_cmp | circuits/rot_cmp.sp | hold, HBT preamplifier with its offset stored at the collectors, collector equaliser, latched comparator, output latch |
 | rot_bias | circuits/rot_bias.sp | npn reference from ibias, DAC references, PTAT branch |
 | rot_cal | rtl/rot_cal.sv | calibration controller and word mux |
 
