@@ -14,7 +14,7 @@ The 64 states are 5.625 degrees apart and the output phase falls by one step a s
 
 ## Results
 
-Figures from the `signoff run` of both configurations in a .ci/run on a clean clone of commit 545ff48 with an empty HOME (only the pending list and documents changed after it). The whole-circuit benches simulate every block as schematic transistors; the core's cells carry their extracted wiring as lumped wire loads, and the join of the two cells' outputs in the drawn assembly is a wire load in rot_vm. The drawn core itself is judged extracted in signoff/rot_vm.toml. Nothing comes from a model yet. Rows that are not met stand in `signoff/pending`.
+Figures from the `signoff run` of both configurations in a .ci/run on a clean clone of commit 545ff48 with an empty HOME. A second .ci/run, on commit 556b392 (only the pending list and documents changed), gave the same figures to the last digit, SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the rotator, and exit 0; only documents changed after it. The whole-circuit benches simulate every block as schematic transistors; the core's cells carry their extracted wiring as lumped wire loads, and the join of the two cells' outputs in the drawn assembly is a wire load in rot_vm. The drawn core itself is judged extracted in signoff/rot_vm.toml. Nothing comes from a model yet. Rows that are not met stand in `signoff/pending`.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | bench |
 |---|---|---|---|---|---|---|
@@ -93,7 +93,7 @@ On a fresh machine:
 
 ## Bench cost
 
-Wall time of each bench in the .ci/run above, on 8 cores with the benches side by side (one ngspice thread each, so wall time is close to CPU time on a loaded machine). The whole run took 41 minutes and 234 CPU-minutes, over the 150 CPU-minutes that CI may spend (pending list).
+Wall time of each bench in the .ci/run above, on 8 cores with the benches side by side (one ngspice thread each, so wall time is close to CPU time on a loaded machine). The whole run took 41 minutes and 234 CPU-minutes (the second run 43 minutes and 246 CPU-minutes), over the 150 CPU-minutes that CI may spend (pending list).
 
 | bench | what runs | time |
 |---|---|---|
