@@ -9,7 +9,7 @@ import rotbench
 from rotbench import rotmeas
 
 SETTLE = 4                                   # shortened settle count, see the RTL parameter
-BIT_CYCLES = 8                               # as in silicon: the Q DAC settles from a trim step in about 15 ns
+BIT_CYCLES = 8                               # as in silicon: 15 ns from a trim step to its strobe
 CLOCK_NS = 2.0
 RESET_NS = 6.5                                 # the detector needs about 12 ns from det_en to the first hold
 STEPPED = [0, 1, 15, 16, 31, 32, 47, 63]
