@@ -5,7 +5,7 @@ PYTHON  ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 BUILD   := build
 
-.PHONY: all rtl test sim blocks crossings layout layout-picture check signoff pending clean
+.PHONY: all rtl test sim blocks crossings tone-window layout layout-picture extracted check signoff pending clean
 
 all: rtl
 
@@ -41,6 +41,22 @@ crossings:
 		$(PYTHON) benches/blocks/corner.py benches/blocks/$$deck.sp crossings --build $(BUILD)/crossings/$$deck \
 			| tee $(BUILD)/crossings-$$deck.txt; done
 
+# TONE WINDOW
+# The detect bench's nominal draw at each corner with the tone stepped, outside sign-off
+TONE_LEVELS := -35 -32 -29 -26 -23 -20 -17 -14
+TONE_CORNERS := tt slow_hot slow_cold fast_cold
+
+tone-window: extracted
+	mkdir -p $(BUILD)/tone
+	for corner in $(TONE_CORNERS); do \
+		( for level in $(TONE_LEVELS); do \
+			DETECT_TONE_DBM=$$level signoff sim $(CONFIG) detect --corner $$corner --samples 0 \
+				--out $(BUILD)/tone/$$corner$$level > $(BUILD)/tone/$$corner$$level.log 2>&1; \
+			echo "$$corner $$level dBm: $$(grep '^detect' $(BUILD)/tone/$$corner$$level.log)"; \
+		done > $(BUILD)/tone/$$corner.txt ) & \
+	done; wait
+	cat $(addprefix $(BUILD)/tone/,$(addsuffix .txt,$(TONE_CORNERS))) | tee $(BUILD)/tone-window.txt
+
 # CORE LAYOUT
 layout:
 	$(PYTHON_EXE) layout/rot_vm.py
@@ -48,8 +64,14 @@ layout:
 layout-picture:
 	$(PYTHON_EXE) layout/rot_vm.py --picture
 
+# EXTRACTED CORE FOR THE WHOLE-CIRCUIT BENCHES
+# Magic's netlist of the drawn core, with its parallel MOS fingers merged (tools/merge_parallel.py)
+extracted: layout
+	signoff extract $(CORE) rot_vm
+	$(PYTHON) tools/merge_parallel.py $(BUILD)/extracted/rot_vm.spice $(BUILD)/extracted/rot_vm.merged.spice
+
 # SIGN-OFF
-signoff: layout
+signoff: extracted
 	signoff run $(CORE)
 	signoff run $(CONFIG)
 
@@ -57,7 +79,7 @@ pending:
 	@echo "--- signoff/pending ---"
 	@cat signoff/pending
 
-check: test layout
+check: test extracted
 	$(MAKE) --no-print-directory pending
 	signoff run $(CORE)
 	signoff run $(CONFIG)

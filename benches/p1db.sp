@@ -1,5 +1,4 @@
 p1db: input power sweep in transient at the highest-gain state
-.include $ROOT/circuits/rot_vm.sp
 .include $ROOT/circuits/rotator.sp
 .option method=gear reltol=1e-4
 .nodeset v(ibias)=1.05

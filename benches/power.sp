@@ -1,5 +1,4 @@
 power: whole rotator in operation after calibration, supply currents from a transient
-.include $ROOT/circuits/rot_vm.sp
 .include $ROOT/circuits/rotator.sp
 .option method=gear reltol=1e-4
 .nodeset v(ibias)=1.05

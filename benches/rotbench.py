@@ -12,7 +12,7 @@ import rotmeas  # noqa: E402
 
 FREQUENCY = 40e9
 SOURCE_OHM = 100.0
-LEVELS = ["circuits/rot_vm.sp", "circuits/rotator.sp"]
+LEVELS = ["circuits/rotator.sp"]               # rot_vm comes extracted, with the cells
 # A start for the bias reference, added when mismatch draws lost the operating point there to the HBT
 # self-heating model; the bias pin has since become the reference diode node itself.
 NODESET = ".nodeset v(ibias)=1.05"

@@ -1,5 +1,4 @@
 stability: differential input impedance of the whole rotator from 1 to 100 GHz
-.include $ROOT/circuits/rot_vm.sp
 .include $ROOT/circuits/rotator.sp
 .option method=gear reltol=1e-4
 .nodeset v(ibias)=1.05

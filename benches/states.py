@@ -13,9 +13,9 @@ BIT_CYCLES = 8                               # as in silicon: 15 ns from a trim 
 CLOCK_NS = 2.0
 RESET_NS = 6.5                                 # the detector needs about 12 ns from det_en to the first hold
 STEPPED = [0, 1, 15, 16, 31, 32, 47, 63]
-STATE_NS = 2.0
+STATE_NS = 3.0                               # the extracted core's sign change settles in about 2.2 ns at tt
 WINDOW_NS = 0.5
-TRANSIENT_OPTIONS = "method=trap reltol=1e-3"
+TRANSIENT_OPTIONS = "method=trap reltol=1e-3 klu"
 TONE_DBM = -20.0
 K_BOLTZMANN = 1.380649e-23
 T0 = 290.0

@@ -64,14 +64,4 @@ xqb1 outn sgnp xb vss npn13G2 Nx=4
 xqb2 outp sgnn xb vss npn13G2 Nx=4
 xdp sgnp vdd cap_cmim w=20u l=20u          ; RF ground at the quad bases
 xdn sgnn vdd cap_cmim w=20u l=20u
-
-* WIRING
-* Totals of the drawn layout's extracted wiring on each net, lumped to ground for the whole-circuit
-* benches; the layout script leaves these lines out of the netlist it checks.
-xwip rfp vss cparasitic c=18f
-xwin rfn vss cparasitic c=17f
-xwxa xa vss cparasitic c=23f
-xwxb xb vss cparasitic c=23f
-xwop outp vss cparasitic c=7f
-xwon outn vss cparasitic c=7f
 .ends

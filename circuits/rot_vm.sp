@@ -36,9 +36,4 @@ xrb1 vdd vbl vss rppd w=0.5u l=6.34u
 xqb vbl vbl nb vss npn13G2 Nx=1
 xrb2 nb vss vss rppd w=0.5u l=3.28u
 xcb vbl vss cap_cmim w=20u l=20u
-
-* OUTPUT WIRING
-* Extracted join of the two cells' outputs on TopMetal2, dropped from the drawn copy
-xwop outp vss cparasitic c=9.3f
-xwon outn vss cparasitic c=9.3f
 .ends
