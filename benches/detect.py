@@ -1,13 +1,14 @@
 """Calibration detector: level from an .ac of the whole rotator, then 0.2 dB decisions in both orders."""
 
 import math
+import os
 
 import numpy as np
 
 import rotbench
 from rotbench import rotmeas
 
-TONE_DBM = -20.0
+TONE_DBM = float(os.environ.get("DETECT_TONE_DBM", "-20"))   # other levels only for make tone-window
 STEP_DB = 0.2
 CLOCK_NS = 2.0
 # Clock of 2 ns with rising edges at odd nanoseconds: words change on rising edges, sample and strobe
@@ -26,36 +27,31 @@ def i_only(corner):
     return [rotbench.top_instance()] + rotbench.dc_pins(levels, corner)
 
 
-def level_deck(corner):
-    """Differential output amplitude of the whole rotator at the I-only state for the -20 dBm tone."""
+def output_deck(corner):
+    """Output level of the whole rotator for the -20 dBm tone, then its output impedance, in one run.
+
+    The impedance is taken with the tone off, the input terminated and the next stage removed, by a
+    differential test current into the output pins.
+    """
     emf = math.sqrt(8 * rotbench.SOURCE_OHM * 1e-3 * 10 ** (TONE_DBM / 10))
-    lines = rotbench.head(corner, "detect: output level of the whole rotator at the I-only state")
+    lines = rotbench.head(corner, "detect: output level and output impedance of the whole rotator, I-only state")
     lines += rotbench.supplies(corner) + rotbench.load() + rotbench.ac_source(emf)
+    lines += [
+        "itestp 0 outp dc 0 ac 0",
+        "itestn 0 outn dc 0 ac 0",
+    ]
     lines += i_only(corner)
     lines += [
         ".control",
         "ac lin 1 40G 40G",
         "let level = mag(v(outp) - v(outn))",
         "print level",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def impedance_deck(corner):
-    """Differential output impedance of the whole rotator at 40 GHz, next stage removed, input at rest."""
-    lines = rotbench.head(corner, "detect: output impedance of the whole rotator")
-    lines += rotbench.supplies(corner)
-    lines += [
-        "rsourcep inp 0 50",
-        "rsourcen inn 0 50",
-        "itestp 0 outp dc 0 ac 0.5",
-        "itestn 0 outn dc 0 ac -0.5",
-    ]
-    lines += i_only(corner)
-    lines += [
-        ".control",
+        "alter vin acmag = 0",
+        "alter itestp acmag = 0.5",
+        "alter itestn acmag = -0.5",
+        "alter rnext resistance = 1e15",
+        "alter cnextp capacitance = 1e-21",
+        "alter cnextn capacitance = 1e-21",
         "ac lin 1 40G 40G",
         "let impedance = v(outp) - v(outn)",
         "let z_re = real(impedance)",
@@ -173,11 +169,10 @@ def judge(read, margin, expected=EXPECTED):
 
 
 def measure(corner):
-    log = rotbench.run(level_deck(corner), "level", corner.folder)
-    level = rotmeas.read_figures(log, ["level"])["level"]
-    log = rotbench.run(impedance_deck(corner), "impedance", corner.folder)
-    z = rotmeas.read_figures(log, ["z_re", "z_im"])
-    impedance = complex(z["z_re"], z["z_im"])
+    log = rotbench.run(output_deck(corner), "output", corner.folder)
+    figures = rotmeas.read_figures(log, ["level", "z_re", "z_im"])
+    level = figures["level"]
+    impedance = complex(figures["z_re"], figures["z_im"])
     rotbench.run(decision_deck(corner, level, impedance), "decisions", corner.folder)
     time, values = rotmeas.read_table(corner.folder / "decisions.txt", 5)
     read, margin = decisions(time, values[:, 0], values[:, 1] - values[:, 2], corner.vddd)

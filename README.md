@@ -42,7 +42,16 @@ Figures from the `signoff run` of both configurations in a .ci/run on a clean cl
 
 Mismatch at tt (mismatch bench, five draws, same run): the trim covers each draw's I/Q imbalance with 1.48 to 1.81 dB to spare, and the 64 states at each draw's balance code give 0.63 to 1.65 deg and 0.10 to 0.23 dB RMS (0.61 to 1.93 deg at 1000). The detector margin is the smallest live-minus-held difference, taken in the right direction, ahead of the level decisions. Compression and power are held at the typical corner only, the no-tone check and the reset test run once. The comparator's offset is 0.48 mV sigma at the detector outputs (comparator offset bench, tt, seeds 1 to 20, schematic).
 
-The calibration's tone window at tt is -29 to -17 dBm: the detect bench's nominal draw at tt decides every step right over that range, the signal check fails at -32 dBm, so the calibration then stops with cal_fail, and at -14 dBm the squarer compresses and a down decision reads wrong (separate runs of the detect bench with the tone changed, schematic). The window at the other corners is not measured yet.
+The calibration's tone window, from `make tone-window` (the detect bench's nominal draw with the tone stepped in 3 dB steps from -35 to -14 dBm, extracted core, outside sign-off), is the range over which the signal check passes and every 0.2 dB decision is right:
+
+| corner | window | signal check fails at | first wrong decision above |
+|---|---|---|---|
+| tt | -29 to -17 dBm | -32 dBm | -14 dBm |
+| slow_hot | -23 to -14 dBm (top not reached) | -26 dBm | none up to -14 dBm |
+| slow_cold | -29 to -20 dBm | -32 dBm | -17 dBm |
+| fast_cold | -35 to -20 dBm (bottom not reached) | none down to -35 dBm | -17 dBm |
+
+The -20 dBm tone of the benches lies inside every window, and the window common to all four corners is -23 to -20 dBm. Below a window the signal check fails and the calibration stops with cal_fail; above it the squarer compresses and a down decision reads wrong. No coarse level step was built.
 
 At slow_hot the search ended two codes from the balance: its last bit test read "Q stronger" while the Q-only output was 0.23 dB below the held I-only level, some 63 ns after that level was held (pending list). The noise figure at slow_hot stays above 13 dB after three recorded attempts (doc/design_notes.rst).
 
