@@ -13,7 +13,7 @@ BIT_CYCLES = 8                               # as in silicon: 15 ns from a trim 
 CLOCK_NS = 2.0
 RESET_NS = 6.5                                 # the detector needs about 12 ns from det_en to the first hold
 STEPPED = [0, 1, 15, 16, 31, 32, 47, 63]
-STATE_NS = 3.0                               # the extracted core's sign change settles in about 2.2 ns at tt
+STATE_NS = 4.0                               # the extracted core settles about 3 ns after a pin change at slow_hot
 WINDOW_NS = 0.5
 TRANSIENT_OPTIONS = "method=trap reltol=1e-3 klu"
 TONE_DBM = -20.0

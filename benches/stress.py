@@ -59,7 +59,8 @@ def pin_sources(corner):
 def deck(corner, nets):
     amplitude = np.sqrt(8 * rotbench.SOURCE_OHM * 1e-3 * 10 ** (INPUT_DBM / 10)) / 2
     stop_ns = STEP_NS * len(SEQUENCE)
-    lines = rotbench.head(corner, "stress: 0 dBm, both signs, extreme codes, sign changes and idle")
+    lines = rotbench.head(corner, "stress: 0 dBm, both signs, extreme codes, sign changes and idle",
+                          "method=gear reltol=1e-4 klu")
     lines += rotbench.supplies(corner) + rotbench.load()
     lines += [
         f"vtonep sp 0 sin(0 {amplitude:.6g} {rotbench.FREQUENCY:g})",

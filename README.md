@@ -72,7 +72,7 @@ At slow_hot the search ended two codes from the balance: its last bit test read 
 | rot_bias | circuits/rot_bias.sp | npn reference from ibias, DAC references, PTAT branch |
 | rot_cal | rtl/rot_cal.sv | calibration controller and word mux |
 
-The core is drawn by layout/rot_vm.py, one klayout.db script that reads the device sizes from the netlists and draws the leaf cells rot_cell, rot_dac and rot_sign and the wired rot_vm level with its bias devices (doc/rot_vm_layout.png). signoff/rot_vm.toml checks all four with the kit's DRC, netgen LVS and a capacitance-only extraction, and holds the extracted core's gain at 40 GHz to a row of its own. The whole-circuit benches of signoff/rotator.toml still simulate the core's schematic, with each RF net's extracted wiring lumped to ground as its wire load, because the whole-circuit transient with the extracted cells did not finish in 40 CPU-minutes.
+The core is drawn by layout/rot_vm.py, one klayout.db script that reads the device sizes from the netlists and draws the leaf cells rot_cell, rot_dac and rot_sign and the wired rot_vm level with its bias devices (doc/rot_vm_layout.png). signoff/rot_vm.toml checks all four with the kit's DRC, netgen LVS and a capacitance-only extraction, and holds the extracted core's gain at 40 GHz to a row of its own. Every whole-circuit bench of signoff/rotator.toml simulates the core extracted. `make extracted` has signoff extract the drawn rot_vm with Magic and writes that netlist through tools/merge_parallel.py, which joins the parallel fingers of each drawn MOS into one instance with m and keeps every device and capacitor; the configuration names the result as the core's extraction. Magic writes each finger as an instance (502 PSP instances where the schematic has 160), which made the whole-circuit transient three times as slow as the schematic's; merged, and with KLU in the states transient, it is 1.4 times (first 4 ns of the states transient at tt). The block design benches under benches/blocks still use the schematics, now without wire loads.
 
 ## Pins
 
@@ -96,8 +96,9 @@ The project needs `signoff`, the sign-off command installed on this machine: its
 On a fresh machine:
 
 - `make sim` simulates the whole rotator at the typical corner (calibration and stepped states in transient, 64 states by .ac, .noise) and prints its table.
-- `make check` is the test command: unit tests of the measurements, the controller's sequence test in Icarus, the core's layout (`make layout`), then `signoff run signoff/rot_vm.toml` (the drawn core) and `signoff run signoff/rotator.toml` (every locked row), and the pending list. `.ci/run` installs what it needs and calls it.
+- `make check` is the test command: unit tests of the measurements, the controller's sequence test in Icarus, the core's layout and its merged extraction (`make extracted`), then `signoff run signoff/rot_vm.toml` (the drawn core) and `signoff run signoff/rotator.toml` (every locked row), and the pending list. `.ci/run` installs what it needs and calls it.
 - `make layout` draws the core into build/layout/ (`make layout-picture` also renews doc/rot_vm_layout.png).
+- `make tone-window` runs the detect bench's nominal draw at every corner with the tone from -35 to -14 dBm in 3 dB steps (about 45 CPU-minutes, outside sign-off) and writes build/tone-window.txt.
 - `make blocks` runs the block benches of benches/blocks at the typical corner, and `make crossings` at the crossings of the ranges that the locked corners leave out (fast and hot at the low supply, fast and cold at the low supply, slow and cold at the high supply, fast transistors with worst-case passives, slow transistors with best-case passives). They are design benches, not part of sign-off; benches/blocks/corner.py runs any of them at any named corner.
 
 ## Bench cost
