@@ -124,6 +124,7 @@ Core layout
 
 - **RF wiring three to ten times the estimate.** A first layout placed each cell's pairs in one row 190 um wide, which put 49 to 54 fF on the quad emitters, 28 to 32 fF on the cell inputs and 20 fF on the outputs, against 4 to 5 fF estimated, and cost 6 to 7 dB of core gain. A two-dimensional cluster around the quads with inner spines brings them to 22, 17 and 6 fF, and the extracted core gain to within 0.5 dB of the schematic with its wire loads (core gain row).
 - **Tank detuned by the outputs.** outp and outn ran side by side across the quads and cost 3.8 dB at slow_hot. The quads are grouped so that each output collects on its own half.
+- **No planted layout fault yet.** A helper looked for a slip in the drawing of rot_cell that passes DRC and LVS and takes the core gain row below 6 dB, and found none. The assembly joins the outputs at fixed via stacks, so the slips recorded above (outputs side by side, the pairs in one row) now short outp to outn or open vddd in rot_vm, which LVS catches. Capacitors added to the extracted core's slow_hot deck (8.92 dB) show how little the row sees: 25 fF on each quad emitter cost 0.65 dB, 35 fF on each output 3.3 dB, 10 fF between the outputs 1.7 dB (ngspice outside signoff). The strongest drawn slip, the quad base capacitor xdn moved into the lower quad row, put 38 fF instead of 23 fF on each output and gave 11.94, 7.68 and 12.94 dB (tt, slow_hot, fast_cold; signoff run of rot_vm.toml on the helper's copy), so it would not be caught. The fault stays on the pending list.
 - **Substrate of the npn cells untied.** The kit's npn13G2 cell has no contacts in its substrate ring. A contacted ptap strip on vss runs through every cell.
 - **rppd shorter than the rule.** The PCell clamps l below 0.5 um without an error, so LVS failed on the 0.466 um bit-4 degeneration. The resistor is now 10.73 by 0.5 um, the same ratio.
 - **Off-grid devices.** Netlist lengths of 0.613, 0.781, 1.244 and 0.466 um and some origins were off the 5 nm grid. Sizes and positions are snapped to 5 nm, within the 1% that LVS allows.
