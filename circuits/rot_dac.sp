@@ -65,46 +65,48 @@ xk0b bleed0 bg vss vss sg13_lv_nmos w=1u l=2u
 * SWITCH DRIVERS
 * The RC slows the controller's 20 ps edge, which otherwise kicks the first inverter's output past a
 * rail through its Miller capacitance. The gate capacitors hold both switch gates inside the rails
-* while the unit source node jumps at the break, and the second inverter is twice the first so that
-* a bit still reaches 90% of its step within 0.65 ns at slow_hot.
-xrf4 m4 m4f vss rppd w=0.5u l=4u
+* while the unit source node jumps at the break. In the drawn DAC every driver node carries 100 to
+* 200 fF of shielded wiring, so a 1 um resistor is enough for the filter, and the drivers are two
+* to four times the first cut's. Bits 4 and 3 have a first inverter as strong as the second,
+* because its output also drives the wide bleed switch.
+xrf4 m4 m4f vss rppd w=0.5u l=1u
 xcf4 m4f vss cap_cmim w=3u l=3u
-xi4a m4n m4f vddd vddd sg13_lv_pmos w=4u l=0.13u
-xi4b m4n m4f vss vss sg13_lv_nmos w=2u l=0.13u
-xi4c m4p m4n vddd vddd sg13_lv_pmos w=8u l=0.13u
-xi4d m4p m4n vss vss sg13_lv_nmos w=4u l=0.13u
+xi4a m4n m4f vddd vddd sg13_lv_pmos w=16u l=0.13u ng=4
+xi4b m4n m4f vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+xi4c m4p m4n vddd vddd sg13_lv_pmos w=16u l=0.13u ng=4
+xi4d m4p m4n vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 xgn4 m4n vss cap_cmim w=3.5u l=3.5u
 xgp4 m4p vss cap_cmim w=3.5u l=3.5u
-xrf3 m3 m3f vss rppd w=0.5u l=4u
+xrf3 m3 m3f vss rppd w=0.5u l=1u
 xcf3 m3f vss cap_cmim w=3u l=3u
-xi3a m3n m3f vddd vddd sg13_lv_pmos w=4u l=0.13u
-xi3b m3n m3f vss vss sg13_lv_nmos w=2u l=0.13u
-xi3c m3p m3n vddd vddd sg13_lv_pmos w=8u l=0.13u
-xi3d m3p m3n vss vss sg13_lv_nmos w=4u l=0.13u
+xi3a m3n m3f vddd vddd sg13_lv_pmos w=16u l=0.13u ng=4
+xi3b m3n m3f vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+xi3c m3p m3n vddd vddd sg13_lv_pmos w=16u l=0.13u ng=4
+xi3d m3p m3n vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 xgn3 m3n vss cap_cmim w=3.5u l=3.5u
 xgp3 m3p vss cap_cmim w=3.5u l=3.5u
-xrf2 m2 m2f vss rppd w=0.5u l=4u
+xrf2 m2 m2f vss rppd w=0.5u l=1u
 xcf2 m2f vss cap_cmim w=3u l=3u
-xi2a m2n m2f vddd vddd sg13_lv_pmos w=2u l=0.13u
-xi2b m2n m2f vss vss sg13_lv_nmos w=1u l=0.13u
-xi2c m2p m2n vddd vddd sg13_lv_pmos w=4u l=0.13u
-xi2d m2p m2n vss vss sg13_lv_nmos w=2u l=0.13u
+xi2a m2n m2f vddd vddd sg13_lv_pmos w=8u l=0.13u ng=2
+xi2b m2n m2f vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xi2c m2p m2n vddd vddd sg13_lv_pmos w=16u l=0.13u ng=4
+xi2d m2p m2n vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 xgn2 m2n vss cap_cmim w=3.5u l=3.5u
 xgp2 m2p vss cap_cmim w=3.5u l=3.5u
-xrf1 m1 m1f vss rppd w=0.5u l=4u
+xrf1 m1 m1f vss rppd w=0.5u l=1u
 xcf1 m1f vss cap_cmim w=3u l=3u
-xi1a m1n m1f vddd vddd sg13_lv_pmos w=2u l=0.13u
-xi1b m1n m1f vss vss sg13_lv_nmos w=1u l=0.13u
-xi1c m1p m1n vddd vddd sg13_lv_pmos w=4u l=0.13u
-xi1d m1p m1n vss vss sg13_lv_nmos w=2u l=0.13u
+xi1a m1n m1f vddd vddd sg13_lv_pmos w=8u l=0.13u ng=2
+xi1b m1n m1f vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xi1c m1p m1n vddd vddd sg13_lv_pmos w=16u l=0.13u ng=4
+xi1d m1p m1n vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 xgn1 m1n vss cap_cmim w=3.5u l=3.5u
 xgp1 m1p vss cap_cmim w=3.5u l=3.5u
-xrf0 m0 m0f vss rppd w=0.5u l=4u
+xrf0 m0 m0f vss rppd w=0.5u l=1u
 xcf0 m0f vss cap_cmim w=3u l=3u
-xi0a m0n m0f vddd vddd sg13_lv_pmos w=2u l=0.13u
-xi0b m0n m0f vss vss sg13_lv_nmos w=1u l=0.13u
-xi0c m0p m0n vddd vddd sg13_lv_pmos w=4u l=0.13u
-xi0d m0p m0n vss vss sg13_lv_nmos w=2u l=0.13u
+xi0a m0n m0f vddd vddd sg13_lv_pmos w=8u l=0.13u ng=2
+xi0b m0n m0f vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xi0c m0p m0n vddd vddd sg13_lv_pmos w=16u l=0.13u ng=4
+xi0d m0p m0n vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 xgn0 m0n vss cap_cmim w=3.5u l=3.5u
 xgp0 m0p vss cap_cmim w=3.5u l=3.5u
 

@@ -1,6 +1,7 @@
 .subckt rot_sign sgn sgnp sgnn vdd vddd vss vbn
 * LOADS
-* 0.05 V drop from the keep-alive and quad base current, 0.45 V with the switched current
+* 0.05 V drop from the keep-alive and quad base current, 0.35 V with the switched current. A wider
+* swing lowers both quad bases further while they cross at a sign change, and the quad VCE with them.
 xrlp vdd sgnp vss rppd w=0.5u l=2.98u
 xrln vdd sgnn vss rppd w=0.5u l=2.98u
 
@@ -21,7 +22,7 @@ xmsn en sgnb ns vss sg13_lv_nmos w=10u l=0.13u ng=2
 * The base resistor limits what the sink takes from vbn when a slow switch lets it saturate.
 xrqs vbn bqs vss rppd w=0.5u l=19u
 xqs ns bqs es vss npn13G2 Nx=2
-xrs es vss vss rppd w=1u l=3.91u           ; 245 uA
+xrs es vss vss rppd w=1u l=5.2u            ; 185 uA
 xkep ep vss cap_cmim w=6u l=6u
 xken en vss cap_cmim w=6u l=6u
 
@@ -45,4 +46,7 @@ xrf vdd vcb vss rppd w=0.5u l=26.97u
 xd1 vcb vcb d1 vss npn13G2 Nx=1
 xd2 d1 d1 d2 vss npn13G2 Nx=1
 xrd d2 vss vss rppd w=0.5u l=9.77u
+* Without it the base follows a cascode's emitter down through Cbe when its switch turns on, and the
+* collector, held up by the quad base capacitor, is left 1.62 V above the emitter at fast_cold.
+xcb vcb vss cap_cmim w=15u l=15u
 .ends

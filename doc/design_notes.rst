@@ -134,6 +134,39 @@ Core layout
 - **Outputs joined on TopMetal2.** Each output leaves its quad channel through a via stack at the quad end nearest the axis and crosses to the other cell on a 2 um TopMetal2 line, the layer furthest from the substrate and the cells' wiring. The outn stacks lie 7.5 um nearer the axis than the outp stacks, so outn's bends are longer by that much and both outputs carry the same length of wire. The two lines run 15.5 um apart. outp's line passes outn's stacks at the 2 um TopMetal2 spacing and runs 4 um beside outn's quad track, which brings the coupling between the outputs to 0.70 fF against 0.09 fF in the two cells alone. Moving the line further out would cost more wire to ground on both outputs than it saves in coupling.
 - **Output wiring costs 0.9 dB at slow_hot.** The join adds 9.3 fF to each output, which detunes the load. The same slow_hot deck with that wiring cancelled by negative capacitors gave 8.36 dB instead of 7.50 dB (ngspice run outside signoff). The wiring is already close to the shortest that the mirrored cells allow, because each outp stack lies 49 um from the axis. The whole-circuit benches now carry it as a wire load of 9.3 fF on each output in rot_vm, and the tank capacitor went from 8.7 to 8.4 um square, which puts the gain peak of the whole rotator at 40.1 GHz at tt (39.35 GHz before the retune, .ac outside signoff). The extracted core gain is then 11.41 dB at tt, 8.92 dB at slow_hot and 11.37 dB at fast_cold (signoff run of signoff/rot_vm.toml).
 - **I DAC's trim on the wrong rail.** The first LVS of the assembly found vddd short of two NMOS gates and one PMOS gate, which vss had instead. All four trim inputs of the I DAC had been tied to vss, but the schematic holds the I path at trim 1000 with t3 on vddd. t3 now goes to the vddd track of the lower channel.
+- **Device stress with the extracted core.** The stress bench failed once the drawn core replaced the schematic: the lv row read 1.375 V at fast_cold and 1.328 V at tt, and the vce row 1.625 V and 1.601 V (stress bench, extracted core, vdd 2.625 V). The lv figure came from the DAC's switch drivers. Every driver net ran on its channel tracks and its Metal4 spine at the right edge of the DAC beside the other nets of its bit, so the first inverter's input and output shared 39 fF, and so did the two inverter outputs (58 fF for a trim inverter). Through that Miller capacitance the slowly falling filter node pulled the first inverter's output 0.14 V past a rail. The bit and trim nets of the DAC and the sign shifter's driver nets now have a vss track beside them in every channel and a vss strip between their spines, which brings each of those couplings to 1 to 3 fF. The DAC is 80 um taller. The driver nodes then carry 100 to 200 fF, nearly all of it to vss. They already carried 80 to 160 fF without the shields, so the first cut's 4 um filter resistor and drivers were far too slow in the drawn core. Bit 4 took 1.38 ns to 90% of a 0 to 31 step at slow_hot in the extracted core (ngspice run outside signoff). A 1 um filter resistor and drivers two to four times wider bring it to 0.59 ns, and bit 0 to 0.71 ns. Bit 0 is limited by the tail node settling after the break, not by its drivers. The DAC block bench (schematic, no wiring) no longer stands for the drawn DAC. With the new drivers it shows 53 mV past vddd at slow_hot, because the short filter barely slows the edge there.
+- **Sign shifter cascode and quads near 1.62 V VCE** at fast_cold. The cascode base had no capacitor, so when a switch turned on, the base followed the emitter down by 0.3 V through Cbe while the 0.6 pF quad base capacitor still held the collector high. A 0.35 pF capacitor on vcb holds the base within 10 mV. The Q quads also reached 1.62 V while both quad bases crossed at a sign change under full drive. A 185 uA sink instead of 245 uA narrows the sign swing from 0.36 to 0.28 V at fast_cold and keeps the crossing higher. The sign change still takes 1.22 ns at slow_hot (sign block bench) and the power is 58.9 mW at tt.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - vce_stress, before
+       - After
+       - lv_stress, before
+       - After
+     * - tt
+       - 1.601 V (Q sign cascode)
+       - 1.545 V (I sign cascode)
+       - 1.328 V (Q DAC bit 1 driver)
+       - 1.234 V (detector), core 1.217 V
+     * - slow_hot
+       - 1.518 V (I sign cascode)
+       - 1.525 V (I sign cascode)
+       - 1.281 V (I DAC bit 1 driver)
+       - 1.182 V (comparator), core 1.159 V
+     * - slow_cold
+       - 1.507 V (I sign cascode)
+       - 1.489 V (Q sign cascode)
+       - 1.297 V (Q DAC bit 0 driver)
+       - 1.201 V (comparator), core 1.170 V
+     * - fast_cold
+       - 1.625 V (Q sign cascode)
+       - 1.555 V (I quad)
+       - 1.375 V (Q DAC bit 1 driver)
+       - 1.295 V (detector), core 1.276 V
+
+  The worst lv device at fast_cold is now the detector's enable inverter (xmi2), a schematic block, as in the schematic runs. The extracted core gain holds at 11.41 dB at tt, 8.90 dB at slow_hot and 11.38 dB at fast_cold (sign-off run of signoff/rot_vm.toml, DRC and LVS clean).
 
 Extracted assembly (signoff/rot_vm.toml, sign-off run of this tree: DRC without violation, LVS with 305 devices and 29 ports matched):
 

@@ -303,12 +303,15 @@ class Kit:
 
 # PLACEMENT AND CHANNEL ROUTING
 class Block:
-    def __init__(self, layout, name, ports, zoned=False, spines=None, left=(), apart=(), spined=()):
+    def __init__(self, layout, name, ports, zoned=False, spines=None, left=(), apart=(), spined=(), shielded=(),
+                 shield="vss"):
         self.zoned = zoned  # tracks of the row above and of the row below kept apart, joined on spines
         self.fixed = spines or {}  # net: (x, metal) of a spine drawn inside the block
         self.left = set(left)  # nets whose spine runs down the left edge
         self.apart = set(apart)  # nets kept a free track away from any other net that runs beside them
         self.spined = set(spined)  # nets given a spine even where they reach one channel only
+        self.shielded = set(shielded)  # nets with a shield track or strip of net shield beside them
+        self.shield = shield
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.canvas = Canvas(layout, self.cell)
@@ -352,8 +355,16 @@ class Block:
                 spread.setdefault(pin.net, set()).add((number, pin.up and self.zoned))
         spines = [net for net in sorted(spread)
                   if (len(spread[net]) > 1 or net in self.spined) and net not in self.fixed]
-        spine_x = {net: right + 1.5 + index * PITCH for index, net in enumerate(
-            net for net in spines if net not in self.left)}
+        spine_x = {}
+        strips = []  # x of a shield strip and the two spines beside it
+        x, previous = right + 1.5, None
+        for net in (net for net in spines if net not in self.left):
+            if previous is not None and {net, previous} & self.shielded:
+                strips.append((x, previous, net))
+                x += PITCH
+            spine_x[net] = x
+            x += PITCH
+            previous = net
         spine_x.update({net: left - 1.5 - index * PITCH for index, net in enumerate(
             net for net in spines if net in self.left)})
         spine_metal = {net: "M4" for net in spine_x}
@@ -365,7 +376,9 @@ class Block:
         tracks = [assign_tracks([pin for pin in pins if not pin.up], spine_x)
                   + assign_tracks([pin for pin in pins if pin.up], spine_x) if self.zoned
                   else assign_tracks(pins, spine_x) for pins in channels]
-        tracks = [space_tracks(channel, self.apart) for channel in tracks]
+        if self.shielded and self.shield not in spine_x:
+            raise RuntimeError("the shield net %s of %s has no spine" % (self.shield, self.cell.name))
+        tracks = [space_tracks(channel, self.apart, self.shielded) for channel in tracks]
         track_y = []
         y = 0.0
         floor = None
@@ -397,10 +410,18 @@ class Block:
         ends = {}
         self.levels = []
         self.tracks = {}
+        shield_y = []
         for number, pins in enumerate(channels):
             level = {}
             for index, track in enumerate(tracks[number]):
                 y = track_y[number] - index * PITCH
+                if track and track[0][0] is None:
+                    low, x = track[0][1][0], spine_x[self.shield]
+                    canvas.rect("M3", low - PAD / 2, y - TRACK / 2, x + PAD / 2, y + TRACK / 2)
+                    canvas.via(x, y, "M3", spine_metal[self.shield])
+                    ends.setdefault(self.shield, []).append(y)
+                    shield_y.append(y)
+                    continue
                 for net, (low, high) in track:
                     level[net] = level.get(net, []) + [y]
                     self.tracks.setdefault(net, []).append((y, low, high))
@@ -421,6 +442,17 @@ class Block:
             x = spine_x[net]
             canvas.rect(spine_metal[net], x - TRACK / 2, min(ys) - PAD / 2, x + TRACK / 2, max(ys) + PAD / 2)
             self.spines[net] = (spine_metal[net], x, min(ys), max(ys))
+
+        # shield strips between spines, tied to the shield tracks that pass under them
+        for x, first, second in strips:
+            low = min(self.spines[net][2] for net in (first, second))
+            high = max(self.spines[net][3] for net in (first, second))
+            ties = [y for y in shield_y if low <= y <= high]
+            if not ties:
+                raise RuntimeError("the shield strip beside %s meets no shield track" % first)
+            canvas.rect("M4", x - TRACK / 2, low - PAD / 2, x + TRACK / 2, high + PAD / 2)
+            for y in ties:
+                canvas.square("V3", x, y, VIA)
 
         # port labels
         for net in self.ports:
@@ -489,16 +521,21 @@ def assign_tracks(pins, spine_x):
     return tracks
 
 
-def space_tracks(tracks, apart):
-    """An empty track between neighbours where one of the nets kept apart runs beside another net."""
-    def beside(upper, lower):
-        return any(net != other and (net in apart or other in apart) and min(high, top) - max(low, bottom) > 1.0
-                   for net, (low, high) in upper for other, (bottom, top) in lower)
+def space_tracks(tracks, apart, shielded=()):
+    """An empty track between neighbours where one of the nets kept apart runs beside another net, and a
+    shield track, marked by the net None and reaching to the shield's spine, where a shielded net does."""
+    def beside(upper, lower, kept):
+        return [max(low, bottom) for net, (low, high) in upper for other, (bottom, top) in lower
+                if net != other and (net in kept or other in kept) and min(high, top) - max(low, bottom) > 1.0]
 
     spaced = []
     for track in tracks:
-        if spaced and beside(spaced[-1], track):
-            spaced.append([])
+        if spaced:
+            starts = beside(spaced[-1], track, shielded)
+            if starts:
+                spaced.append([(None, (min(starts) - 1.0, None))])
+            elif beside(spaced[-1], track, apart):
+                spaced.append([])
         spaced.append(track)
     return spaced
 
@@ -656,7 +693,9 @@ def rot_cell(layout, kit):
 def rot_sign(layout, kit):
     parts = Parts(kit, "rot_sign")
     npn, rppd, cmim, mos = parts.npn, parts.rppd, parts.cmim, parts.mos
-    block = Block(layout, "rot_sign", parts.ports)
+    # The gate driver nets have vss tracks and strips beside them, against kicks from each other and
+    # from the switch drains.
+    block = Block(layout, "rot_sign", parts.ports, shielded=["sgn", "sgnf", "sgnb", "sgnd"])
 
     # loads and cascode base feed
     block.row([rppd("xrlp", "vdd"), rppd("xrf", "vdd"), rppd("xrln", "vdd")], gap=3.0)
@@ -675,6 +714,9 @@ def rot_sign(layout, kit):
     block.row([cmim("xkep", True, True), cmim("xcin", True, False), mos("xia"), mos("xib"), mos("xic"), mos("xid"),
                cmim("xgb", True, False), cmim("xgd", True, False), cmim("xken", True, True)], gap=1.0)
 
+    # cascode base capacitor
+    block.row([cmim("xcb", True, True)])
+
     block.row([kit.ptap("vss", 20.0)])
     block.build()
     return block
@@ -684,8 +726,13 @@ def rot_sign(layout, kit):
 def rot_dac(layout, kit):
     parts = Parts(kit, "rot_dac")
     mos = parts.mos
-    # The level above reaches the bit inputs on their spines, and each now meets only its filter.
-    block = Block(layout, "rot_dac", parts.ports, zoned=True, spined=["m%d" % bit for bit in range(5)])
+    # The level above reaches the bit inputs on their spines, and each now meets only its filter. Every
+    # bit and trim net has a vss track or strip beside it. Side by side, an inverter's input and output
+    # tracks and spines made 39 to 58 fF of Miller capacitance, which kicked the output past a rail.
+    driver_nets = ["m%d%s" % (bit, kind) for bit in range(5) for kind in ("", "f", "n", "p")]
+    driver_nets += ["t%d%s" % (bit, kind) for bit in range(4) for kind in ("", "b")]
+    block = Block(layout, "rot_dac", parts.ports, zoned=True, spined=["m%d" % bit for bit in range(5)],
+                  shielded=driver_nets)
     bits = (4, 3, 2, 1, 0)
     trims = (3, 2, 1, 0)
 
