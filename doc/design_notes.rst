@@ -116,6 +116,7 @@ Whole circuit and benches
 - **Search two codes off at slow_hot** (not fixed). In the .ci/run of commit 545ff48 the calibration at slow_hot ended at 0110 where .ac puts the balance at 1000. The Q-only output, read from the states transient, shows the first three bit tests right and settled to within about 0.02 dB at their strobes (Q 0.07 dB above the held I-only level at 1000, 1.01 dB below at 0100, 0.52 dB below at 0110). The last test, at 0111, read "Q stronger" with the Q-only output 0.23 dB below the held level, about 5 mV at the detector, 63 ns after the I-only level was held. The detect bench holds its level for about 10 ns and decides 0.2 dB right in 20 of 20 draws at slow_hot, so a droop of the held level over the long search is the suspect: the preamplifier's base currents discharge the hold plates, and any difference between the two sides moves the held difference. It was not measured (the states bench saves neither plate). A hold that the preamplifier does not load (a MOS input or a buffer), or a detect bench that holds as long as the search does, are the next steps. The droop was then measured on the detect bench's decision deck at slow_hot (nominal draw, extracted core's level, tone held at the I-only level for 63 ns after the hold, ngspice outside signoff): the plates fall together by 40 mV, but their difference moves by only 0.33 mV, and by 1.0 mV when the deck starts with the detector off and turns it on 20 ns before the hold. That is 0.02 to 0.05 dB at the detector, far less than the 5 mV misread, so droop is not the cause, and the cause is still open.
 - **Search with the balance off 1000.** To see the trim settle, a copy of the tree with the Q DAC's reference 12.5% low (xmp2 in rot_bias 35 um wide) was run through the states bench at slow_hot (signoff sim outside CI, schematic). The I/Q imbalance at 1000 was 0.60 dB and the balance code by .ac 1010. The search went 1000, 1100, 1010, 1001 and ended at 1001, one code off, with 1.08 deg and 0.13 dB RMS. The Q-only output rose 0.035 dB in the last 2 ns before the 1100 strobe after a 1.17 dB step, so about 4% of that step was left at the strobe.
 - **Extracted core three times as slow as its schematic.** With the drawn core's netlist as Magic writes it, the first 4 ns of the states transient at tt took 173 s against 52 s for the schematic with wire loads (ngspice outside signoff, the same deck and cells). Magic writes every finger of a drawn MOS as its own instance, so the core came out with 502 PSP instances where the schematic has 160, and the model evaluations took three quarters of the time; the 2,582 wiring capacitors tripled the factor time. The benches now take the core from `make extracted`, which writes Magic's netlist through tools/merge_parallel.py: fingers with the same model, nets, w and l become one instance with m, every capacitor stays. The kit's MOS mismatch scales with 1/sqrt(m l w), so a merged group draws the mismatch of the sum of its fingers (only the absolute 4 nm width draw is shared, which overstates a 2 um finger's width mismatch by sqrt(m)). The same 4 ns then took 97 s, and 72 s with KLU, which the states transient now uses. The trim bench at tt gave the same figures to five digits in 48 s instead of 73 s. KLU stays out of the .ac sweeps: it made their operating points (gmin stepping from zero) three times slower, 222 s against 62 s for the 17-point trim sweep. Plain Newton fails at every operating point of the whole rotator, with self-heating on or off and even when given the operating point's own node voltages as a .nodeset, so gmin stepping (about 350 iterations) remains the cost of every operating point.
+- **Detector wrong in 4 of 20 draws at slow_cold with the extracted core** (not fixed). In the .ci/run of commit 273c27d the detect bench decided right in 20 of 20 draws at tt, slow_hot and fast_cold and in 16 of 20 at slow_cold. The four wrong draws read the 0.2 dB down step as up. Their detector and comparator draws are the ones that decided right with the schematic core (margins 1.4 to 3.4 mV), but the extracted core has about 0.6 dB more gain at slow_cold (average gain 3.62 against 3.06 dB), so the I-only level rose from 110 to 117 mV to 123 to 130 mV. That puts the -20 dBm tone at the top of the slow_cold tone window, where the down decision's margin falls fast (nominal draw: 4.3 mV at -20 dBm, -5.1 mV at -17 dBm). The held difference before the down strobe was +3.6 to -1.7 mV in the wrong draws against about -5 mV in a right one. A smaller detector tap, or the coarse level step before the search that the window calls for, is the next step.
 - **Stepped states settle in about 1 ns** (quad base RC of 1.6 kohm and 0.6 pF), so the whole-circuit bench holds each state 2 ns and measures the last 0.5 ns. With the extracted core the states bench at tt read 4.63 deg on the function row (limit 2.8 deg at tt), while the 64 states by .ac gave 0.68 deg RMS: the states with a sign change or a large magnitude step were still moving in the last 0.5 ns of their 2 ns (signoff sim at tt). A 4 ns transient of the change from state 16 to state 31 shows why: the I sign shifter's output starts to move 0.7 ns after the pin edge instead of 0.2 ns with the schematic, and the output settles 2.2 ns after the edge instead of 1.5 ns (ngspice outside signoff, extracted against schematic with wire loads). The wiring of the sign and bit drivers slows their small inverters. At slow_hot the output starts to move about 1.5 ns after the pins change at the controller's input (the path through the co-simulated controller was not timed apart) and settles within about 3 ns (states bench at slow_hot, 2 ns states, function row 46 deg). The bench now holds each state 4 ns and measures the last 0.5 ns, which makes the transient 124.5 ns long.
 - **Noise figure 16 dB at tt** against 13 dB. The cells carry three quarters of the output noise at the highest-gain state: the signal pairs, the quads of both cells, and the bleed cascodes of the weaker cell, whose noise enters the quad emitter node directly. The buffer's 5.4 dB loss ahead of the cells multiplies their share. Not fixed in the first cut; the row is pending.
 
@@ -359,4 +360,9 @@ Modulator core (vm block bench: core and load driven in quadrature through 50 oh
 Nothing stopped working at a crossing. The trim's largest step comes within 4 mdB of the 0.3 dB row at slow_hot, the tightest margin seen. The detector and comparator bench (detcmp) was not run at the crossings, because its timing predates the comparator's offset store. In its place the comparator offset bench ran three fixed seeds (1 to 3) at each crossing with the present comparator (schematic): the comparator decided at every bisection step, with offsets within 1.03 mV and sigmas of 0.47 mV (slow_cold_high), 0.57 (slow_passive_bcs), 0.75 (fast_cold_low), 0.76 (fast_passive_wcs) and 1.03 mV (fast_hot_low, seeds +1.03, -1.03 and +0.09 mV). Three seeds do not make a sigma, so these only show that the store works there. The detect bench, which drives the detector from the whole rotator, runs only at the locked corners through signoff and was not run at the crossings.
 
 With 25 ohm stoppers the chain block bench had found +0.05 ohm of differential Re(Zin) at fast_hot_low and -0.18 ohm common mode at fast_passive_wcs, with the extracted core. 36 ohm stoppers mend both (see the input buffer notes).
+
+CI time
+-------
+
+- **CI over its budget.** .ci/run must stay within 150 CPU-minutes. It spent 273 with the first cut, and 234 to 252 after the first attempt (trapezoidal transients at reltol 1e-3, the constellation at the code found only, a 27 ns detect timeline at 5 ps steps). The second attempt came with the extracted core: Magic's netlist cost three times the schematic's per step, and merging its parallel fingers plus KLU in the long transients brought that to 1.4 times, so the .ci/run of commit 273c27d spent 258 CPU-minutes with every bench on the extracted core (states 147, detect 51, mismatch 19, stress 16, p1db 13). The third attempt aimed at the states transient itself, which waits 15 ns for the trim to settle in each of four bit tests: a faster mirror chain settled in 4.2 to 5.7 ns at slow_hot, too slow for a 2- or 3-cycle bit test, and broke the trim ends at fast_cold (see Slow trim settling). The states transient at four corners remains the bulk of the time, and the detect draws (locked at 20 a corner) the next.
 

@@ -92,7 +92,7 @@ Second review
      - The four main RF rows run on a schematic core, so layout coupling could raise the RMS phase error and no row would show it.
      - hides a failing release
      - Once rot_vm is drawn, the states bench simulates the whole rotator with the extracted core, and fails if the extraction is missing.
-     - not built yet: the core is not drawn, and the layout item stands in the pending list
+     - every whole-circuit bench of the .ci/run of commit 273c27d, on the drawn core's extraction with its MOS fingers merged; a run without that netlist measures nothing (power bench at tt with the file removed: "extracted of rot_vm: there is no file", row not measured)
    * - R2
      - With no tone the comparator's offset decides the signal check, so about half the parts pass it and end at trim 0000 with cal_done high.
      - fails rms_phase silently

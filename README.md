@@ -14,35 +14,35 @@ The 64 states are 5.625 degrees apart and the output phase falls by one step a s
 
 ## Results
 
-Figures from the `signoff run` of both configurations in a .ci/run on a clean clone of commit 545ff48 with an empty HOME. A second .ci/run, on commit 556b392 (only the pending list and documents changed), gave the same figures to the last digit, SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the rotator, and exit 0; only documents changed after it. The whole-circuit benches simulate every block as schematic transistors; the core's cells carry their extracted wiring as lumped wire loads, and the join of the two cells' outputs in the drawn assembly is a wire load in rot_vm. The drawn core itself is judged extracted in signoff/rot_vm.toml. Nothing comes from a model yet. Rows that are not met stand in `signoff/pending`.
+Figures from the `signoff run` of both configurations in the .ci/run of commit 273c27d on a clean clone with an empty HOME. Every whole-circuit bench simulates the drawn core extracted (Magic's netlist of rot_vm with its parallel MOS fingers merged) and the other blocks as schematic transistors; signoff labels that mix "schematic". The core gain row of signoff/rot_vm.toml is the extracted core alone. Nothing comes from a model yet. That run ended SIGNOFF PASS for the drawn core and SIGNOFF FAIL for the rotator, only because the detector row at slow_cold was not yet in `signoff/pending`, where it now stands with every other row that is not met.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | bench |
 |---|---|---|---|---|---|---|
 | calibration completes | 1 | 1 | 1 | 1 | 1 | states |
-| trim code found / balance code by .ac | within 1 code | 0111 / 1000 | 0110 / 1000 (missed) | 0111 / 1000 | 0111 / 1000 | states |
-| average gain of the 64 states after trim | at least -4 dB | 6.49 | 0.30 | 3.06 | 8.18 | states |
-| RMS phase error after trim | at most 2.8 deg | 0.82 | 1.52 | 1.00 | 0.69 | states |
-| RMS gain error after trim | at most 0.5 dB | 0.12 | 0.19 | 0.15 | 0.11 | states |
-| noise figure, highest-gain state | at most 13 dB | 11.70 | 14.68 (missed) | 11.43 | 9.26 | states (.noise) |
-| largest phase error of eight stepped states, transient | at most 5.625 deg (2.8 at tt) | 0.91 | 2.83 | 1.93 | 0.43 | states |
-| detector decisions right, of 20 draws | every draw | 20 | 20 | 20 | 20 | detect |
-| detector margin, least to greatest | | 5.60 to 8.90 mV | 0.92 to 2.90 mV | 1.43 to 5.12 mV | 1.92 to 4.24 mV | detect |
-| I-only output for the -20 dBm tone | | 164 to 181 mV | 77 to 86 mV | 110 to 121 mV | 207 to 229 mV | detect |
-| input 1-dB compression | at least -15 dBm | -13.0 | | | | p1db |
-| supply power | at most 65 mW | 59.0 | | | | power |
-| largest npn13G2 VCE at 2.625 V | at most 1.6 V | 1.56 | 1.57 | 1.52 | 1.55 | stress |
-| largest sg13_lv terminal pair at 2.625 V | at most 1.3 V | 1.24 | 1.18 | 1.20 | 1.30 (1.296) | stress |
-| least Re(Zin), 1 to 100 GHz | at least 0 ohm | 16.8 | 19.6 | 23.4 | 17.8 | stability |
-| trim steps, least to largest | 0.1 to 0.3 dB | 0.231 to 0.240 | 0.237 to 0.290 | 0.258 to 0.270 | 0.185 to 0.195 | trim |
-| trim ends against 1000 | at most -1.4 / at least +1.2 dB | -1.89 / +1.65 | -2.26 / +1.81 | -2.12 / +1.84 | -1.51 / +1.34 | trim |
+| trim code found / balance code by .ac | within 1 code | 1000 / 1000 | 0111 / 1000 | 1000 / 1001 | 0111 / 1000 | states |
+| average gain of the 64 states after trim | at least -4 dB | 6.69 | 0.86 | 3.62 | 8.47 | states |
+| RMS phase error after trim | at most 2.8 deg | 0.68 | 0.95 | 0.87 | 1.07 | states |
+| RMS gain error after trim | at most 0.5 dB | 0.13 | 0.13 | 0.15 | 0.13 | states |
+| noise figure, highest-gain state | at most 13 dB | 11.34 | 14.56 (missed) | 11.38 | 9.26 | states (.noise) |
+| largest phase error of eight stepped states, transient | at most 5.625 deg (2.8 at tt) | 0.49 | 0.78 | 0.58 | 0.94 | states |
+| detector decisions right, of 20 draws | every draw | 20 | 20 | 16 (missed) | 20 | detect |
+| detector margin, least to greatest | | 5.43 to 8.92 mV | 1.35 to 3.31 mV | -3.63 to 5.22 mV | 1.53 to 3.54 mV | detect |
+| I-only output for the -20 dBm tone | | 171 to 189 mV | 83 to 98 mV | 120 to 136 mV | 212 to 233 mV | detect |
+| input 1-dB compression | at least -15 dBm | -12.76 | | | | p1db |
+| supply power | at most 65 mW | 58.9 | | | | power |
+| largest npn13G2 VCE at 2.625 V | at most 1.6 V | 1.55 | 1.52 | 1.49 | 1.55 | stress |
+| largest sg13_lv terminal pair at 2.625 V | at most 1.3 V | 1.23 | 1.18 | 1.20 | 1.29 (1.295) | stress |
+| least Re(Zin), 1 to 100 GHz | at least 0 ohm | 17.1 | 19.6 | 23.4 | 17.5 | stability |
+| trim steps, least to largest | 0.1 to 0.3 dB | 0.237 to 0.246 | 0.241 to 0.295 | 0.264 to 0.275 | 0.189 to 0.198 | trim |
+| trim ends against 1000 | at most -1.4 / at least +1.2 dB | -1.94 / +1.69 | -2.30 / +1.84 | -2.16 / +1.88 | -1.54 / +1.36 | trim |
 | no tone: cal_fail | 1 | 1 | | | | notone |
 | vbn loop: peaking / step overshoot | at most 1 dB / 10% | 0 / 1.2 | 0 / 2.7 | 0 / 2.0 | 0 / 0.4 | vbn_loop |
 | controller outputs unknown after reset | 0 | 0 | | | | logic (Icarus) |
-| extracted core gain at 40 GHz, I-only | at least 6 dB | 11.41 | 8.92 | | 11.37 | vm_core (rot_vm.toml) |
+| extracted core gain at 40 GHz, I-only | at least 6 dB | 11.41 | 8.90 | | 11.38 | vm_core (rot_vm.toml) |
 
-Mismatch at tt (mismatch bench, five draws, same run): the trim covers each draw's I/Q imbalance with 1.48 to 1.81 dB to spare, and the 64 states at each draw's balance code give 0.63 to 1.65 deg and 0.10 to 0.23 dB RMS (0.61 to 1.93 deg at 1000). The detector margin is the smallest live-minus-held difference, taken in the right direction, ahead of the level decisions. Compression and power are held at the typical corner only, the no-tone check and the reset test run once. The comparator's offset is 0.48 mV sigma at the detector outputs (comparator offset bench, tt, seeds 1 to 20, schematic).
+Mismatch at tt (mismatch bench, five draws, same run): the trim covers each draw's I/Q imbalance with 1.50 to 1.73 dB to spare, and the 64 states at each draw's balance code give 0.82 to 1.22 deg and 0.14 to 0.18 dB RMS (0.82 to 1.03 deg at 1000). The detector margin is the smallest live-minus-held difference, taken in the right direction, ahead of the level decisions. Compression and power are held at the typical corner only, the no-tone check and the reset test run once. The comparator's offset is 0.48 mV sigma at the detector outputs (comparator offset bench, tt, seeds 1 to 20, schematic).
 
-The calibration's tone window, from `make tone-window` (the detect bench's nominal draw with the tone stepped in 3 dB steps from -35 to -14 dBm, extracted core, outside sign-off), is the range over which the signal check passes and every 0.2 dB decision is right:
+The calibration's tone window, from `make tone-window` (the detect bench's nominal draw with the tone stepped in 3 dB steps from -35 to -14 dBm, extracted core, outside sign-off, on the tree of commit 9bcdd38, before the stress fixes changed the DAC drivers and the sign swing), is the range over which the signal check passes and every 0.2 dB decision is right:
 
 | corner | window | signal check fails at | first wrong decision above |
 |---|---|---|---|
@@ -53,7 +53,7 @@ The calibration's tone window, from `make tone-window` (the detect bench's nomin
 
 The -20 dBm tone of the benches lies inside every window, and the window common to all four corners is -23 to -20 dBm. Below a window the signal check fails and the calibration stops with cal_fail; above it the squarer compresses and a down decision reads wrong. No coarse level step was built.
 
-At slow_hot the search ended two codes from the balance: its last bit test read "Q stronger" while the Q-only output was 0.23 dB below the held I-only level, some 63 ns after that level was held (pending list). The noise figure at slow_hot stays above 13 dB after three recorded attempts (doc/design_notes.rst).
+At slow_cold four of the twenty detect draws read the 0.2 dB down step wrong: the extracted core's gain puts the -20 dBm tone at the top of that corner's window (pending list). The noise figure at slow_hot stays above 13 dB after three recorded attempts (doc/design_notes.rst).
 
 ## Blocks
 
@@ -103,18 +103,18 @@ On a fresh machine:
 
 ## Bench cost
 
-Wall time of each bench in the .ci/run above, on 8 cores with the benches side by side (one ngspice thread each, so wall time is close to CPU time on a loaded machine). The whole run took 41 minutes and 234 CPU-minutes (the second run 43 minutes and 246 CPU-minutes), over the 150 CPU-minutes that CI may spend (pending list).
+Wall time of each bench in the .ci/run of commit 273c27d, on 8 cores with the benches side by side (one ngspice thread each, so wall time is close to CPU time on a loaded machine), from the times of the files each run wrote. The whole run took 44 minutes and 258 CPU-minutes, over the 150 CPU-minutes that CI may spend (pending list).
 
 | bench | what runs | time |
 |---|---|---|
-| states | 108.5 ns transient with the controller in d_cosim (trapezoidal, 1 ps steps), then 81 .ac points and .noise | 33 to 38 min a corner |
-| detect | two .ac of the whole rotator and a 27 ns transient of detector and comparator, per draw | about 35 s a draw, 80 draws |
-| mismatch | 17 .ac points and one or two 64-state .ac sweeps, per draw | 2.5 to 6 min a draw, 5 draws |
-| stress | 5.25 ns transient at 0 dBm | 3.5 to 4.5 min a corner |
-| p1db | 16 transients of 0.75 ns | about 8 min |
-| notone | 17 ns transient without a tone, 5 ps steps | about 1.5 min, and again for the planted fault |
-| trim, power, stability, vbn_loop, logic | .ac, short transients, Icarus | under 1 min each |
-| rot_vm.toml | layout, DRC, LVS, extraction, core gain | about 2 min |
+| states | 124.5 ns transient with the controller in d_cosim (trapezoidal, 1 ps steps, KLU), then 81 .ac points and .noise | 35 to 40 min a corner, 147 in all |
+| detect | one .ac run for the whole rotator's output level and impedance, then a 27 ns transient of detector and comparator, per draw | 0.5 to 0.8 min a draw, 51 for 80 draws |
+| mismatch | 17 .ac points and one or two 64-state .ac sweeps, per draw | 2.3 to 5.8 min a draw, 19 for 5 draws |
+| stress | 5.25 ns transient at 0 dBm (gear, 0.5 ps steps, KLU) | 3.5 to 4.6 min a corner, 16 in all |
+| p1db | 16 transients of 0.75 ns | 13 min |
+| notone | 17 ns transient without a tone, 5 ps steps | 1.8 min, and again for the planted fault |
+| trim, power, stability, vbn_loop, logic | .ac, short transients, Icarus | about 1 min or less each |
+| rot_vm.toml | DRC, LVS, extraction, core gain | about 3 min |
 
 ## Documents
 
