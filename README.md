@@ -14,7 +14,7 @@ The 64 states are 5.625 degrees apart and the output phase falls by one step a s
 
 ## Results
 
-Figures from the `signoff run` of both configurations in the .ci/run of commit 273c27d on a clean clone with an empty HOME. Every whole-circuit bench simulates the drawn core extracted (Magic's netlist of rot_vm with its parallel MOS fingers merged) and the other blocks as schematic transistors; signoff labels that mix "schematic". The core gain row of signoff/rot_vm.toml is the extracted core alone. Nothing comes from a model yet. That run ended SIGNOFF PASS for the drawn core and SIGNOFF FAIL for the rotator, only because the detector row at slow_cold was not yet in `signoff/pending`, where it now stands with every other row that is not met.
+Figures from the `signoff run` of both configurations in the .ci/run of commit 273c27d on a clean clone with an empty HOME. Every whole-circuit bench simulates the drawn core extracted (Magic's netlist of rot_vm with its parallel MOS fingers merged) and the other blocks as schematic transistors; signoff labels that mix "schematic". The core gain row of signoff/rot_vm.toml is the extracted core alone. Nothing comes from a model yet. That run ended SIGNOFF PASS for the drawn core and SIGNOFF FAIL for the rotator, only because the detector row at slow_cold was not yet in `signoff/pending`, where it now stands with every other row that is not met. A second .ci/run, on commit d15c78d (the pending list and documents changed), gave the same figures to the last digit, SIGNOFF PASS for the drawn core, SIGNOFF OPEN for the rotator and exit 0, with the planted fault caught; only documents changed after it.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | bench |
 |---|---|---|---|---|---|---|
@@ -103,7 +103,7 @@ On a fresh machine:
 
 ## Bench cost
 
-Wall time of each bench in the .ci/run of commit 273c27d, on 8 cores with the benches side by side (one ngspice thread each, so wall time is close to CPU time on a loaded machine), from the times of the files each run wrote. The whole run took 44 minutes and 258 CPU-minutes, over the 150 CPU-minutes that CI may spend (pending list).
+Wall time of each bench in the .ci/run of commit 273c27d, on 8 cores with the benches side by side (one ngspice thread each, so wall time is close to CPU time on a loaded machine), from the times of the files each run wrote. The whole run took 44 minutes and 258 CPU-minutes (the second run 43 minutes and 250 CPU-minutes), over the 150 CPU-minutes that CI may spend (pending list).
 
 | bench | what runs | time |
 |---|---|---|
