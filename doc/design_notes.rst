@@ -112,7 +112,7 @@ Whole circuit and benches
 - **vbn loop bench singular** with the buffer's AC-coupled outputs left open. The bench loads them with the filter, as in the rotator.
 - **Whole-circuit transient past its limit with the new chain.** The states transient ran into its 3600 s limit at every corner of the sign-off run. On its first 4 ns at tt ngspice took 10,908 steps (0.35 ps median, never more than 0.56 ps) against the 1 ps maximum, at about 18 ms a step, so the 60.5 ns run needed about 50 CPU-minutes where the first cut took 13.5. A spectrum of the output over those 4 ns shows only the 40 GHz tone and its harmonic, so no oscillation set the steps. Raising trtol changed nothing (the same step count to the step), and Newton rejections cut a quarter of the steps. The transient now runs trapezoidal at reltol 1e-3, which holds the 1 ps maximum step with 33 rejected steps in 60,601 and takes 14.4 CPU-minutes at tt. Its eight stepped states, at the trim code the calibration found (0011), give phase errors within 0.18 deg of an .ac of the same states, and magnitudes 0.15 to 0.42 dB below the .ac (ngspice runs at tt outside signoff, schematic). Gear at reltol 1e-3 lost 1.8 dB and 25 deg of absolute phase on a fixed state, and trapezoidal at reltol 1e-4 had not finished after about 38 CPU-minutes, when it was stopped. Maximum steps of 1.5 and 2 ps ran no faster, because the truncation-error control then rejected a quarter of the steps, and they moved the phase errors by up to 0.4 deg.
 - **A mismatch draw lost its operating point.** The fifth draw at tt (seed 5) failed at the tenth point of the trim sweep, the Q-only state at trim 1000. Plain Newton failed on every point of that sweep, and at the ninth point it failed even when started from that point's own solution, with self-heating on or off, so gmin stepping rescued every point. At that point the Newton run, which starts from the previous point's solution, ran into NaN. ngspice clears a NaN in the HBT temperature limiting only once a run (its message is printed once), and here gmin stepping, source stepping and the transient fallback all failed after it. Started on its own, or straight from gmin stepping after the ninth point, the same point converges. We found no node at fault. Turning self-heating off in any one block, in the zero-current devices of the detector and comparator, or in one of several single devices of the bias and input buffer each let the sequence converge, so the failure follows the Newton path rather than one device. The .ac sweeps now skip plain Newton (`option noopiter`), so every point starts gmin stepping from zero, and a sweep fails if any point falls back to a transient operating point. The first nine points of the draw agree with the old run to eight digits, and its trim sweep takes 32 s instead of 211 s. Draws 1 to 4 give the figures of the sign-off run to the digits it reported.
-- **Slow trim settling, a shorter mirror chain tried** (not kept). After a trim step the Q DAC's tail currents take 12.5 to 20 ns at tt, 9.2 to 17 ns at slow_hot and 5.9 to 11.5 ns at fast_cold to come within 0.3% of their final values (benches/blocks/trim_settle.sp, steps 40 ns apart, schematic), which is why the bit test lasts 8 cycles and the states transient 108.5 ns. The trim moves iref, then pg (120 um2 of PMOS gate at l=1u on an 83 uA diode), then bg (the unit gates, about 10 pF). A helper's branch shortened the trim and reference mirrors to l=0.5u and xmp1 and xmp2 to l=0.2u at the same W/L, and fed about 1 mA into a 215.6 um xmm, leaving the unit sources alone. The required steps then settled in 2.9 to 3.9 ns at fast_cold, 3.5 to 4.7 ns at tt and 4.2 to 5.7 ns at slow_hot (1100 to 0100 over 6 ns), for 1.9 mW more at tt. Neither a 2-cycle (2.5 ns) nor a 3-cycle (4.5 ns) bit test fits, because bg keeps a time constant near 1 ns, and the change shrank the trim ends at fast_cold to -1.24 and +1.12 dB (rows missed, trim bench) and broke the drawn DAC (n-well of the vddd driver row off vddd, two Via3 end-cap errors). It was not merged. A 4-cycle bit test would fit the faster chain once the fast_cold trim ends and the layout are mended, and a damped feedback drive of bg is the way to 2 cycles.
+- **Slow trim settling, a shorter mirror chain tried** (not kept). After a trim step the Q DAC's tail currents take 12.5 to 20 ns at tt, 9.2 to 17 ns at slow_hot and 5.9 to 11.5 ns at fast_cold to come within 0.3% of their final values (benches/blocks/trim_settle.sp, steps 40 ns apart, schematic), which is why the bit test lasts 8 cycles and the states transient is over 100 ns long. The trim moves iref, then pg (120 um2 of PMOS gate at l=1u on an 83 uA diode), then bg (the unit gates, about 10 pF). A helper's branch shortened the trim and reference mirrors to l=0.5u and xmp1 and xmp2 to l=0.2u at the same W/L, and fed about 1 mA into a 215.6 um xmm, leaving the unit sources alone. The required steps then settled in 2.9 to 3.9 ns at fast_cold, 3.5 to 4.7 ns at tt and 4.2 to 5.7 ns at slow_hot (1100 to 0100 over 6 ns), for 1.9 mW more at tt. Neither a 2-cycle (2.5 ns) nor a 3-cycle (4.5 ns) bit test fits, because bg keeps a time constant near 1 ns, and the change shrank the trim ends at fast_cold to -1.24 and +1.12 dB (rows missed, trim bench) and broke the drawn DAC (n-well of the vddd driver row off vddd, two Via3 end-cap errors). It was not merged. A 4-cycle bit test would fit the faster chain once the fast_cold trim ends and the layout are mended, and a damped feedback drive of bg is the way to 2 cycles.
 - **Search two codes off at slow_hot** (schematic core; met with the extracted core). In the .ci/run of commit 545ff48 the calibration at slow_hot ended at 0110 where .ac puts the balance at 1000. The Q-only output, read from the states transient, shows the first three bit tests right and settled to within about 0.02 dB at their strobes (Q 0.07 dB above the held I-only level at 1000, 1.01 dB below at 0100, 0.52 dB below at 0110). The last test, at 0111, read "Q stronger" with the Q-only output 0.23 dB below the held level, about 5 mV at the detector, 63 ns after the I-only level was held. The detect bench holds its level for about 10 ns and decides 0.2 dB right in 20 of 20 draws at slow_hot, so a droop of the held level over the long search is the suspect: the preamplifier's base currents discharge the hold plates, and any difference between the two sides moves the held difference. It was not measured (the states bench saves neither plate). A hold that the preamplifier does not load (a MOS input or a buffer), or a detect bench that holds as long as the search does, are the next steps. The droop was then measured on the detect bench's decision deck at slow_hot (nominal draw, extracted core's level, tone held at the I-only level for 63 ns after the hold, ngspice outside signoff): the plates fall together by 40 mV, but their difference moves by only 0.33 mV, and by 1.0 mV when the deck starts with the detector off and turns it on 20 ns before the hold. That is 0.02 to 0.05 dB at the detector, far less than the 5 mV misread, so droop is not the cause. With the extracted core the search at slow_hot ended at 0111, one code from the balance code 1000, and the row is met (.ci/run of commit 273c27d); the cause of the earlier misread was not found.
 - **Search with the balance off 1000.** To see the trim settle, a copy of the tree with the Q DAC's reference 12.5% low (xmp2 in rot_bias 35 um wide) was run through the states bench at slow_hot (signoff sim outside CI, schematic). The I/Q imbalance at 1000 was 0.60 dB and the balance code by .ac 1010. The search went 1000, 1100, 1010, 1001 and ended at 1001, one code off, with 1.08 deg and 0.13 dB RMS. The Q-only output rose 0.035 dB in the last 2 ns before the 1100 strobe after a 1.17 dB step, so about 4% of that step was left at the strobe.
 - **Extracted core three times as slow as its schematic.** With the drawn core's netlist as Magic writes it, the first 4 ns of the states transient at tt took 173 s against 52 s for the schematic with wire loads (ngspice outside signoff, the same deck and cells). Magic writes every finger of a drawn MOS as its own instance, so the core came out with 502 PSP instances where the schematic has 160, and the model evaluations took three quarters of the time; the 2,582 wiring capacitors tripled the factor time. The benches now take the core from `make extracted`, which writes Magic's netlist through tools/merge_parallel.py: fingers with the same model, nets, w and l become one instance with m, every capacitor stays. The kit's MOS mismatch scales with 1/sqrt(m l w), so a merged group draws the mismatch of the sum of its fingers (only the absolute 4 nm width draw is shared, which overstates a 2 um finger's width mismatch by sqrt(m)). The same 4 ns then took 97 s, and 72 s with KLU, which the states transient now uses. The trim bench at tt gave the same figures to five digits in 48 s instead of 73 s. KLU stays out of the .ac sweeps: it made their operating points (gmin stepping from zero) three times slower, 222 s against 62 s for the 17-point trim sweep. Plain Newton fails at every operating point of the whole rotator, with self-heating on or off and even when given the operating point's own node voltages as a .nodeset, so gmin stepping (about 350 iterations) remains the cost of every operating point.
