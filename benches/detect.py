@@ -8,22 +8,25 @@ import numpy as np
 import rotbench
 from rotbench import rotmeas
 
-TONE_DBM = float(os.environ.get("DETECT_TONE_DBM", "-20"))   # other levels only for make tone-window
+TONE_DBM = float(os.environ.get("SIGNOFF_TONE_DBM", "-20"))
 STEP_DB = 0.2
 CLOCK_NS = 2.0
 # Clock of 2 ns with rising edges at odd nanoseconds: words change on rising edges, sample and strobe
 # move on falling edges, and the controller reads cmp on the rising edge after each strobe.
-# The operating point already has the detector on and tracking, so the zero hold ends at 4 ns.
-STROBE_AT_NS = [8.0, 12.0, 20.0, 24.0]
-# Signal check without and with a tone, then up and down against the held I-only level.
-EXPECTED = [0, 1, 1, 0]
-STOP_NS = 27.0
+# The operating point already has the detector on, on the half-tap quad, and tracking, so the first
+# zero hold ends at 4 ns. The range step follows, then the second zero hold on the quad that the range
+# chose, the signal check, the hold of the I-only level, and one up and one down decision.
+RANGE_STROBE_NS = 8.0
+RANGE_READ_NS = 9.0
+STROBE_AT_NS = [16.0, 24.0, 28.0]
+EXPECTED = [1, 1, 0]
+STOP_NS = 29.5
 
 
 def i_only(corner):
     """The rotator at the I-only state of the calibration, trim 1000, detector on and tracking."""
     levels = rotbench.state_levels(0, 8)
-    levels.update({"det_en": 1, "sample": 1, "strobe": 0, "chk": 0})
+    levels.update({"det_en": 1, "sample": 1, "strobe": 0, "chk": 0, "rng": 1})
     return [rotbench.top_instance()] + rotbench.dc_pins(levels, corner)
 
 
@@ -71,7 +74,7 @@ def envelope():
     """Tone envelope relative to the I-only level, changing on rising clock edges."""
     up = 10 ** (STEP_DB / 20)
     down = 1 / up
-    steps = [(0, 0), (9, 1), (17, up), (21, down)]
+    steps = [(0, 0), (5, 1), (9, 0), (13, 1), (21, up), (25, down)]
     points = []
     previous = 0
     for start, value in steps:
@@ -80,20 +83,36 @@ def envelope():
     return points + [(STOP_NS, previous)]
 
 
+def pulses(spans, high):
+    """Levels that are high over each (start, stop) span, with 20 ps edges, cut off at the end of the run."""
+    points = [(0, high if spans[0][0] == 0 else 0)]
+    for start, stop in spans:
+        if start > 0:
+            points += [(start, 0), (start + 0.02, high)]
+        points += [(stop, high), (stop + 0.02, 0)]
+    kept = [(time, level) for time, level in points if time < STOP_NS]
+    return kept + [(STOP_NS, float(np.interp(STOP_NS, *zip(*points))))]
+
+
 def controls(corner):
     high = corner.vddd
-    # Zero hold until 4 ns, check from 5 to 13 ns, then the hold of the I-only level 1 ns before the
-    # words change.
-    sample = [(0, high), (4, high), (4.02, 0), (14, 0), (14.02, high), (16, high), (16.02, 0)]
-    strobe = [(0, 0)]
-    for edge in STROBE_AT_NS:
-        strobe += [(edge, 0), (edge + 0.02, high), (edge + 1.98, high), (edge + 2.0, 0)]
-    chk = [(0, 0), (5, 0), (5.02, high), (13, high), (13.02, 0)]
+    sample = pulses([(0, 4), (10, 12), (18, 20)], high)
+    strobe = pulses([(edge, edge + 1.98) for edge in [RANGE_STROBE_NS] + STROBE_AT_NS], high)
+    chk = pulses([(5, 9), (13, 17)], high)
     return [
         f"vdet_en det_en 0 dc {high}",
-        f"vsample sample 0 {pwl(sample + [(STOP_NS, 0)])}",
-        f"vstrobe strobe 0 {pwl(strobe + [(STOP_NS, 0)])}",
-        f"vchk chk 0 {pwl(chk + [(STOP_NS, 0)])}",
+        f"vsample sample 0 {pwl(sample)}",
+        f"vstrobe strobe 0 {pwl(strobe)}",
+        f"vchk chk 0 {pwl(chk)}",
+        "* RANGE REGISTER",
+        "* The controller's register: high from reset, it takes cmp on the rising edge after the range strobe.",
+        f"vrangeclock rangeclock 0 {pwl([(0, 0), (RANGE_READ_NS, 0), (RANGE_READ_NS + 0.02, high), (STOP_NS, high)])}",
+        "arangein [cmp rangeclock] [dcmp drangeclock] tologic",
+        f".model tologic adc_bridge in_low={high * 0.4:.4g} in_high={high * 0.6:.4g} rise_delay=5p fall_delay=5p",
+        "arange dcmp drangeclock NULL NULL drng NULL rangeflop",
+        ".model rangeflop d_dff ic=1 clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p",
+        "arangeout [drng] [rng] tosupply",
+        f".model tosupply dac_bridge out_low=0 out_high={high} t_rise=20p t_fall=20p",
     ]
 
 
@@ -132,16 +151,16 @@ def decision_deck(corner, level, impedance):
     lines += rotbench.load()
     lines += controls(corner)
     lines += [
-        "xdet outp outn det_en vdet vref vdd vddd 0 vptat rot_det",
-        "xcmp vdet vref sample strobe chk det_en cmp vdd vddd 0 rot_cmp",
-        ".save v(outp) v(outn) v(cmp) v(xcmp.r) v(xcmp.h)",
+        "xdet outp outn det_en rng vdet vref vdd vddd 0 vptat rot_det",
+        "xcmp vdet vref sample strobe chk rng det_en cmp vdd vddd 0 rot_cmp",
+        ".save v(outp) v(outn) v(cmp) v(xcmp.r) v(xcmp.h) v(rng)",
         ".control",
         "ac lin 1 40G 40G",
         "let transfer = mag(v(outp) - v(outn))",
         f"let drive = {level:.6g} / transfer",
         "alter vscale dc = $&drive",
         f"tran 5p {STOP_NS:g}n 0 5p",
-        "wrdata decisions.txt v(cmp) v(xcmp.r) v(xcmp.h) v(outp) v(outn)",
+        "wrdata decisions.txt v(cmp) v(xcmp.r) v(xcmp.h) v(outp) v(outn) v(rng)",
         ".endc",
         ".end",
     ]
@@ -164,7 +183,7 @@ def decisions(time, cmp, difference, high, strobes_ns=STROBE_AT_NS):
 def judge(read, margin, expected=EXPECTED):
     """1 when every decision is right; the smallest margin in the right direction of the level decisions, mV."""
     correct = int(read == expected)
-    signed = [m if want else -m for m, want in zip(margin[2:], expected[2:])]
+    signed = [m if want else -m for m, want in zip(margin[1:], expected[1:])]
     return correct, 1e3 * min(signed)
 
 
@@ -174,14 +193,22 @@ def measure(corner):
     level = figures["level"]
     impedance = complex(figures["z_re"], figures["z_im"])
     rotbench.run(decision_deck(corner, level, impedance), "decisions", corner.folder)
-    time, values = rotmeas.read_table(corner.folder / "decisions.txt", 5)
-    read, margin = decisions(time, values[:, 0], values[:, 1] - values[:, 2], corner.vddd)
-    correct, margin_mv = judge(read, margin)
+    time, values = rotmeas.read_table(corner.folder / "decisions.txt", 6)
+    read, margin = decisions(time, values[:, 0], values[:, 1] - values[:, 2], corner.vddd,
+                             [RANGE_STROBE_NS] + STROBE_AT_NS)
+    # The range is what the register took on its clock edge, which a late decision can still reach.
+    range_level = float(np.interp(STOP_NS * 1e-9, time, values[:, 5])) / corner.vddd
+    if 0.2 < range_level < 0.8:
+        raise rotmeas.MeasurementError(f"the range register ends at {range_level:.2f} of vddd")
+    range_read = int(range_level > 0.5)
+    correct, margin_mv = judge(read[1:], margin[1:])
     return {
         "correct": correct,
         "margin_mv": margin_mv,
+        "check_margin_mv": 1e3 * margin[1],
+        "range": range_read,
         "level_mv": 1e3 * level,
-        "decisions": int("".join(str(bit) for bit in read), 2),
+        "decisions": int("".join(str(bit) for bit in read[1:]), 2),
     }
 
 

@@ -1,10 +1,12 @@
-.subckt rot_cmp vdet vref sample strobe chk det_en cmp vdd vddd vss
+.subckt rot_cmp vdet vref sample strobe chk rng det_en cmp vdd vddd vss
 * INPUT FILTERS
 * The RC slows the controller's 20 ps edges, which otherwise kick the inverters' outputs past a rail.
 xrfs sample smpf vss rppd w=0.5u l=4u
 xcfs smpf vss cap_cmim w=3u l=3u
 xrfe det_en den vss rppd w=0.5u l=4u
 xcfe den vss cap_cmim w=3u l=3u
+xrfr rng rngf vss rppd w=0.5u l=4u
+xcfr rngf vss cap_cmim w=3u l=3u
 
 * CONTROL INVERTERS
 xmi2n smp_b smpf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -13,6 +15,8 @@ xmi3n chk_b chk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmi3p chk_b chk vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
 xmi4n en_b den vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmi4p en_b den vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+xmi5n rng_b rngf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmi5p rng_b rngf vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * KICK DELAY
 * The offset kick must land after the hold switches are off, so sample is delayed by three more stages.
@@ -33,6 +37,16 @@ xmk2n kick chk_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xcks kick vss cap_cmim w=5u l=5u                   ; holds kick at vss while the plates jump
 xmk1p nk sd3 vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
 xmk2p kick chk_b nk vddd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* RANGE KICK GATE
+* kick2 = chk and rng and not sample: the range step's higher threshold
+xmk3n kick2 sd3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmk4n kick2 chk_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmk5n kick2 rng_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xcks2 kick2 vss cap_cmim w=5u l=5u
+xmk3p nk2 sd3 vddd vddd sg13_lv_pmos w=1.5u l=0.13u ng=1
+xmk4p nk3 chk_b nk2 vddd sg13_lv_pmos w=1.5u l=0.13u ng=1
+xmk5p kick2 rng_b nk3 vddd sg13_lv_pmos w=1.5u l=0.13u ng=1
 
 * SAMPLING BIAS
 * Fed from vddd so that nothing on the hold side can rise above vddd when the block is off.
@@ -57,8 +71,10 @@ xmeqn h sd1 r vss sg13_lv_nmos w=1u l=0.13u ng=1
 * Clamps hold both plates at vss while the block is off, so they never float.
 xmoh h en_b vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 xmor r en_b vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-xckh kick h cap_cmim w=1.8u l=1.8u               ; about 55 mV offset against the live side
-xckr vss r cap_cmim w=1.8u l=1.8u                  ; matches the kick load on h
+xckh kick h cap_cmim w=1.6u l=1.6u               ; signal-check threshold, about 27 mV at the plates
+xckr vss r cap_cmim w=1.6u l=1.6u                  ; matches the kick load on h
+xckh2 kick2 h cap_cmim w=1.8u l=1.8u             ; raises the threshold in the range step
+xckr2 vss r cap_cmim w=1.8u l=1.8u
 
 * PREAMPLIFIER
 * The tail copies the vbc diode at four times its current.

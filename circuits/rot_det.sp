@@ -1,4 +1,4 @@
-.subckt rot_det outp outn det_en vdet vref vdd vddd vss vptat
+.subckt rot_det outp outn det_en rng vdet vref vdd vddd vss vptat
 * ENABLE
 * The RC slows the controller's 20 ps edge, which otherwise kicked den_b 50 mV below vss at fast_cold.
 xrfe det_en denf vss rppd w=0.5u l=4u
@@ -7,10 +7,23 @@ xmi1 den_b denf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmi2 den_b denf vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * TAIL BIAS GATE
-* Wide gate because the tail Miller current pulls vtail while e slews down at turn-on.
+* Wide gates because the tail Miller current pulls vtail while e slews down at turn-on.
 xmg1 vptat det_en vtail vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmg2 vptat den_b vtail vddd sg13_lv_pmos w=8u l=0.13u ng=2
 xmg3 vtail den_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* RANGE SELECT
+* rng moves the tail current to the full-tap quad (low) or the half-tap quad (high) by switching the
+* tails' emitters. Their bases stay on vtail, because recharging a collapsed vtail from the PTAT diode
+* took several nanoseconds.
+xrfr rng rngf vss rppd w=0.5u l=4u
+xcfr rngf vss cap_cmim w=3u l=3u
+xmr1 rng_b rngf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmr2 rng_b rngf vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+xmr3 rng_h rng_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmr4 rng_h rng_b vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+xms1 et1 rng_b vss vss sg13_lv_nmos w=40u l=0.13u ng=8
+xms2 et2 rng_h vss vss sg13_lv_nmos w=40u l=0.13u ng=8
 
 * LOCAL RAIL
 * One VBE below vdd caps every collector, so no squarer device sees more than 1.6 V while on.
@@ -47,10 +60,35 @@ xq2 x b2 e vss npn13G2 Nx=1
 xq3 y b3 e vss npn13G2 Nx=1
 xq4 y b4 e vss npn13G2 Nx=1
 xce e vss cap_cmim w=4u l=4u
-xqt1 e vtail vss vss npn13G2 Nx=8
-xqt2 e vtail vss vss npn13G2 Nx=8
-* Keep-alive, about 15 uA on and off: it holds e near 1 V when the tails are off, so their VCE stays under 1.6 V.
-xrk e vss vss rppd w=0.5u l=75u
+xqt1 e vtail et1 vss npn13G2 Nx=10
+xqt2 e vtail et1 vss npn13G2 Nx=10
+* Keep-alive of a few uA: it holds e near 1 V when the detector is off, so the tails stay under 1.6 V,
+* and keeps the quad of the other range alive.
+xrk e vss vss rppd w=0.5u l=300u
+
+* HALF-TAP QUAD
+* The same squarer on smaller taps, about half the drive, for the high range. Its taps load the
+* output but not the full-tap quad's bases.
+xcp2 outp b5 cap_cmim w=2.4u l=2.4u
+xcn2 outn b6 cap_cmim w=2.4u l=2.4u
+xcp7 vdd b7 cap_cmim w=2.4u l=2.4u
+xcn8 vdd b8 cap_cmim w=2.4u l=2.4u
+xrb5 vbs b5 vss rppd w=0.5u l=10u
+xrb6 vbs b6 vss rppd w=0.5u l=10u
+xrb7 vbs b7 vss rppd w=0.5u l=10u
+xrb8 vbs b8 vss rppd w=0.5u l=10u
+xw7 b5 vss cparasitic c=2f
+xw8 b6 vss cparasitic c=2f
+xw9 b7 vss cparasitic c=2f
+xw10 b8 vss cparasitic c=2f
+xq5 x b5 e2 vss npn13G2 Nx=1
+xq6 x b6 e2 vss npn13G2 Nx=1
+xq7 y b7 e2 vss npn13G2 Nx=1
+xq8 y b8 e2 vss npn13G2 Nx=1
+xce2 e2 vss cap_cmim w=4u l=4u
+xqt3 e2 vtail et2 vss npn13G2 Nx=10
+xqt4 e2 vtail et2 vss npn13G2 Nx=10
+xrk3 e2 vss vss rppd w=0.5u l=300u
 
 * LOADS AND FILTER
 xrx rail x vss rppd w=0.5u l=19u

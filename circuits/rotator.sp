@@ -1,5 +1,5 @@
 .subckt rotator inp inn outp outn vdd vddd vss ibias isgn im4 im3 im2 im1 im0 qsgn qm4 qm3 qm2 qm1 qm0
-+ trim3 trim2 trim1 trim0 det_en sample strobe chk cmp
++ trim3 trim2 trim1 trim0 det_en sample strobe chk rng cmp
 * BIAS
 * The bias pin is the diode node of the npn reference, and serves every block as its vbn.
 xbias ibias iref_i iref_q vptat vdd vddd vss rot_bias
@@ -12,8 +12,8 @@ xvm ip in qp qn outp outn isgn im4 im3 im2 im1 im0 qsgn qm4 qm3 qm2 qm1 qm0 trim
 xload outp outn vdd rot_load
 
 * CALIBRATION DETECTOR
-xdet outp outn det_en vdet vref vdd vddd vss vptat rot_det
-xcmp vdet vref sample strobe chk det_en cmp vdd vddd vss rot_cmp
+xdet outp outn det_en rng vdet vref vdd vddd vss vptat rot_det
+xcmp vdet vref sample strobe chk rng det_en cmp vdd vddd vss rot_cmp
 
 * WIRE LOADS BETWEEN BLOCKS
 * Filter to cells, about 60 um a phase

@@ -149,3 +149,25 @@ As built in the calibration
 - Inverters between the dynamic latch and the set-reset latch remove the latch's state-dependent load, and RC filters on sample and det_en keep the comparator's MOS devices inside 1.3 V.
 - The detector is unchanged apart from an RC on its enable. At the chain's present level its step for 0.2 dB is about 14 mV at tt and 4.7 mV at slow_hot (detector alone, schematic, no mismatch).
 - The whole-circuit bench runs the controller with the silicon bit test of 8 cycles. With 2 cycles the Q DAC was still settling from each trim step at its strobe, and the search ended at 0011 at tt and slow_hot where .ac puts the balance at 1000. With 8 cycles it ends at 0111 at tt.
+
+Range step in the calibration
+-----------------------------
+
+The detector's tone window does not follow the chain's gain. With the drawn core the I-only output for the -20 dBm tone is about 90 mV at slow_hot and 220 mV at fast_cold, and the window of each corner (nominal draw, `make tone-window`) is -29 to -17 dBm at tt, -23 to -14 dBm at slow_hot, -29 to -20 dBm at slow_cold and -35 to -20 dBm at fast_cold. The calibration must decide the 0.2 dB step right from 3 dB below to 3 dB above the -20 dBm tone at every corner.
+
+We measured why the window ends where it does (detect bench's decision deck with the detector's nodes saved, nominal draw, extracted core):
+
+- At slow_cold and -17 dBm (176 mV of output) the squarer steers 87% of its tail into x, x falls to 0.86 V, and the follower that shifts x down to vdet is left with 65 mV and about 6 uA. The hold's switch step then settles slowly on the vdet side only and leaves 8.7 mV toward "up" between the plates. The down decision reads wrong (-5.0 mV).
+- At fast_cold and -17 dBm (320 mV) the squarer is saturated. Its step for 0.2 dB falls to 1.1 to 1.3 mV a side, less than the 1.8 mV that the hold leaves between the plates at that corner, and the down decision reads wrong (-0.2 mV).
+- At slow_hot and -23 dBm (62 mV) the I-only level exceeds the signal check's threshold by only 1 dB of power, and the level decisions keep 1.3 mV.
+
+With the drive at each squarer base written as a = A/VT, the window spans a = 0.74 (slow_hot, -23 dBm) to 5.8 (fast_cold, -17 dBm). The step for 0.2 dB goes as a I1(a)/(I0(a)+1)², which is 0.064 at the bottom, peaks near 0.34 at a = 2.5 and is 0.093 at the top. A shunt capacitor switched onto the squarer's bases was tried to lower a at high levels: its switch adds enough capacitance when off to take the slow_hot check at -23 dBm from 8.6 mV above its threshold to 0.7 to 3.6 mV (NMOS of 4 to 10 um).
+
+Change:
+
+- **Second squarer quad.** rot_det gets a second quad on the same loads, with its own tail and taps of about half the amplitude (a smaller tap capacitor, no switch on any RF node). A range input rng selects the quad: its tail gates on the PTAT bias are transmission gates in the vddd domain, as the present enable gate. The first quad and its taps stay as they are, so the bottom of the window keeps its sensitivity. The off quad's tail is pulled to vss and its emitter node is held near 1 V by a keep-alive, as the present quad's is when the detector is off.
+- **Range threshold.** In rot_cmp, a second kick capacitor on the held plate is driven when chk and rng are both high, which raises the check's threshold about threefold (T2), so the level judged by the second quad must reach a = 1.0 to 1.2 (step about 0.12) before the high range is kept. The first threshold (T1) moves down by about 30% to add 1.5 dB at the bottom of the window.
+- **Sequence.** After the signal check the controller adds a range step of 2 cycles: words I +31, chk and rng high, strobe on the falling edge of its second cycle. cmp high keeps rng high for the hold of the I-only level and the search; cmp low returns rng to 0 at the next rising edge, one cycle before the hold tracks. rng is low in settle, zero hold and check, and after done or fail. The zero level is held with rng low; it is used only by the check and the range step. The calibration grows by 2 cycles to 56 cycles (112 ns) with the silicon bit test of 8 cycles.
+- **Pins.** The analog top and the controller get the pin rng.
+
+Expected: the low range covers a = 0.6 to about 2.4 of the first quad and the high range a = 1.0 to 3 of the second, which places -23 to -17 dBm at every corner inside one of them with a step of at least 0.06 and the follower above 150 mV. The range step adds 4 ns to every calibration, and the detector's extra quad draws no current outside calibration.

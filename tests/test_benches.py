@@ -26,32 +26,42 @@ def comparator_trace(reads, margins_mv, high=1.2):
 
 
 def test_decisions_known_answer():
-    time, cmp, difference = comparator_trace([0, 1, 1, 0], [-50, 60, 7, -3])
+    time, cmp, difference = comparator_trace([1, 1, 0], [60, 7, -3])
     read, margin = detect.decisions(time, cmp, difference, 1.2)
-    assert read == [0, 1, 1, 0]
+    assert read == [1, 1, 0]
     correct, margin_mv = detect.judge(read, margin)
     assert correct == 1
     assert margin_mv == pytest.approx(3.0, abs=1e-6)
 
 
 def test_judge_picks_the_smallest_margin_either_way():
-    up_small = detect.judge([0, 1, 1, 0], [0, 0, 0.002, -0.009])
-    down_small = detect.judge([0, 1, 1, 0], [0, 0, 0.009, -0.002])
+    up_small = detect.judge([1, 1, 0], [0.06, 0.002, -0.009])
+    down_small = detect.judge([1, 1, 0], [0.06, 0.009, -0.002])
     assert up_small == (1, pytest.approx(2.0))
     assert down_small == (1, pytest.approx(2.0))
 
 
+def test_judge_leaves_the_check_out_of_the_level_margin():
+    assert detect.judge([1, 1, 0], [0.001, 0.009, -0.008]) == (1, pytest.approx(8.0))
+
+
 def test_wrong_decision_and_wrong_sign_margin_fail():
-    time, cmp, difference = comparator_trace([0, 1, 1, 1], [-50, 60, 7, 4])
+    time, cmp, difference = comparator_trace([1, 1, 1], [60, 7, 4])
     read, margin = detect.decisions(time, cmp, difference, 1.2)
     correct, margin_mv = detect.judge(read, margin)
     assert correct == 0
     assert margin_mv == pytest.approx(-4.0, abs=1e-6)
 
 
+def test_failed_check_is_wrong():
+    time, cmp, difference = comparator_trace([0, 1, 0], [-5, 7, -3])
+    read, margin = detect.decisions(time, cmp, difference, 1.2)
+    assert detect.judge(read, margin)[0] == 0
+
+
 def test_decisions_need_the_whole_sequence():
-    time, cmp, difference = comparator_trace([0, 1, 1, 0], [0] * 4)
-    short = time < 22e-9
+    time, cmp, difference = comparator_trace([1, 1, 0], [0] * 3)
+    short = time < 26e-9
     with pytest.raises(rotmeas.MeasurementError):
         detect.decisions(time[short], cmp[short], difference[short], 1.2)
 
