@@ -18,6 +18,7 @@ module rot_cal #(
     output logic       sample,                  // 1 tracks, falling edge holds
     output logic       strobe,                  // rising edge makes the comparator decide
     output logic       chk,                     // threshold offset for the signal check
+    output logic       rng,                     // higher threshold in the range step, then its result
     output logic       cal_done,
     output logic       cal_fail
 );
@@ -27,6 +28,7 @@ module rot_cal #(
         SETTLING,
         HOLD_ZERO,
         CHECK,
+        RANGE,
         HOLD_I,
         SEARCH,
         DONE,
@@ -44,6 +46,7 @@ module rot_cal #(
     logic                 phase;                // second cycle of a two-cycle step
     logic [1:0]           bit_index;
     logic [3:0]           trim_reg;
+    logic                 range_reg;            // tone above the range threshold
 
     // REQUEST SYNCHRONISER
     logic [2:0] req_sync;
@@ -64,12 +67,14 @@ module rot_cal #(
             phase     <= 1'b0;
             bit_index <= 2'd3;
             trim_reg  <= TRIM_MID;
+            range_reg <= 1'b0;
         end else if (req_rise) begin
             state     <= SETTLING;
             count     <= '0;
             phase     <= 1'b0;
             bit_index <= 2'd3;
             trim_reg  <= TRIM_MID;
+            range_reg <= 1'b0;
         end else begin
             case (state)
                 SETTLING: begin
@@ -89,8 +94,16 @@ module rot_cal #(
                 CHECK: begin
                     phase <= ~phase;
                     if (phase) begin
-                        if (cmp) state <= HOLD_I;
+                        if (cmp) state <= RANGE;
                         else     state <= FAILED;
+                    end
+                end
+
+                RANGE: begin
+                    phase <= ~phase;
+                    if (phase) begin
+                        state     <= HOLD_I;
+                        range_reg <= cmp;
                     end
                 end
 
@@ -140,6 +153,7 @@ module rot_cal #(
             SETTLING:  sample_next = 1'b1;
             HOLD_ZERO: sample_next = ~phase;
             CHECK:     strobe_next = phase;
+            RANGE:     strobe_next = phase;
             HOLD_I:    sample_next = ~phase;
             SEARCH:    strobe_next = phase;
             default:   ;
@@ -168,7 +182,7 @@ module rot_cal #(
                 i_word = WORD_ZERO;
                 q_word = WORD_ZERO;
             end
-            CHECK, HOLD_I: begin
+            CHECK, RANGE, HOLD_I: begin
                 i_word = WORD_FULL;
                 q_word = WORD_ZERO;
             end
@@ -182,7 +196,8 @@ module rot_cal #(
 
     assign trim     = (state == FAILED) ? TRIM_MID : trim_reg;
     assign det_en   = calibrating;
-    assign chk      = (state == CHECK);
+    assign chk      = (state == CHECK) || (state == RANGE);
+    assign rng      = (state == RANGE) || (range_reg && (state == HOLD_I || state == SEARCH));
     assign cal_done = (state == DONE);
     assign cal_fail = (state == FAILED);
 

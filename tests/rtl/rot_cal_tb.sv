@@ -11,27 +11,35 @@ module rot_cal_tb;
     logic       cmp;
     logic [5:0] i_word, q_word;
     logic [3:0] trim;
-    logic       det_en, sample, strobe, chk, cal_done, cal_fail;
+    logic       det_en, sample, strobe, chk, rng, cal_done, cal_fail;
 
+    localparam int SETTLE = 16;
     localparam int BIT_CYCLES = 8;
+    localparam int CAL_CYCLES = SETTLE + 8 + 4 * BIT_CYCLES;
+    localparam logic [5:0] WORD_FULL = 6'b011111;
 
-    rot_cal #(.SETTLE(16), .BIT_CYCLES(BIT_CYCLES)) dut (.*);
+    rot_cal #(.SETTLE(SETTLE), .BIT_CYCLES(BIT_CYCLES)) dut (.*);
 
     always #1 clk = ~clk;                       // 500 MHz
 
     // DETECTOR AND COMPARATOR
-    // Power in dB relative to the I path at full scale; the Q path is off by q_error_db before trim.
+    // Power in dB relative to the I path at full scale with a 0 dB tone; the Q path is off by q_error_db before
+    // trim. Without a tone or a word the detector sits at its floor.
+    localparam real FLOOR_DB = -100.0;
+
     real q_error_db;
     real comparator_offset_db;
+    real tone_db = 0.0;
+    real range_threshold_db = 60.0;            // above the held zero, with chk and rng high
     logic tone;
     real live_db, held_db;
 
     function automatic real level(input logic [5:0] i_w, input logic [5:0] q_w, input logic [3:0] t);
         real p;
-        p = -100.0;
+        p = FLOOR_DB;
         if (!tone) return p;
-        if (i_w[4:0] != 0) p = 20.0 * $log10(i_w[4:0] / 31.0);
-        if (q_w[4:0] != 0) p = 20.0 * $log10(q_w[4:0] / 31.0) + q_error_db + 0.2 * (t - 8.0);
+        if (i_w[4:0] != 0) p = tone_db + 20.0 * $log10(i_w[4:0] / 31.0);
+        if (q_w[4:0] != 0) p = tone_db + 20.0 * $log10(q_w[4:0] / 31.0) + q_error_db + 0.2 * (t - 8.0);
         return p;
     endfunction
 
@@ -40,11 +48,14 @@ module rot_cal_tb;
     always @(negedge sample) held_db = live_db;
 
     always @(posedge strobe) begin
-        if (chk) cmp <= live_db > held_db + 40.0 + comparator_offset_db;
-        else     cmp <= live_db > held_db + comparator_offset_db;
+        if (chk && rng) cmp <= live_db > held_db + range_threshold_db + comparator_offset_db;
+        else if (chk)   cmp <= live_db > held_db + 40.0 + comparator_offset_db;
+        else            cmp <= live_db > held_db + comparator_offset_db;
     end
 
     // CHECKS
+    typedef enum {FAILS, RANGE_LOW, RANGE_HIGH} outcome_t;
+
     int failures = 0;
     int cycles;
 
@@ -55,10 +66,12 @@ module rot_cal_tb;
         end
     endtask
 
+    // Counted from the rising edge after which the calibration ends, so done is never read in the edge's own step.
     task automatic wait_end(output int n);
         n = 0;
         while (!cal_done && !cal_fail && n < 400) begin
             @(posedge clk);
+            #0.1;
             n++;
         end
     endtask
@@ -73,33 +86,64 @@ module rot_cal_tb;
         return code;
     endfunction
 
-    task automatic run_case(input real error_db, input real offset_db, input logic with_tone, input string name);
-        int expected;
-        q_error_db = error_db;
-        comparator_offset_db = offset_db;
-        tone = with_tone;
-        cmp = 1'b0;
-        rst_n = 1'b0;
-        repeat (3) @(posedge clk);
-        #0.3 rst_n = 1'b1;
-        wait_end(cycles);
-        #0.1;
-        if (with_tone) begin
-            expected = best_code(error_db);
-            expect_true(cal_done && !cal_fail, {name, ": cal_done high"});
-            expect_true(cycles == 22 + 4 * BIT_CYCLES || cycles == 23 + 4 * BIT_CYCLES,
-                        $sformatf("%s: %0d cycles", name, cycles));
-            expect_true((trim >= expected - 1) && (trim <= expected + 1),
-                        $sformatf("%s: trim %0d against %0d", name, trim, expected));
-            expect_true(i_word == i_pin && q_word == q_pin, {name, ": pins pass when done"});
-            expect_true(!det_en, {name, ": detector off when done"});
-        end else begin
-            expect_true(!cal_done && cal_fail, {name, ": cal_fail without a tone"});
-            expect_true(trim == 4'b1000, {name, ": trim 1000 without a tone"});
-            expect_true(i_word == i_pin && q_word == q_pin, {name, ": pins pass after a failure"});
-            expect_true(!det_en, {name, ": detector off after a failure"});
-        end
+    // SEQUENCE MONITOR
+    // Every cycle is sorted by the controls half a cycle after its rising edge.
+    int zero_cycles, check_cycles, range_cycles, hold_cycles, search_cycles, rng_high_cycles;
+    int chk_pulses, check_strobes, range_strobes;
+
+    task automatic clear_counts();
+        zero_cycles = 0;
+        check_cycles = 0;
+        range_cycles = 0;
+        hold_cycles = 0;
+        search_cycles = 0;
+        rng_high_cycles = 0;
+        chk_pulses = 0;
+        check_strobes = 0;
+        range_strobes = 0;
     endtask
+
+    always @(posedge clk) begin
+        #0.5;
+        if (rst_n) begin
+            if (cal_done || cal_fail) begin
+                expect_true(!rng && !chk, "rng and chk low when done or failed");
+            end else if (i_word == 6'd0 && q_word == 6'd0) begin
+                zero_cycles++;
+                expect_true(!rng && !chk, "rng and chk low in settle and zero hold");
+            end else if (chk) begin
+                expect_true(i_word == WORD_FULL && q_word == 6'd0, "I-only words while chk is high");
+                if (rng) begin
+                    range_cycles++;
+                end else begin
+                    check_cycles++;
+                    expect_true(range_cycles == 0, "signal check after the range step");
+                end
+            end else if (i_word == WORD_FULL && q_word == 6'd0) begin
+                hold_cycles++;
+                if (rng) rng_high_cycles++;
+            end else if (i_word == 6'd0 && q_word == WORD_FULL) begin
+                search_cycles++;
+                if (rng) rng_high_cycles++;
+            end else begin
+                expect_true(1'b0, $sformatf("words %b %b outside the sequence", i_word, q_word));
+            end
+        end
+    end
+
+    always @(posedge chk) begin
+        chk_pulses++;
+        expect_true(!rng, "chk starts with rng low");
+    end
+
+    always @(posedge strobe) begin
+        if (chk && rng) begin
+            range_strobes++;
+            expect_true(clk == 1'b0 && range_cycles == 2, "range strobe on the falling edge of its second cycle");
+        end else if (chk) begin
+            check_strobes++;
+        end
+    end
 
     // Sample falls only on a falling clock edge, and the words and trim never move while it or strobe does.
     always @(sample or strobe) begin
@@ -108,12 +152,85 @@ module rot_cal_tb;
         end
     end
 
+    // CASES
+    task automatic start_run(input real error_db, input real offset_db, input logic with_tone);
+        q_error_db = error_db;
+        comparator_offset_db = offset_db;
+        tone = with_tone;
+        cmp = 1'b0;
+        rst_n = 1'b0;
+        repeat (3) @(posedge clk);
+        #0.3 rst_n = 1'b1;
+        clear_counts();
+    endtask
+
+    task automatic finish_run(input outcome_t outcome, input string name);
+        int expected;
+        expected = best_code(q_error_db);
+        wait_end(cycles);
+        #0.1;
+        expect_true(!rng && !chk, {name, ": rng and chk low at the end"});
+        repeat (2) @(posedge clk);
+        #0.6;
+        expect_true(zero_cycles == SETTLE + 2, $sformatf("%s: %0d settle and zero hold cycles", name, zero_cycles));
+        expect_true(chk_pulses == 1, $sformatf("%s: %0d chk pulses", name, chk_pulses));
+        expect_true(check_cycles == 2 && check_strobes == 1,
+                    $sformatf("%s: %0d check cycles, %0d check strobes", name, check_cycles, check_strobes));
+        if (outcome != FAILS) begin
+            expect_true(cal_done && !cal_fail, {name, ": cal_done high"});
+            expect_true(cycles == CAL_CYCLES, $sformatf("%s: %0d cycles", name, cycles));
+            expect_true((trim >= expected - 1) && (trim <= expected + 1),
+                        $sformatf("%s: trim %0d against %0d", name, trim, expected));
+            expect_true(i_word == i_pin && q_word == q_pin, {name, ": pins pass when done"});
+            expect_true(!det_en, {name, ": detector off when done"});
+            expect_true(range_cycles == 2 && range_strobes == 1,
+                        $sformatf("%s: %0d range cycles, %0d range strobes", name, range_cycles, range_strobes));
+            expect_true(hold_cycles == 2 && search_cycles == 4 * BIT_CYCLES,
+                        $sformatf("%s: %0d hold and %0d search cycles", name, hold_cycles, search_cycles));
+            if (outcome == RANGE_HIGH) begin
+                expect_true(rng_high_cycles == hold_cycles + search_cycles,
+                            $sformatf("%s: rng high in %0d of the hold and search cycles", name, rng_high_cycles));
+            end else begin
+                expect_true(rng_high_cycles == 0,
+                            $sformatf("%s: rng high in %0d of the hold and search cycles", name, rng_high_cycles));
+            end
+        end else begin
+            expect_true(!cal_done && cal_fail, {name, ": cal_fail after the signal check"});
+            expect_true(trim == 4'b1000, {name, ": trim 1000 after a failure"});
+            expect_true(i_word == i_pin && q_word == q_pin, {name, ": pins pass after a failure"});
+            expect_true(!det_en, {name, ": detector off after a failure"});
+            expect_true(range_cycles == 0 && range_strobes == 0 && hold_cycles == 0 && search_cycles == 0,
+                        {name, ": no range step, hold or search after a failure"});
+        end
+    endtask
+
+    task automatic run_case(input real error_db, input real offset_db, input logic with_tone,
+                            input outcome_t outcome, input string name);
+        start_run(error_db, offset_db, with_tone);
+        finish_run(outcome, name);
+    endtask
+
     initial begin
-        run_case(0.0, 0.0, 1'b1, "balanced");
-        run_case(1.1, 0.01, 1'b1, "Q 1.1 dB strong");
-        run_case(-1.3, -0.01, 1'b1, "Q 1.3 dB weak");
-        run_case(0.0, 0.05, 1'b0, "no tone, positive offset");
-        run_case(0.0, -0.05, 1'b0, "no tone, negative offset");
+        // Strong tone, 100 dB above the floor
+        run_case(0.0, 0.0, 1'b1, RANGE_HIGH, "balanced");
+        run_case(1.1, 0.01, 1'b1, RANGE_HIGH, "Q 1.1 dB strong");
+        run_case(-1.3, -0.01, 1'b1, RANGE_HIGH, "Q 1.3 dB weak");
+        run_case(0.0, 0.05, 1'b0, FAILS, "no tone, positive offset");
+        run_case(0.0, -0.05, 1'b0, FAILS, "no tone, negative offset");
+
+        // Weak tone, between the check and range thresholds
+        tone_db = -50.0;
+        run_case(0.0, 0.0, 1'b1, RANGE_LOW, "weak tone, balanced");
+        run_case(1.1, 0.01, 1'b1, RANGE_LOW, "weak tone, Q 1.1 dB strong");
+        run_case(-1.3, -0.01, 1'b1, RANGE_LOW, "weak tone, Q 1.3 dB weak");
+        range_threshold_db = 45.0;
+        run_case(-0.7, 0.0, 1'b1, RANGE_HIGH, "weak tone, range threshold 45 dB");
+        range_threshold_db = 60.0;
+
+        // Tone below the check threshold
+        tone_db = -70.0;
+        run_case(0.0, 0.0, 1'b1, FAILS, "tone 30 dB above the floor");
+        tone_db = 0.0;
 
         // Request held high until done: calibration must still finish.
         q_error_db = 0.5;
@@ -126,10 +243,41 @@ module rot_cal_tb;
         expect_true(cal_done, "held cal_req: calibration finishes");
         cal_req = 1'b0;
 
+        // Restart by cal_req in the search with rng high, then a weak tone. The range step rewrites the register
+        // before rng can show it, so the register is read directly as well.
+        start_run(0.5, 0.0, 1'b1);
+        repeat (SETTLE + 8 + BIT_CYCLES) @(posedge clk);
+        #0.5;
+        expect_true(rng && q_word == WORD_FULL, "cal_req restart: rng high in the search before it");
+        tone_db = -50.0;
+        cal_req = 1'b1;
+        cycles = 0;
+        do begin
+            @(posedge clk);
+            #0.2;
+            cycles++;
+        end while (!(i_word == 6'd0 && q_word == 6'd0) && cycles < 10);
+        clear_counts();
+        expect_true(!rng && !dut.range_reg, "cal_req restart: rng and its register low at once");
+        finish_run(RANGE_LOW, "cal_req restart");
+        cal_req = 1'b0;
+        tone_db = 0.0;
+
+        // Reset in the search with rng high, then the same weak tone
+        start_run(0.5, 0.0, 1'b1);
+        repeat (SETTLE + 8 + BIT_CYCLES) @(posedge clk);
+        #0.5;
+        expect_true(rng && q_word == WORD_FULL, "reset restart: rng high in the search before it");
+        tone_db = -50.0;
+        start_run(0.5, 0.0, 1'b1);
+        expect_true(!rng && !dut.range_reg, "reset restart: rng and its register low at once");
+        finish_run(RANGE_LOW, "reset restart");
+        tone_db = 0.0;
+
         // Reset: no output unknown.
         rst_n = 1'b0;
         #0.5;
-        expect_true((^{i_word, q_word, trim, det_en, sample, strobe, chk, cal_done, cal_fail}) !== 1'bx,
+        expect_true((^{i_word, q_word, trim, det_en, sample, strobe, chk, rng, cal_done, cal_fail}) !== 1'bx,
                     "outputs known in reset");
 
         $display("%0d passed, %0d failed", (failures == 0) ? 1 : 0, (failures == 0) ? 0 : 1);
