@@ -17,8 +17,8 @@ module rot_cal #(
     output logic       det_en,
     output logic       sample,                  // 1 tracks, falling edge holds
     output logic       strobe,                  // rising edge makes the comparator decide
-    output logic       chk,                     // threshold offset for the signal check
-    output logic       rng,                     // higher threshold in the range step, then its result
+    output logic       chk,                     // threshold offset for the range step and the signal check
+    output logic       rng,                     // 1 selects the half-tap quad
     output logic       cal_done,
     output logic       cal_fail
 );
@@ -27,8 +27,8 @@ module rot_cal #(
     typedef enum logic [2:0] {
         SETTLING,
         HOLD_ZERO,
-        CHECK,
         RANGE,
+        CHECK,
         HOLD_I,
         SEARCH,
         DONE,
@@ -46,7 +46,8 @@ module rot_cal #(
     logic                 phase;                // second cycle of a two-cycle step
     logic [1:0]           bit_index;
     logic [3:0]           trim_reg;
-    logic                 range_reg;            // tone above the range threshold
+    logic                 range_reg;            // tone above the range threshold, 1 until decided
+    logic                 ranged;               // range step taken
 
     // REQUEST SYNCHRONISER
     logic [2:0] req_sync;
@@ -67,14 +68,16 @@ module rot_cal #(
             phase     <= 1'b0;
             bit_index <= 2'd3;
             trim_reg  <= TRIM_MID;
-            range_reg <= 1'b0;
+            range_reg <= 1'b1;
+            ranged    <= 1'b0;
         end else if (req_rise) begin
             state     <= SETTLING;
             count     <= '0;
             phase     <= 1'b0;
             bit_index <= 2'd3;
             trim_reg  <= TRIM_MID;
-            range_reg <= 1'b0;
+            range_reg <= 1'b1;
+            ranged    <= 1'b0;
         end else begin
             case (state)
                 SETTLING: begin
@@ -86,24 +89,30 @@ module rot_cal #(
                     end
                 end
 
+                // The zero level is held again after the range step, on the quad that the step chose, because
+                // the quads' no-signal outputs differ by tens of millivolts.
                 HOLD_ZERO: begin
                     phase <= ~phase;
-                    if (phase) state <= CHECK;
-                end
-
-                CHECK: begin
-                    phase <= ~phase;
                     if (phase) begin
-                        if (cmp) state <= RANGE;
-                        else     state <= FAILED;
+                        if (ranged) state <= CHECK;
+                        else        state <= RANGE;
                     end
                 end
 
                 RANGE: begin
                     phase <= ~phase;
                     if (phase) begin
-                        state     <= HOLD_I;
+                        state     <= HOLD_ZERO;
                         range_reg <= cmp;
+                        ranged    <= 1'b1;
+                    end
+                end
+
+                CHECK: begin
+                    phase <= ~phase;
+                    if (phase) begin
+                        if (cmp) state <= HOLD_I;
+                        else     state <= FAILED;
                     end
                 end
 
@@ -152,8 +161,8 @@ module rot_cal #(
         case (state)
             SETTLING:  sample_next = 1'b1;
             HOLD_ZERO: sample_next = ~phase;
-            CHECK:     strobe_next = phase;
             RANGE:     strobe_next = phase;
+            CHECK:     strobe_next = phase;
             HOLD_I:    sample_next = ~phase;
             SEARCH:    strobe_next = phase;
             default:   ;
@@ -182,7 +191,7 @@ module rot_cal #(
                 i_word = WORD_ZERO;
                 q_word = WORD_ZERO;
             end
-            CHECK, RANGE, HOLD_I: begin
+            RANGE, CHECK, HOLD_I: begin
                 i_word = WORD_FULL;
                 q_word = WORD_ZERO;
             end
@@ -196,8 +205,8 @@ module rot_cal #(
 
     assign trim     = (state == FAILED) ? TRIM_MID : trim_reg;
     assign det_en   = calibrating;
-    assign chk      = (state == CHECK) || (state == RANGE);
-    assign rng      = (state == RANGE) || (range_reg && (state == HOLD_I || state == SEARCH));
+    assign chk      = (state == RANGE) || (state == CHECK);
+    assign rng      = range_reg && calibrating;
     assign cal_done = (state == DONE);
     assign cal_fail = (state == FAILED);
 

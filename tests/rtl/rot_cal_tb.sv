@@ -15,7 +15,8 @@ module rot_cal_tb;
 
     localparam int SETTLE = 16;
     localparam int BIT_CYCLES = 8;
-    localparam int CAL_CYCLES = SETTLE + 8 + 4 * BIT_CYCLES;
+    localparam int CAL_CYCLES = SETTLE + 10 + 4 * BIT_CYCLES;
+    localparam int FAIL_CYCLES = SETTLE + 8;
     localparam logic [5:0] WORD_FULL = 6'b011111;
 
     rot_cal #(.SETTLE(SETTLE), .BIT_CYCLES(BIT_CYCLES)) dut (.*);
@@ -24,8 +25,10 @@ module rot_cal_tb;
 
     // DETECTOR AND COMPARATOR
     // Power in dB relative to the I path at full scale with a 0 dB tone; the Q path is off by q_error_db before
-    // trim. Without a tone or a word the detector sits at its floor.
+    // trim. Without a tone or a word the detector sits at the floor of the quad that rng selects, and the two
+    // floors differ as the quads' no-signal outputs do.
     localparam real FLOOR_DB = -100.0;
+    localparam real HALF_TAP_FLOOR_DB = -103.0;
 
     real q_error_db;
     real comparator_offset_db;
@@ -33,19 +36,24 @@ module rot_cal_tb;
     real range_threshold_db = 60.0;            // above the held zero, with chk and rng high
     logic tone;
     real live_db, held_db;
+    logic held_rng;
 
-    function automatic real level(input logic [5:0] i_w, input logic [5:0] q_w, input logic [3:0] t);
+    function automatic real level(input logic [5:0] i_w, input logic [5:0] q_w, input logic [3:0] t,
+                                  input logic quad);
         real p;
-        p = FLOOR_DB;
+        p = quad ? HALF_TAP_FLOOR_DB : FLOOR_DB;
         if (!tone) return p;
         if (i_w[4:0] != 0) p = tone_db + 20.0 * $log10(i_w[4:0] / 31.0);
         if (q_w[4:0] != 0) p = tone_db + 20.0 * $log10(q_w[4:0] / 31.0) + q_error_db + 0.2 * (t - 8.0);
         return p;
     endfunction
 
-    always @* live_db = level(i_word, q_word, trim);
+    always @* live_db = level(i_word, q_word, trim, rng);
 
-    always @(negedge sample) held_db = live_db;
+    always @(negedge sample) begin
+        held_db = live_db;
+        held_rng = rng;
+    end
 
     always @(posedge strobe) begin
         if (chk && rng) cmp <= live_db > held_db + range_threshold_db + comparator_offset_db;
@@ -87,20 +95,29 @@ module rot_cal_tb;
     endfunction
 
     // SEQUENCE MONITOR
-    // Every cycle is sorted by the controls half a cycle after its rising edge.
-    int zero_cycles, check_cycles, range_cycles, hold_cycles, search_cycles, rng_high_cycles;
-    int chk_pulses, check_strobes, range_strobes;
+    // Every cycle is sorted by the controls half a cycle after its rising edge. The zero words before the first chk
+    // cycle are the settle and the first zero hold, and the chk cycles before the second zero hold are the range
+    // step.
+    int first_zero_cycles, range_cycles, second_zero_cycles, check_cycles, hold_cycles, search_cycles;
+    int rng_low_before_range, rng_high_after_range, rng_after_range_cycles;
+    int chk_pulses, check_strobes, range_strobes, holds;
+    logic range_decision;
 
     task automatic clear_counts();
-        zero_cycles = 0;
-        check_cycles = 0;
+        first_zero_cycles = 0;
         range_cycles = 0;
+        second_zero_cycles = 0;
+        check_cycles = 0;
         hold_cycles = 0;
         search_cycles = 0;
-        rng_high_cycles = 0;
+        rng_low_before_range = 0;
+        rng_high_after_range = 0;
+        rng_after_range_cycles = 0;
         chk_pulses = 0;
         check_strobes = 0;
         range_strobes = 0;
+        holds = 0;
+        range_decision = 1'bx;
     endtask
 
     always @(posedge clk) begin
@@ -108,40 +125,49 @@ module rot_cal_tb;
         if (rst_n) begin
             if (cal_done || cal_fail) begin
                 expect_true(!rng && !chk, "rng and chk low when done or failed");
-            end else if (i_word == 6'd0 && q_word == 6'd0) begin
-                zero_cycles++;
-                expect_true(!rng && !chk, "rng and chk low in settle and zero hold");
-            end else if (chk) begin
-                expect_true(i_word == WORD_FULL && q_word == 6'd0, "I-only words while chk is high");
-                if (rng) begin
-                    range_cycles++;
-                end else begin
-                    check_cycles++;
-                    expect_true(range_cycles == 0, "signal check after the range step");
-                end
-            end else if (i_word == WORD_FULL && q_word == 6'd0) begin
-                hold_cycles++;
-                if (rng) rng_high_cycles++;
-            end else if (i_word == 6'd0 && q_word == WORD_FULL) begin
-                search_cycles++;
-                if (rng) rng_high_cycles++;
+            end else if (range_cycles == 0 && !chk) begin
+                expect_true(i_word == 6'd0 && q_word == 6'd0, "zero words in settle and the first zero hold");
+                first_zero_cycles++;
+                if (!rng) rng_low_before_range++;
+            end else if (second_zero_cycles == 0 && chk) begin
+                expect_true(i_word == WORD_FULL && q_word == 6'd0, "I-only words in the range step");
+                range_cycles++;
+                if (!rng) rng_low_before_range++;
             end else begin
-                expect_true(1'b0, $sformatf("words %b %b outside the sequence", i_word, q_word));
+                if (second_zero_cycles == 0) range_decision = rng;
+                rng_after_range_cycles++;
+                if (rng) rng_high_after_range++;
+                if (i_word == 6'd0 && q_word == 6'd0) begin
+                    expect_true(!chk && check_cycles == 0, "chk low in the second zero hold, before the check");
+                    second_zero_cycles++;
+                end else if (chk) begin
+                    expect_true(i_word == WORD_FULL && q_word == 6'd0, "I-only words in the signal check");
+                    check_cycles++;
+                end else if (i_word == WORD_FULL && q_word == 6'd0) begin
+                    hold_cycles++;
+                end else if (i_word == 6'd0 && q_word == WORD_FULL) begin
+                    search_cycles++;
+                end else begin
+                    expect_true(1'b0, $sformatf("words %b %b outside the sequence", i_word, q_word));
+                end
             end
         end
     end
 
-    always @(posedge chk) begin
-        chk_pulses++;
-        expect_true(!rng, "chk starts with rng low");
-    end
+    always @(posedge chk) chk_pulses++;
+
+    always @(negedge sample) if (rst_n) holds++;
 
     always @(posedge strobe) begin
-        if (chk && rng) begin
+        expect_true(rng === held_rng, "strobe against a level held on the other quad");
+        if (chk && second_zero_cycles == 0) begin
             range_strobes++;
-            expect_true(clk == 1'b0 && range_cycles == 2, "range strobe on the falling edge of its second cycle");
+            expect_true(clk == 1'b0 && range_cycles == 2 && rng,
+                        "range strobe on the falling edge of its second cycle, with rng high");
         end else if (chk) begin
             check_strobes++;
+            expect_true(clk == 1'b0 && check_cycles == 2 && rng === range_decision,
+                        "check strobe on the falling edge of its second cycle, with rng at the range decision");
         end
     end
 
@@ -172,10 +198,26 @@ module rot_cal_tb;
         expect_true(!rng && !chk, {name, ": rng and chk low at the end"});
         repeat (2) @(posedge clk);
         #0.6;
-        expect_true(zero_cycles == SETTLE + 2, $sformatf("%s: %0d settle and zero hold cycles", name, zero_cycles));
-        expect_true(chk_pulses == 1, $sformatf("%s: %0d chk pulses", name, chk_pulses));
+        expect_true(first_zero_cycles == SETTLE + 2 && rng_low_before_range == 0,
+                    $sformatf("%s: %0d settle and first zero hold cycles, rng low in %0d of them and the range step",
+                              name, first_zero_cycles, rng_low_before_range));
+        expect_true(range_cycles == 2 && range_strobes == 1,
+                    $sformatf("%s: %0d range cycles, %0d range strobes", name, range_cycles, range_strobes));
+        expect_true(second_zero_cycles == 2, $sformatf("%s: %0d second zero hold cycles", name, second_zero_cycles));
+        expect_true(chk_pulses == 2, $sformatf("%s: %0d chk pulses", name, chk_pulses));
         expect_true(check_cycles == 2 && check_strobes == 1,
                     $sformatf("%s: %0d check cycles, %0d check strobes", name, check_cycles, check_strobes));
+        expect_true(range_decision === (outcome == RANGE_HIGH),
+                    $sformatf("%s: range decided %b", name, range_decision));
+        if (outcome == RANGE_HIGH) begin
+            expect_true(rng_high_after_range == rng_after_range_cycles,
+                        $sformatf("%s: rng high in %0d of the %0d cycles after the range step", name,
+                                  rng_high_after_range, rng_after_range_cycles));
+        end else begin
+            expect_true(rng_high_after_range == 0,
+                        $sformatf("%s: rng high in %0d of the %0d cycles after the range step", name,
+                                  rng_high_after_range, rng_after_range_cycles));
+        end
         if (outcome != FAILS) begin
             expect_true(cal_done && !cal_fail, {name, ": cal_done high"});
             expect_true(cycles == CAL_CYCLES, $sformatf("%s: %0d cycles", name, cycles));
@@ -183,24 +225,17 @@ module rot_cal_tb;
                         $sformatf("%s: trim %0d against %0d", name, trim, expected));
             expect_true(i_word == i_pin && q_word == q_pin, {name, ": pins pass when done"});
             expect_true(!det_en, {name, ": detector off when done"});
-            expect_true(range_cycles == 2 && range_strobes == 1,
-                        $sformatf("%s: %0d range cycles, %0d range strobes", name, range_cycles, range_strobes));
             expect_true(hold_cycles == 2 && search_cycles == 4 * BIT_CYCLES,
                         $sformatf("%s: %0d hold and %0d search cycles", name, hold_cycles, search_cycles));
-            if (outcome == RANGE_HIGH) begin
-                expect_true(rng_high_cycles == hold_cycles + search_cycles,
-                            $sformatf("%s: rng high in %0d of the hold and search cycles", name, rng_high_cycles));
-            end else begin
-                expect_true(rng_high_cycles == 0,
-                            $sformatf("%s: rng high in %0d of the hold and search cycles", name, rng_high_cycles));
-            end
+            expect_true(holds == 3, $sformatf("%s: %0d held levels", name, holds));
         end else begin
             expect_true(!cal_done && cal_fail, {name, ": cal_fail after the signal check"});
+            expect_true(cycles == FAIL_CYCLES, $sformatf("%s: %0d cycles to the failure", name, cycles));
             expect_true(trim == 4'b1000, {name, ": trim 1000 after a failure"});
             expect_true(i_word == i_pin && q_word == q_pin, {name, ": pins pass after a failure"});
             expect_true(!det_en, {name, ": detector off after a failure"});
-            expect_true(range_cycles == 0 && range_strobes == 0 && hold_cycles == 0 && search_cycles == 0,
-                        {name, ": no range step, hold or search after a failure"});
+            expect_true(hold_cycles == 0 && search_cycles == 0, {name, ": no hold or search after a failure"});
+            expect_true(holds == 2, $sformatf("%s: %0d held levels", name, holds));
         end
     endtask
 
@@ -237,19 +272,24 @@ module rot_cal_tb;
         tone = 1'b1;
         @(posedge clk);
         cal_req = 1'b1;
-        repeat (4) @(posedge clk);
-        expect_true(!cal_done, "cal_req restarts the calibration");
-        wait_end(cycles);
+        cycles = 0;
+        do begin
+            @(posedge clk);
+            #0.2;
+            cycles++;
+        end while (!(i_word == 6'd0 && q_word == 6'd0) && cycles < 10);
+        clear_counts();
+        expect_true(!cal_done && !cal_fail, "cal_req restarts the calibration");
+        finish_run(RANGE_HIGH, "held cal_req");
         expect_true(cal_done, "held cal_req: calibration finishes");
         cal_req = 1'b0;
 
-        // Restart by cal_req in the search with rng high, then a weak tone. The range step rewrites the register
-        // before rng can show it, so the register is read directly as well.
-        start_run(0.5, 0.0, 1'b1);
-        repeat (SETTLE + 8 + BIT_CYCLES) @(posedge clk);
-        #0.5;
-        expect_true(rng && q_word == WORD_FULL, "cal_req restart: rng high in the search before it");
+        // Restart by cal_req in the search with rng low, then the same weak tone
         tone_db = -50.0;
+        start_run(0.5, 0.0, 1'b1);
+        repeat (SETTLE + 10 + BIT_CYCLES) @(posedge clk);
+        #0.5;
+        expect_true(!rng && q_word == WORD_FULL, "cal_req restart: rng low in the search before it");
         cal_req = 1'b1;
         cycles = 0;
         do begin
@@ -258,19 +298,17 @@ module rot_cal_tb;
             cycles++;
         end while (!(i_word == 6'd0 && q_word == 6'd0) && cycles < 10);
         clear_counts();
-        expect_true(!rng && !dut.range_reg, "cal_req restart: rng and its register low at once");
+        expect_true(rng && dut.range_reg, "cal_req restart: rng and its register high at once");
         finish_run(RANGE_LOW, "cal_req restart");
         cal_req = 1'b0;
-        tone_db = 0.0;
 
-        // Reset in the search with rng high, then the same weak tone
+        // Reset in the search with rng low, then the same weak tone
         start_run(0.5, 0.0, 1'b1);
-        repeat (SETTLE + 8 + BIT_CYCLES) @(posedge clk);
+        repeat (SETTLE + 10 + BIT_CYCLES) @(posedge clk);
         #0.5;
-        expect_true(rng && q_word == WORD_FULL, "reset restart: rng high in the search before it");
-        tone_db = -50.0;
+        expect_true(!rng && q_word == WORD_FULL, "reset restart: rng low in the search before it");
         start_run(0.5, 0.0, 1'b1);
-        expect_true(!rng && !dut.range_reg, "reset restart: rng and its register low at once");
+        expect_true(rng && dut.range_reg, "reset restart: rng and its register high at once");
         finish_run(RANGE_LOW, "reset restart");
         tone_db = 0.0;
 
