@@ -23,7 +23,7 @@ test: rtl
 	grep -q "^rot_cal_tb failures = 0$$" $(BUILD)/rtl/rot_cal_tb.log
 
 # WHOLE ROTATOR AT THE TYPICAL CORNER
-sim:
+sim: extracted
 	signoff sim $(CONFIG) states --corner tt
 
 # BLOCK BENCHES
@@ -50,7 +50,7 @@ tone-window: extracted
 	mkdir -p $(BUILD)/tone
 	for corner in $(TONE_CORNERS); do \
 		( for level in $(TONE_LEVELS); do \
-			DETECT_TONE_DBM=$$level signoff sim $(CONFIG) detect --corner $$corner --samples 0 \
+			signoff sim $(CONFIG) detect --corner $$corner --samples 0 --at tone_dbm=$$level \
 				--out $(BUILD)/tone/$$corner$$level > $(BUILD)/tone/$$corner$$level.log 2>&1; \
 			echo "$$corner $$level dBm: $$(grep '^detect' $(BUILD)/tone/$$corner$$level.log)"; \
 		done > $(BUILD)/tone/$$corner.txt ) & \

@@ -10,7 +10,7 @@ STEP_PS = 5
 
 def check_end_ns():
     """Rising edge after the signal check's strobe, plus one cycle for cal_fail to settle."""
-    cycles = states.SETTLE + 2 + 2
+    cycles = states.SETTLE + 2 + 2 + 2 + 2                  # settle, zero hold, range, zero hold, check
     return states.RESET_NS + 1.0 + states.CLOCK_NS * (cycles + 1)
 
 
@@ -20,7 +20,7 @@ def measure(corner):
     (corner.folder / "stimulus.txt").write_text(states.stimulus([], stop_ns)[1])
     deck = states.transient_deck(corner, vvp, "stimulus.txt", tone_dbm=None, stop_ns=stop_ns, step_ps=STEP_PS)
     rotbench.run(deck, "notone", corner.folder)
-    _, values = rotmeas.read_table(corner.folder / "transient.txt", 10)
+    _, values = rotmeas.read_table(corner.folder / "transient.txt", 11)
     at_end = values[-1]
     high = corner.vddd / 2
     trim_code = sum(int(at_end[4 + n] > high) << (3 - n) for n in range(4))

@@ -28,7 +28,8 @@ def emf_peak(power_dbm):
 
 
 def calibration_cycles():
-    return SETTLE + 2 + 2 + 2 + 4 * BIT_CYCLES
+    # settle, zero hold, range, zero hold, check, hold of the I-only level, four bit tests
+    return SETTLE + 2 + 2 + 2 + 2 + 2 + 4 * BIT_CYCLES
 
 
 def timeline():
@@ -98,11 +99,11 @@ def transient_deck(corner, vvp, stimulus_file, tone_dbm=TONE_DBM, stop_ns=None, 
         f".model fromcontroller dac_bridge out_low=0 out_high={vddd} t_rise=20p t_fall=20p",
         "",
         ".save v(outp) v(outn) v(inp) v(inn) " + " ".join(f"v({pin})" for pin in rotbench.TRIM_PINS)
-        + " v(cal_done) v(cal_fail)",
+        + " v(cal_done) v(cal_fail) v(rng)",
         ".control",
         f"tran {step_ps}p {stop_ns:.4g}n 0 {step_ps}p",
         "wrdata transient.txt v(outp) v(outn) v(inp) v(inn) "
-        + " ".join(f"v({pin})" for pin in rotbench.TRIM_PINS) + " v(cal_done) v(cal_fail)",
+        + " ".join(f"v({pin})" for pin in rotbench.TRIM_PINS) + " v(cal_done) v(cal_fail) v(rng)",
         ".endc",
         ".end",
     ]
@@ -145,7 +146,7 @@ def measure_transient(corner):
     (corner.folder / "stimulus.txt").write_text(stimulus(starts, stop_ns)[1])
     # About 28 CPU-minutes at tt; the limit leaves room for a loaded machine inside the bench's 120 minutes.
     rotbench.run(transient_deck(corner, vvp, "stimulus.txt"), "transient", corner.folder, timeout_s=6000)
-    time, values = rotmeas.read_table(corner.folder / "transient.txt", 10)
+    time, values = rotmeas.read_table(corner.folder / "transient.txt", 11)
     output = values[:, 0] - values[:, 1]
     source = values[:, 2] - values[:, 3]
     at_end = values[-1]
@@ -164,7 +165,11 @@ def measure_transient(corner):
         "rotation_error_max_deg": rotmeas.rotation_error_max(np.array(gains), STEPPED),
     }
     if done:
-        figures["calibration_ns"] = 1e9 * time[np.argmax(values[:, 8] > corner.vddd / 2)] - RESET_NS
+        done_at = np.argmax(values[:, 8] > corner.vddd / 2)
+        figures["calibration_ns"] = 1e9 * time[done_at] - RESET_NS
+        # rng falls with cal_done, so the range of the search is read one cycle earlier
+        search_end = np.searchsorted(time, time[done_at] - CLOCK_NS * 1e-9)
+        figures["range"] = int(values[search_end, 10] > corner.vddd / 2)
     return figures, trim_code
 
 

@@ -11,8 +11,8 @@ from netlist import devices, parse_subcircuits
 
 INPUT_DBM = 0.0
 STEP_NS = 0.75
-# state, detector enabled: both signs of each path, both cells on, all magnitudes zero
-SEQUENCE = [(0, 1), (32, 1), (16, 1), (48, 1), (8, 0), (40, 0), (None, 0)]
+# state, detector enabled, detector range: both signs of each path, both cells on, all magnitudes zero
+SEQUENCE = [(0, 1, 1), (32, 1, 1), (16, 1, 0), (48, 1, 0), (8, 0, 0), (40, 0, 0), (None, 0, 0)]
 EDGE_NS = 0.02                               # the controller's output edges, as in the states bench
 TRIM_CODE = 15                               # the top trim code gives the largest swing
 
@@ -30,20 +30,21 @@ def kit_devices(corner):
 
 
 def levels_at(entry):
-    state, detector = entry
+    state, detector, detector_range = entry
     if state is None:
         levels = {pin: 0 for pin in rotbench.WORD_PINS}
         levels.update({pin: 1 for pin in rotbench.TRIM_PINS})
     else:
         levels = rotbench.state_levels(state, TRIM_CODE)
     levels["det_en"] = detector
+    levels["rng"] = detector_range
     return levels
 
 
 def pin_sources(corner):
     lines = []
     # The hold tracks whenever the detector is on, as the controller has it outside its short holds.
-    pins = rotbench.WORD_PINS + rotbench.TRIM_PINS + ["det_en", "sample"]
+    pins = rotbench.WORD_PINS + rotbench.TRIM_PINS + ["det_en", "sample", "rng"]
     for pin in pins:
         points = []
         for n, entry in enumerate(SEQUENCE):

@@ -163,11 +163,11 @@ We measured why the window ends where it does (detect bench's decision deck with
 
 With the drive at each squarer base written as a = A/VT, the window spans a = 0.74 (slow_hot, -23 dBm) to 5.8 (fast_cold, -17 dBm). The step for 0.2 dB goes as a I1(a)/(I0(a)+1)², which is 0.064 at the bottom, peaks near 0.34 at a = 2.5 and is 0.093 at the top. A shunt capacitor switched onto the squarer's bases was tried to lower a at high levels: its switch adds enough capacitance when off to take the slow_hot check at -23 dBm from 8.6 mV above its threshold to 0.7 to 3.6 mV (NMOS of 4 to 10 um).
 
-Change:
+Change, as read by a reviewer with only the specification and this plan, and then built:
 
-- **Second squarer quad.** rot_det gets a second quad on the same loads, with its own tail and taps of about half the amplitude (a smaller tap capacitor, no switch on any RF node). A range input rng selects the quad: its tail gates on the PTAT bias are transmission gates in the vddd domain, as the present enable gate. The first quad and its taps stay as they are, so the bottom of the window keeps its sensitivity. The off quad's tail is pulled to vss and its emitter node is held near 1 V by a keep-alive, as the present quad's is when the detector is off.
-- **Range threshold.** In rot_cmp, a second kick capacitor on the held plate is driven when chk and rng are both high, which raises the check's threshold about threefold (T2), so the level judged by the second quad must reach a = 1.0 to 1.2 (step about 0.12) before the high range is kept. The first threshold (T1) moves down by about 30% to add 1.5 dB at the bottom of the window.
-- **Sequence.** After the signal check the controller adds a range step of 2 cycles: words I +31, chk and rng high, strobe on the falling edge of its second cycle. cmp high keeps rng high for the hold of the I-only level and the search; cmp low returns rng to 0 at the next rising edge, one cycle before the hold tracks. rng is low in settle, zero hold and check, and after done or fail. The zero level is held with rng low; it is used only by the check and the range step. The calibration grows by 2 cycles to 56 cycles (112 ns) with the silicon bit test of 8 cycles.
-- **Pins.** The analog top and the controller get the pin rng.
+- **Second squarer quad.** rot_det gets a second quad on the same loads, with its own tails and taps of about half the drive (2.4 um tap capacitors, no switch on any RF node). The first quad and its taps stay as they are, so the bottom of the window keeps its sensitivity. A range input rng selects the quad by switching the tails' emitters to vss (a 40 um NMOS each), while every tail base stays on the PTAT bias. The off quad's emitter node is held by a keep-alive of a few uA, as the detector's when it is off.
+- **Range threshold.** In rot_cmp a second kick capacitor on the held plate is driven when chk and rng are both high, which raises the check's threshold from about 27 mV (T1, 20% below the first cut's) to about 55 mV at the plates (T2).
+- **Sequence.** The two quads' no-signal outputs differ by tens of mV of mismatch, so a level is only ever judged against a zero held on the same quad. The controller runs a fixed sequence: settle and the first zero hold with rng high, a range step of 2 cycles (words I +31, chk and rng high, strobe on the falling edge of its second cycle) whose cmp the range register takes, a second zero hold and the signal check on the quad that the range chose, then the hold of the I-only level and the search as before. No tone reads low in the range step and fails the check on the full-tap quad. The calibration is 58 cycles (116 ns) with the silicon bit test of 8 cycles.
+- **Pins.** The analog top and the controller get the pin rng, which is high from reset.
 
-Expected: the low range covers a = 0.6 to about 2.4 of the first quad and the high range a = 1.0 to 3 of the second, which places -23 to -17 dBm at every corner inside one of them with a step of at least 0.06 and the follower above 150 mV. The range step adds 4 ns to every calibration, and the detector's extra quad draws no current outside calibration.
+The low range covers the full-tap quad from the check's threshold up to where the half-tap quad's level passes T2, and the high range the half-tap quad from there to the top. A range switch-over needs no settling of the PTAT bias, because only the tails' emitters move.
