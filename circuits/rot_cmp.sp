@@ -3,9 +3,9 @@
 * The RC slows the controller's 20 ps edges, which otherwise kick the inverters' outputs past a rail.
 xrfs sample smpf vss rppd w=0.5u l=4u
 xcfs smpf vss cap_cmim w=3u l=3u
-xrfe det_en den vss rppd w=0.5u l=4u
+xrfe det_en den vss rppd w=0.5u l=16u
 xcfe den vss cap_cmim w=3u l=3u
-xrfr rng rngf vss rppd w=0.5u l=4u
+xrfr rng rngf vss rppd w=0.5u l=16u
 xcfr rngf vss cap_cmim w=3u l=3u
 
 * CONTROL INVERTERS
@@ -17,6 +17,9 @@ xmi4n en_b den vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmi4p en_b den vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
 xmi5n rng_b rngf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmi5p rng_b rngf vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+* Loads on the lightly loaded outputs, which their inputs otherwise kicked 30 to 50 mV past a rail at fast_cold.
+xcen en_b vss cap_cmim w=3u l=3u
+xcrb rng_b vss cap_cmim w=3u l=3u
 
 * KICK DELAY
 * The offset kick must land after the hold switches are off, so sample is delayed by three more stages.
@@ -28,7 +31,7 @@ xmd3n sd3 sd2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmd3p sd3 sd2 vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
 * Without these loads the fast sd2 edge kicked sd3 84 mV above vddd at fast_cold.
 xcd2 sd2 vss cap_cmim w=3u l=3u
-xcd3 sd3 vss cap_cmim w=3u l=3u
+xcd3 sd3 vss cap_cmim w=4u l=4u
 
 * KICK GATE
 * kick = chk and not sample, with sd3 = sample delayed

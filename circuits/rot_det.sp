@@ -1,7 +1,7 @@
 .subckt rot_det outp outn det_en rng vdet vref vdd vddd vss vptat
 * ENABLE
-* The RC slows the controller's 20 ps edge, which otherwise kicked den_b 50 mV below vss at fast_cold.
-xrfe det_en denf vss rppd w=0.5u l=4u
+* The RC slows the controller's 20 ps edge, which otherwise kicked den_b 30 to 50 mV below vss at fast_cold.
+xrfe det_en denf vss rppd w=0.5u l=16u
 xcfe denf vss cap_cmim w=3u l=3u
 xmi1 den_b denf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmi2 den_b denf vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -16,14 +16,15 @@ xmg3 vtail den_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * rng moves the tail current to the full-tap quad (low) or the half-tap quad (high) by switching the
 * tails' emitters. Their bases stay on vtail, because recharging a collapsed vtail from the PTAT diode
 * took several nanoseconds.
-xrfr rng rngf vss rppd w=0.5u l=4u
+xrfr rng rngf vss rppd w=0.5u l=16u
 xcfr rngf vss cap_cmim w=3u l=3u
-xmr1 rng_b rngf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmr2 rng_b rngf vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
-xmr3 rng_h rng_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmr4 rng_h rng_b vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+xmr1 rng_b rngf vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmr2 rng_b rngf vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1
+xmr3 rng_h rng_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmr4 rng_h rng_b vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1
 xms1 et1 rng_b vss vss sg13_lv_nmos w=40u l=0.13u ng=8
 xms2 et2 rng_h vss vss sg13_lv_nmos w=40u l=0.13u ng=8
+* Wider drivers hold the switch gates against the emitters' swing when the tails turn off.
 
 * LOCAL RAIL
 * One VBE below vdd caps every collector, so no squarer device sees more than 1.6 V while on.

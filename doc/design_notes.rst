@@ -100,6 +100,13 @@ Detector, comparator and bias
 - **Hold charge not cancelled.** The store first opened one gate after the plates, before its loop could answer their switch charge. It now opens 0.15 to 0.28 ns after them, through a second short RC on the ramp's discharge. A first RC of 1.4 to 2.3 ns would have left the store closed when the check's kick arrives 1 ns after the zero hold.
 - **Decision later than the controller reads it.** With 38 kohm loads and 4 um store PMOS the preamplifier's outputs sat near 0.6 V at slow_hot, the latch pair barely conducted, and the check's tone decision came between 0.9 and 1.9 ns after the strobe. 27 kohm loads and 8 um PMOS raise the outputs and fixed it.
 - **Tone window at tt.** The detect bench's nominal draw at tt, run with the tone at -32, -29, -26, -23, -20, -17 and -14 dBm (schematic, 27 ns timeline, the comparator with its offset store and collector equaliser), decides every step right from -29 to -17 dBm, a 12 dB window, with margins of 2.0 mV at -29 dBm and 4.3 mV at -17 dBm. At -32 dBm (44 mV of output) the signal check fails, as it should below the threshold, so a calibration there stops with cal_fail. At -14 dBm (346 mV of output) the squarer compresses and the down decision reads wrong (-10.6 mV). With the extracted core (`make tone-window`, nominal draw, 3 dB steps) the windows are -29 to -17 dBm at tt, -23 to -14 dBm or more at slow_hot, -29 to -20 dBm at slow_cold and -35 or less to -20 dBm at fast_cold, so the corners share only -23 to -20 dBm: the chain's gain moves the detector's level by 9 dB between slow_hot and fast_cold. At fast_cold the margin at -20 dBm is 2.4 mV and at slow_hot 2.7 mV. No coarse level step was built.
+- **Tone window too narrow for the corners' gain.** With the drawn core the -20 dBm tone gives 83 to 98 mV of I-only output at slow_hot and 212 to 233 mV at fast_cold, and the nominal draw decided wrong at -17 dBm at slow_cold (-5.0 mV) and fast_cold (-0.2 mV). At slow_cold the squarer steered 87% of its tail into x, which fell to 0.86 V and left the vdet follower at 65 mV and about 6 uA. The hold's switch step then settled slowly on that side only and left 8.7 mV toward "up" between the plates. At fast_cold the squarer was saturated (a = A/VT near 5.8 at each base), so its step for 0.2 dB fell to about 1.2 mV a side, below the 1.8 mV that the hold leaves there. At the bottom, slow_hot at -23 dBm passed the signal check by only 1 dB of power. The detector now has a second quad on half-size taps for a high range, which the controller selects before the search (plan revision, "Range step in the calibration").
+- **Switched shunt on the squarer bases** (first attempt at the range, not kept). A cmim from each base to an NMOS switch lowered the drive as wanted when on (the slow_cold -17 dBm draw then decided right with 5.8 mV), but the switch's capacitance when off took the slow_hot check at -23 dBm from 8.6 mV above its threshold to 0.7 mV (10 um NMOS) or 3.6 mV (4 um), and a differential switch between the bases did no better. A second quad on its own taps leaves the first quad's bases as they were.
+- **Second quad's keep-alive took the headroom.** With the 15 uA keep-alive of the first quad copied onto the second, x sat 50 mV lower at no signal, and in the high range the first quad's keep-alive, steered fully by the large tone, took x another 100 mV down. Both keep-alives are now 300 um of rppd (about 3 uA), enough to hold the emitter nodes near 1 V when the detector is off.
+- **Tail bias collapsed at a range change.** The first range select passed vtail to one pair of tails and pulled the other pair's bases to vss. At the switch the new bases had to charge from the PTAT diode's 20 uA, so the tail current was missing for several nanoseconds: 3 ns after the change x and y stood at 1.43 V (1.04 V at no signal) and they were still drifting at the hold of the I-only level, 9 ns later (detect bench's decision deck at slow_hot, -20 dBm). Every tail base now stays on vtail and rng switches the tails' emitters to vss through NMOS. At the same level the up and down decisions then kept 2.5 mV.
+- **Tail current short by a quarter.** The emitter switches (20 um, about 60 ohm at slow_hot) and the smaller keep-alive lowered the tail current by about 27%, and the slow_hot check at -23 dBm kept only 2.0 mV. The switches are now 40 um and the tails Nx=10, which gives 8.4 mV (nominal draws).
+- **Range read ahead of a late decision.** At slow_cold and -23 dBm the range step is close to its threshold, the comparator decided after the bench had read it at 0.9 ns past the strobe, and the bench's own read disagreed with the register. The bench now takes the range from the register, as the controller does, and fails only if the register ends between levels.
+- **Range against the other quad's zero** (found by the reviewer of the range step, never built). Comparing the high-range level with the zero held on the full-tap quad puts the two quads' mismatch (about 5% of full scale a quad with the kit's 10% area sigma) on the range threshold. The sequence now holds the zero on each quad before that quad's level is judged.
 
 Whole circuit and benches
 -------------------------
