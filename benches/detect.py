@@ -26,7 +26,7 @@ STOP_NS = 29.5
 def i_only(corner):
     """The rotator at the I-only state of the calibration, trim 1000, detector on and tracking."""
     levels = rotbench.state_levels(0, 8)
-    levels.update({"det_en": 1, "sample": 1, "strobe": 0, "chk": 0, "rng": 1})
+    levels.update({"det_en": 1, "sample": 1, "strobe": 0, "chk": 0, "rng": 1, "rchk": 0})
     return [rotbench.top_instance()] + rotbench.dc_pins(levels, corner)
 
 
@@ -98,12 +98,14 @@ def controls(corner):
     high = corner.vddd
     sample = pulses([(0, 4), (10, 12), (18, 20)], high)
     strobe = pulses([(edge, edge + 1.98) for edge in [RANGE_STROBE_NS] + STROBE_AT_NS], high)
-    chk = pulses([(5, 9), (13, 17)], high)
+    chk = pulses([(13, 17)], high)
+    rchk = pulses([(5, 9)], high)
     return [
         f"vdet_en det_en 0 dc {high}",
         f"vsample sample 0 {pwl(sample)}",
         f"vstrobe strobe 0 {pwl(strobe)}",
         f"vchk chk 0 {pwl(chk)}",
+        f"vrchk rchk 0 {pwl(rchk)}",
         "* RANGE REGISTER",
         "* The controller's register: high from reset, it takes cmp on the rising edge after the range strobe.",
         f"vrangeclock rangeclock 0 {pwl([(0, 0), (RANGE_READ_NS, 0), (RANGE_READ_NS + 0.02, high), (STOP_NS, high)])}",
@@ -152,7 +154,7 @@ def decision_deck(corner, level, impedance):
     lines += controls(corner)
     lines += [
         "xdet outp outn det_en rng vdet vref vdd vddd 0 vptat rot_det",
-        "xcmp vdet vref sample strobe chk rng det_en cmp vdd vddd 0 rot_cmp",
+        "xcmp vdet vref sample strobe chk rchk det_en cmp vdd vddd 0 rot_cmp",
         ".save v(outp) v(outn) v(cmp) v(xcmp.r) v(xcmp.h) v(rng)",
         ".control",
         "ac lin 1 40G 40G",

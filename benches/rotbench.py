@@ -20,7 +20,7 @@ NODESET = ".nodeset v(ibias)=1.05"
 # Pins of the analog top, in its port order after the supplies and bias
 WORD_PINS = ["isgn", "im4", "im3", "im2", "im1", "im0", "qsgn", "qm4", "qm3", "qm2", "qm1", "qm0"]
 TRIM_PINS = ["trim3", "trim2", "trim1", "trim0"]
-CONTROL_PINS = ["det_en", "sample", "strobe", "chk", "rng"]
+CONTROL_PINS = ["det_en", "sample", "strobe", "chk", "rng", "rchk"]
 
 
 class Corner:

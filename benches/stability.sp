@@ -18,7 +18,7 @@ cnextp outp 0 100f
 cnextn outn 0 100f
 
 xrot inp inn outp outn vdd vddd 0 ibias isgn im4 im3 im2 im1 im0 qsgn qm4 qm3 qm2 qm1 qm0
-+ trim3 trim2 trim1 trim0 det_en sample strobe chk rng cmp rotator
++ trim3 trim2 trim1 trim0 det_en sample strobe chk rng rchk cmp rotator
 visgn isgn 0 0
 vim4 im4 0 {vddd}
 vim3 im3 0 0
@@ -40,6 +40,7 @@ vsample sample 0 0
 vstrobe strobe 0 0
 vchk chk 0 0
 vrng rng 0 0
+vrchk rchk 0 0
 
 .control
 * Highest gain: state 8 (both cells at 22), trim 1111

@@ -52,7 +52,7 @@ def pin_sources(corner):
             start = n * STEP_NS
             points += [(start + (EDGE_NS if n else 0.0), level), (start + STEP_NS, level)]
         lines.append(f"v{pin} {pin} 0 pwl(" + " ".join(f"{t:.4g}n {v:.4g}" for t, v in points) + ")")
-    for pin in ("strobe", "chk"):
+    for pin in ("strobe", "chk", "rchk"):
         lines.append(f"v{pin} {pin} 0 0")
     return lines
 

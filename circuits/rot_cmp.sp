@@ -1,12 +1,12 @@
-.subckt rot_cmp vdet vref sample strobe chk rng det_en cmp vdd vddd vss
+.subckt rot_cmp vdet vref sample strobe chk rchk det_en cmp vdd vddd vss
 * INPUT FILTERS
 * The RC slows the controller's 20 ps edges, which otherwise kick the inverters' outputs past a rail.
 xrfs sample smpf vss rppd w=0.5u l=4u
 xcfs smpf vss cap_cmim w=3u l=3u
 xrfe det_en den vss rppd w=0.5u l=16u
 xcfe den vss cap_cmim w=3u l=3u
-xrfr rng rngf vss rppd w=0.5u l=16u
-xcfr rngf vss cap_cmim w=3u l=3u
+xrfr rchk rchkf vss rppd w=0.5u l=16u
+xcfr rchkf vss cap_cmim w=3u l=3u
 
 * CONTROL INVERTERS
 xmi2n smp_b smpf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -15,11 +15,11 @@ xmi3n chk_b chk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmi3p chk_b chk vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
 xmi4n en_b den vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmi4p en_b den vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
-xmi5n rng_b rngf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmi5p rng_b rngf vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+xmi5n rchk_b rchkf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmi5p rchk_b rchkf vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
 * Loads on the lightly loaded outputs, which their inputs otherwise kicked 30 to 50 mV past a rail at fast_cold.
 xcen en_b vss cap_cmim w=3u l=3u
-xcrb rng_b vss cap_cmim w=3u l=3u
+xcrb rchk_b vss cap_cmim w=3u l=3u
 
 * KICK DELAY
 * The offset kick must land after the hold switches are off, so sample is delayed by three more stages.
@@ -42,14 +42,12 @@ xmk1p nk sd3 vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
 xmk2p kick chk_b nk vddd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * RANGE KICK GATE
-* kick2 = chk and rng and not sample: the range step's higher threshold
+* kick2 = rchk and not sample, with sd3 = sample delayed
 xmk3n kick2 sd3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmk4n kick2 chk_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmk5n kick2 rng_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmk4n kick2 rchk_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xcks2 kick2 vss cap_cmim w=5u l=5u
-xmk3p nk2 sd3 vddd vddd sg13_lv_pmos w=1.5u l=0.13u ng=1
-xmk4p nk3 chk_b nk2 vddd sg13_lv_pmos w=1.5u l=0.13u ng=1
-xmk5p kick2 rng_b nk3 vddd sg13_lv_pmos w=1.5u l=0.13u ng=1
+xmk3p nk2 sd3 vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+xmk4p kick2 rchk_b nk2 vddd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * SAMPLING BIAS
 * Fed from vddd so that nothing on the hold side can rise above vddd when the block is off.
@@ -76,8 +74,8 @@ xmoh h en_b vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 xmor r en_b vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 xckh kick h cap_cmim w=1.6u l=1.6u               ; signal-check threshold, about 27 mV at the plates
 xckr vss r cap_cmim w=1.6u l=1.6u                  ; matches the kick load on h
-xckh2 kick2 h cap_cmim w=1.8u l=1.8u             ; raises the threshold in the range step
-xckr2 vss r cap_cmim w=1.8u l=1.8u
+xckh2 kick2 h cap_cmim w=2.4u l=2.4u             ; range-step threshold, about 45 mV at the plates
+xckr2 vss r cap_cmim w=2.4u l=2.4u
 
 * PREAMPLIFIER
 * The tail copies the vbc diode at four times its current.

@@ -1,5 +1,5 @@
 .subckt rotator inp inn outp outn vdd vddd vss ibias isgn im4 im3 im2 im1 im0 qsgn qm4 qm3 qm2 qm1 qm0
-+ trim3 trim2 trim1 trim0 det_en sample strobe chk rng cmp
++ trim3 trim2 trim1 trim0 det_en sample strobe chk rng rchk cmp
 * BIAS
 * The bias pin is the diode node of the npn reference, and serves every block as its vbn.
 xbias ibias iref_i iref_q vptat vdd vddd vss rot_bias
@@ -13,7 +13,7 @@ xload outp outn vdd rot_load
 
 * CALIBRATION DETECTOR
 xdet outp outn det_en rng vdet vref vdd vddd vss vptat rot_det
-xcmp vdet vref sample strobe chk rng det_en cmp vdd vddd vss rot_cmp
+xcmp vdet vref sample strobe chk rchk det_en cmp vdd vddd vss rot_cmp
 
 * WIRE LOADS BETWEEN BLOCKS
 * Filter to cells, about 60 um a phase

@@ -30,9 +30,9 @@ ven det_en 0 pwl(0 0 0.5n 0 0.52n {vlogic})
 vsmp sample 0 pwl(0 0 0.5n 0 0.52n {vlogic} 14n {vlogic} 14.02n 0)
 vstb strobe 0 pwl(0 0 18n 0 18.02n {vlogic})
 vchk chk 0 0
-vrng rng 0 0
+vrchk rchk 0 0
 
-xcmp vdet vref sample strobe chk rng det_en cmp vdd vddd 0 rot_cmp
+xcmp vdet vref sample strobe chk rchk det_en cmp vdd vddd 0 rot_cmp
 
 .save v(cmp) v(xcmp.h) v(xcmp.r) v(xcmp.pa) v(xcmp.pb)
 .control

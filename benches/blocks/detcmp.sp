@@ -53,11 +53,12 @@ vsmp sample 0 pwl(0 0 9n 0 9.02n {vlogic} 15n {vlogic} 15.02n 0 24.2n 0 24.22n {
 + 48.2n 0 48.22n {vlogic} 51n {vlogic} 51.02n 0)
 vstb strobe 0 pulse(0 {vlogic} 19n 20p 20p 0.98n 4n)
 vrng rng 0 0
+vrchk rchk 0 0
 vchk chk 0 pwl(0 0 15.5n 0 15.52n {vlogic} 24n {vlogic} 24.02n 0)
 
 * BLOCKS
 xdet outp outn det_en rng vdet vref vdd vddd 0 vptat rot_det
-xcmp vdet vref sample strobe chk rng det_en cmp vdd vddd 0 rot_cmp
+xcmp vdet vref sample strobe chk rchk det_en cmp vdd vddd 0 rot_cmp
 
 .save v(outp) v(outn) v(vdet) v(vref) v(cmp) v(xcmp.h) v(xcmp.r) v(xcmp.pa) v(xcmp.pb) v(env)
 + v(xdet.x) v(xdet.y) v(xdet.e) v(xdet.vbs) v(xdet.vtail) v(xcmp.vbc)
