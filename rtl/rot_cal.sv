@@ -17,8 +17,9 @@ module rot_cal #(
     output logic       det_en,
     output logic       sample,                  // 1 tracks, falling edge holds
     output logic       strobe,                  // rising edge makes the comparator decide
-    output logic       chk,                     // threshold offset for the range step and the signal check
+    output logic       chk,                     // signal-check threshold offset
     output logic       rng,                     // 1 selects the half-tap quad
+    output logic       rchk,                    // range threshold offset
     output logic       cal_done,
     output logic       cal_fail
 );
@@ -205,8 +206,9 @@ module rot_cal #(
 
     assign trim     = (state == FAILED) ? TRIM_MID : trim_reg;
     assign det_en   = calibrating;
-    assign chk      = (state == RANGE) || (state == CHECK);
+    assign chk      = (state == CHECK);
     assign rng      = range_reg && calibrating;
+    assign rchk     = (state == RANGE);
     assign cal_done = (state == DONE);
     assign cal_fail = (state == FAILED);
 

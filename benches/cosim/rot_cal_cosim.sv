@@ -6,7 +6,7 @@ module rot_cal_cosim #(
     parameter int BIT_CYCLES = 2
 ) (
     input  logic [15:0] pins,                   // clk rst_n cal_req i_pin q_pin cmp, clk at bit 15
-    output logic [22:0] controls                // i_word q_word trim det_en sample strobe chk rng cal_done cal_fail
+    output logic [23:0] controls                // i_word q_word trim det_en sample strobe chk rng rchk cal_done cal_fail
 );
 
     rot_cal #(.SETTLE(SETTLE), .BIT_CYCLES(BIT_CYCLES)) controller (
@@ -16,14 +16,15 @@ module rot_cal_cosim #(
         .i_pin    (pins[12:7]),
         .q_pin    (pins[6:1]),
         .cmp      (pins[0]),
-        .i_word   (controls[22:17]),
-        .q_word   (controls[16:11]),
-        .trim     (controls[10:7]),
-        .det_en   (controls[6]),
-        .sample   (controls[5]),
-        .strobe   (controls[4]),
-        .chk      (controls[3]),
-        .rng      (controls[2]),
+        .i_word   (controls[23:18]),
+        .q_word   (controls[17:12]),
+        .trim     (controls[11:8]),
+        .det_en   (controls[7]),
+        .sample   (controls[6]),
+        .strobe   (controls[5]),
+        .chk      (controls[4]),
+        .rng      (controls[3]),
+        .rchk     (controls[2]),
         .cal_done (controls[1]),
         .cal_fail (controls[0])
     );

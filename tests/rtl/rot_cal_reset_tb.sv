@@ -11,7 +11,7 @@ module rot_cal_reset_tb;
     logic       cmp = 1'b0;
     logic [5:0] i_word, q_word;
     logic [3:0] trim;
-    logic       det_en, sample, strobe, chk, rng, cal_done, cal_fail;
+    logic       det_en, sample, strobe, chk, rng, rchk, cal_done, cal_fail;
 
     rot_cal #(.SETTLE(16)) dut (.*);
 
@@ -21,8 +21,8 @@ module rot_cal_reset_tb;
     int checks = 0;
 
     task automatic count_unknowns();
-        logic [25:0] outputs;
-        outputs = {i_word, q_word, trim, det_en, sample, strobe, chk, rng, cal_done, cal_fail};
+        logic [23:0] outputs;
+        outputs = {i_word, q_word, trim, det_en, sample, strobe, chk, rng, rchk, cal_done, cal_fail};
         checks++;
         for (int n = 0; n < $bits(outputs); n++) begin
             if (outputs[n] === 1'bx || outputs[n] === 1'bz) unknowns++;

@@ -11,7 +11,7 @@ module rot_cal_tb;
     logic       cmp;
     logic [5:0] i_word, q_word;
     logic [3:0] trim;
-    logic       det_en, sample, strobe, chk, rng, cal_done, cal_fail;
+    logic       det_en, sample, strobe, chk, rng, rchk, cal_done, cal_fail;
 
     localparam int SETTLE = 16;
     localparam int BIT_CYCLES = 8;
@@ -33,7 +33,9 @@ module rot_cal_tb;
     real q_error_db;
     real comparator_offset_db;
     real tone_db = 0.0;
-    real range_threshold_db = 60.0;            // above the held zero, with chk and rng high
+    real range_threshold_db = 60.0;            // above the held zero, with rchk high
+    real noise_db[$];                          // one draw per decision, none once empty
+    real noise;
     logic tone;
     real live_db, held_db;
     logic held_rng;
@@ -56,9 +58,14 @@ module rot_cal_tb;
     end
 
     always @(posedge strobe) begin
-        if (chk && rng) cmp <= live_db > held_db + range_threshold_db + comparator_offset_db;
-        else if (chk)   cmp <= live_db > held_db + 40.0 + comparator_offset_db;
-        else            cmp <= live_db > held_db + comparator_offset_db;
+        noise = (noise_db.size() > 0) ? noise_db.pop_front() : 0.0;
+        if (rchk)     cmp <= live_db > held_db + range_threshold_db + comparator_offset_db + noise;
+        else if (chk) cmp <= live_db > held_db + 40.0 + comparator_offset_db + noise;
+        else          cmp <= live_db > held_db + comparator_offset_db + noise;
+    end
+
+    always @(chk or rchk) begin
+        if (rst_n) expect_true(!(chk === 1'b1 && rchk === 1'b1), "chk and rchk high together");
     end
 
     // CHECKS
@@ -95,12 +102,12 @@ module rot_cal_tb;
     endfunction
 
     // SEQUENCE MONITOR
-    // Every cycle is sorted by the controls half a cycle after its rising edge. The zero words before the first chk
-    // cycle are the settle and the first zero hold, and the chk cycles before the second zero hold are the range
+    // Every cycle is sorted by the controls half a cycle after its rising edge. The zero words before the first rchk
+    // cycle are the settle and the first zero hold, and the rchk cycles before the second zero hold are the range
     // step.
     int first_zero_cycles, range_cycles, second_zero_cycles, check_cycles, hold_cycles, search_cycles;
     int rng_low_before_range, rng_high_after_range, rng_after_range_cycles;
-    int chk_pulses, check_strobes, range_strobes, holds;
+    int chk_pulses, rchk_pulses, check_strobes, range_strobes, holds;
     logic range_decision;
 
     task automatic clear_counts();
@@ -114,6 +121,7 @@ module rot_cal_tb;
         rng_high_after_range = 0;
         rng_after_range_cycles = 0;
         chk_pulses = 0;
+        rchk_pulses = 0;
         check_strobes = 0;
         range_strobes = 0;
         holds = 0;
@@ -124,16 +132,19 @@ module rot_cal_tb;
         #0.5;
         if (rst_n) begin
             if (cal_done || cal_fail) begin
-                expect_true(!rng && !chk, "rng and chk low when done or failed");
-            end else if (range_cycles == 0 && !chk) begin
+                expect_true(!rng && !chk && !rchk, "rng, chk and rchk low when done or failed");
+            end else if (range_cycles == 0 && !rchk) begin
                 expect_true(i_word == 6'd0 && q_word == 6'd0, "zero words in settle and the first zero hold");
+                expect_true(!chk, "chk low in settle and the first zero hold");
                 first_zero_cycles++;
                 if (!rng) rng_low_before_range++;
-            end else if (second_zero_cycles == 0 && chk) begin
+            end else if (second_zero_cycles == 0 && rchk) begin
                 expect_true(i_word == WORD_FULL && q_word == 6'd0, "I-only words in the range step");
+                expect_true(!chk, "chk low in the range step");
                 range_cycles++;
                 if (!rng) rng_low_before_range++;
             end else begin
+                expect_true(!rchk, "rchk low after the range step");
                 if (second_zero_cycles == 0) range_decision = rng;
                 rng_after_range_cycles++;
                 if (rng) rng_high_after_range++;
@@ -156,18 +167,24 @@ module rot_cal_tb;
 
     always @(posedge chk) chk_pulses++;
 
+    always @(posedge rchk) rchk_pulses++;
+
     always @(negedge sample) if (rst_n) holds++;
 
     always @(posedge strobe) begin
         expect_true(rng === held_rng, "strobe against a level held on the other quad");
-        if (chk && second_zero_cycles == 0) begin
+        if (range_cycles > 0 && second_zero_cycles == 0) begin
             range_strobes++;
             expect_true(clk == 1'b0 && range_cycles == 2 && rng,
                         "range strobe on the falling edge of its second cycle, with rng high");
-        end else if (chk) begin
+            expect_true(rchk && !chk, "range strobe with rchk high and chk low");
+        end else if (check_cycles > 0 && hold_cycles == 0) begin
             check_strobes++;
             expect_true(clk == 1'b0 && check_cycles == 2 && rng === range_decision,
                         "check strobe on the falling edge of its second cycle, with rng at the range decision");
+            expect_true(chk && !rchk, "check strobe with chk high and rchk low");
+        end else begin
+            expect_true(!chk && !rchk, "search strobe with chk and rchk low");
         end
     end
 
@@ -195,7 +212,7 @@ module rot_cal_tb;
         expected = best_code(q_error_db);
         wait_end(cycles);
         #0.1;
-        expect_true(!rng && !chk, {name, ": rng and chk low at the end"});
+        expect_true(!rng && !chk && !rchk, {name, ": rng, chk and rchk low at the end"});
         repeat (2) @(posedge clk);
         #0.6;
         expect_true(first_zero_cycles == SETTLE + 2 && rng_low_before_range == 0,
@@ -204,7 +221,8 @@ module rot_cal_tb;
         expect_true(range_cycles == 2 && range_strobes == 1,
                     $sformatf("%s: %0d range cycles, %0d range strobes", name, range_cycles, range_strobes));
         expect_true(second_zero_cycles == 2, $sformatf("%s: %0d second zero hold cycles", name, second_zero_cycles));
-        expect_true(chk_pulses == 2, $sformatf("%s: %0d chk pulses", name, chk_pulses));
+        expect_true(rchk_pulses == 1 && chk_pulses == 1,
+                    $sformatf("%s: %0d rchk and %0d chk pulses", name, rchk_pulses, chk_pulses));
         expect_true(check_cycles == 2 && check_strobes == 1,
                     $sformatf("%s: %0d check cycles, %0d check strobes", name, check_cycles, check_strobes));
         expect_true(range_decision === (outcome == RANGE_HIGH),
@@ -260,6 +278,14 @@ module rot_cal_tb;
         run_case(-1.3, -0.01, 1'b1, RANGE_LOW, "weak tone, Q 1.3 dB weak");
         range_threshold_db = 45.0;
         run_case(-0.7, 0.0, 1'b1, RANGE_HIGH, "weak tone, range threshold 45 dB");
+
+        // Tone 0.5 dB above the range threshold on the half-tap quad, with 1 dB of noise against the check. The
+        // check must keep its own threshold in the high range, or this tone fails after passing the range step.
+        tone_db = -52.5;
+        range_threshold_db = 50.0;
+        noise_db = '{0.0, 1.0};
+        run_case(0.0, 0.0, 1'b1, RANGE_HIGH, "tone just above the range threshold, noisy check");
+        expect_true(noise_db.size() == 0, "noisy check: both noise draws used");
         range_threshold_db = 60.0;
 
         // Tone below the check threshold
@@ -315,8 +341,9 @@ module rot_cal_tb;
         // Reset: no output unknown.
         rst_n = 1'b0;
         #0.5;
-        expect_true((^{i_word, q_word, trim, det_en, sample, strobe, chk, rng, cal_done, cal_fail}) !== 1'bx,
+        expect_true((^{i_word, q_word, trim, det_en, sample, strobe, chk, rng, rchk, cal_done, cal_fail}) !== 1'bx,
                     "outputs known in reset");
+        expect_true(rchk === 1'b0 && chk === 1'b0, "chk and rchk low in reset");
 
         $display("%0d passed, %0d failed", (failures == 0) ? 1 : 0, (failures == 0) ? 0 : 1);
         $display("rot_cal_tb failures = %0d", failures);
