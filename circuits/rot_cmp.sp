@@ -48,6 +48,9 @@ xmk4n kick2 rchk_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xcks2 kick2 vss cap_cmim w=5u l=5u
 xmk3p nk2 sd3 vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
 xmk4p kick2 rchk_b nk2 vddd sg13_lv_pmos w=1u l=0.13u ng=1
+xmk6n kick2_b kick2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmk6p kick2_b kick2 vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+xcks3 kick2_b vss cap_cmim w=5u l=5u
 
 * SAMPLING BIAS
 * Fed from vddd so that nothing on the hold side can rise above vddd when the block is off.
@@ -74,8 +77,10 @@ xmoh h en_b vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 xmor r en_b vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 xckh kick h cap_cmim w=1.6u l=1.6u               ; signal-check threshold, about 27 mV at the plates
 xckr vss r cap_cmim w=1.6u l=1.6u                  ; matches the kick load on h
-xckh2 kick2 h cap_cmim w=2.4u l=2.4u             ; range-step threshold, about 45 mV at the plates
-xckr2 vss r cap_cmim w=2.4u l=2.4u
+* The range step kicks both plates, h up and r down, so the threshold takes half the capacitance on each
+* plate, which would otherwise divide the held signal.
+xckh2 kick2 h cap_cmim w=2.4u l=2.4u
+xckr2 kick2_b r cap_cmim w=2.4u l=2.4u
 
 * PREAMPLIFIER
 * The tail copies the vbc diode at four times its current.

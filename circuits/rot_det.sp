@@ -13,18 +13,17 @@ xmg2 vptat den_b vtail vddd sg13_lv_pmos w=8u l=0.13u ng=2
 xmg3 vtail den_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * RANGE SELECT
-* rng moves the tail current to the full-tap quad (low) or the half-tap quad (high) by switching the
-* tails' emitters. Their bases stay on vtail, because recharging a collapsed vtail from the PTAT diode
-* took several nanoseconds.
+* rng steers the one tail current to the full-tap quad (low) or the half-tap quad (high) through an
+* NMOS pair. The tail and its PTAT bias never switch: switching the tails themselves starved the quads
+* for several nanoseconds at each range change while their bias recovered.
 xrfr rng rngf vss rppd w=0.5u l=16u
 xcfr rngf vss cap_cmim w=3u l=3u
 xmr1 rng_b rngf vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmr2 rng_b rngf vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1
 xmr3 rng_h rng_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmr4 rng_h rng_b vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1
-xms1 et1 rng_b vss vss sg13_lv_nmos w=40u l=0.13u ng=8
-xms2 et2 rng_h vss vss sg13_lv_nmos w=40u l=0.13u ng=8
-* Wider drivers hold the switch gates against the emitters' swing when the tails turn off.
+xms1 e rng_b et vss sg13_lv_nmos w=40u l=0.13u ng=8        ; a few mV at the tail current
+xms2 e2 rng_h et vss sg13_lv_nmos w=40u l=0.13u ng=8
 
 * LOCAL RAIL
 * One VBE below vdd caps every collector, so no squarer device sees more than 1.6 V while on.
@@ -61,8 +60,8 @@ xq2 x b2 e vss npn13G2 Nx=1
 xq3 y b3 e vss npn13G2 Nx=1
 xq4 y b4 e vss npn13G2 Nx=1
 xce e vss cap_cmim w=4u l=4u
-xqt1 e vtail et1 vss npn13G2 Nx=10
-xqt2 e vtail et1 vss npn13G2 Nx=10
+xqt1 et vtail vss vss npn13G2 Nx=10
+xqt2 et vtail vss vss npn13G2 Nx=10
 * Keep-alive of a few uA: it holds e near 1 V when the detector is off, so the tails stay under 1.6 V,
 * and keeps the quad of the other range alive.
 xrk e vss vss rppd w=0.5u l=300u
@@ -87,8 +86,6 @@ xq6 x b6 e2 vss npn13G2 Nx=1
 xq7 y b7 e2 vss npn13G2 Nx=1
 xq8 y b8 e2 vss npn13G2 Nx=1
 xce2 e2 vss cap_cmim w=4u l=4u
-xqt3 e2 vtail et2 vss npn13G2 Nx=10
-xqt4 e2 vtail et2 vss npn13G2 Nx=10
 xrk3 e2 vss vss rppd w=0.5u l=300u
 
 * LOADS AND FILTER
