@@ -165,9 +165,9 @@ With the drive at each squarer base written as a = A/VT, the window spans a = 0.
 
 Change, as read by a reviewer with only the specification and this plan, and then built:
 
-- **Second squarer quad.** rot_det gets a second quad on the same loads, with its own tails and taps of about half the drive (2.4 um tap capacitors, no switch on any RF node). The first quad and its taps stay as they are, so the bottom of the window keeps its sensitivity. A range input rng selects the quad by switching the tails' emitters to vss (a 40 um NMOS each), while every tail base stays on the PTAT bias. The off quad's emitter node is held by a keep-alive of a few uA, as the detector's when it is off.
-- **Range threshold.** In rot_cmp a second kick capacitor on the held plate is driven when chk and rng are both high, which raises the check's threshold from about 27 mV (T1, 20% below the first cut's) to about 55 mV at the plates (T2).
-- **Sequence.** The two quads' no-signal outputs differ by tens of mV of mismatch, so a level is only ever judged against a zero held on the same quad. The controller runs a fixed sequence: settle and the first zero hold with rng high, a range step of 2 cycles (words I +31, chk and rng high, strobe on the falling edge of its second cycle) whose cmp the range register takes, a second zero hold and the signal check on the quad that the range chose, then the hold of the I-only level and the search as before. No tone reads low in the range step and fails the check on the full-tap quad. The calibration is 58 cycles (116 ns) with the silicon bit test of 8 cycles.
-- **Pins.** The analog top and the controller get the pin rng, which is high from reset.
+- **Second squarer quad.** rot_det gets a second quad on the same loads, with taps of about half the drive (2.4 um tap capacitors, no switch on any RF node). The first quad and its taps stay as they are, so the bottom of the window keeps its sensitivity. One tail current (two Nx=10 devices on the PTAT bias) is steered to the quad that the range input rng selects, through a pair of 40 um NMOS between the tail and the quads' emitter nodes. The tail and its bias never switch. Each quad's emitter node has a keep-alive of a few uA, which holds the quad that is not selected, and both when the detector is off.
+- **Two thresholds.** The comparator's signal check keeps its kick on the held plate, now about 28 mV at the plates at tt (T1, 34 mV in the first cut). A second kick, driven by a new input rchk, moves h up and r down by about 110 mV in all (T2). Kicking both plates halves the capacitance that the threshold adds to each, because that capacitance divides the held signal.
+- **Sequence.** The two quads' no-signal outputs differ by tens of mV of mismatch, so a level is only ever judged against a zero held on the same quad. The controller runs a fixed sequence: settle and the first zero hold with rng high, a range step of 2 cycles (words I +31, rchk and rng high, strobe on the falling edge of its second cycle) whose cmp the range register takes, a second zero hold and the signal check (chk high) on the quad that the range chose, then the hold of the I-only level and the search as before. No tone reads low in the range step and fails the check on the full-tap quad. The calibration is 58 cycles (116 ns) with the silicon bit test of 8 cycles.
+- **Pins.** The analog top and the controller get rng (high from reset) and rchk.
 
-The low range covers the full-tap quad from the check's threshold up to where the half-tap quad's level passes T2, and the high range the half-tap quad from there to the top. A range switch-over needs no settling of the PTAT bias, because only the tails' emitters move.
+T2 was placed from runs of the detect bench's decision deck with the range held at either value: the full-tap quad holds its margin up to about -20 dBm at slow_cold and fast_cold, where its follower runs out of headroom, and the half-tap quad is the better one above that. At slow_hot the range step stays low across the window.
