@@ -79,8 +79,8 @@ xckh kick h cap_cmim w=1.6u l=1.6u               ; signal-check threshold, about
 xckr vss r cap_cmim w=1.6u l=1.6u                  ; matches the kick load on h
 * The range step kicks both plates, h up and r down (about 110 mV in all), so the threshold puts half
 * the capacitance on each plate, where it divides the held signal.
-xckh2 kick2 h cap_cmim w=2.4u l=2.4u
-xckr2 kick2_b r cap_cmim w=2.4u l=2.4u
+xckh2 kick2 h cap_cmim w=1.75u l=1.75u
+xckr2 kick2_b r cap_cmim w=1.75u l=1.75u
 
 * PREAMPLIFIER
 * The tail copies the vbc diode at four times its current.
