@@ -1,6 +1,6 @@
 # 40 GHz 6-bit vector-sum phase rotator
 
-A 6-bit active phase rotator for the receive path of a Q-band phased array, in IHP SG13G2 at transistor level. An emitter-follower buffer drives a two-stage 100 ohm RC polyphase filter, whose quadrature outputs are resonated by coils and feed two Gilbert cells. Each cell is weighted by a 5-bit binary current-steering DAC and signed by switching its quad, and both sum into one LC load. Bits that are off steer their current into the quad through a bleed cascode, so the quad carries full scale in every state. At start-up a SystemVerilog controller balances the Q path against the I path with a 4-bit gain trim, using one squaring detector shared in time and a latched comparator.
+A 6-bit active phase rotator for the receive path of a Q-band phased array, in IHP SG13G2 at transistor level. An emitter-follower buffer drives a two-stage 100 ohm RC polyphase filter, whose quadrature outputs are resonated by coils and feed two Gilbert cells. Each cell is weighted by a 5-bit binary current-steering DAC and signed by switching its quad, and both sum into one LC load. Bits that are off steer their current into the quad through a bleed cascode, so the quad carries full scale in every state. At start-up a SystemVerilog controller balances the Q path against the I path with a 4-bit gain trim, using one squaring detector shared in time and a latched comparator. The detector has two squarer quads, on full and on half taps, and the controller picks one from the tone's level before the search, so one tone window serves every corner.
 
 ```
  inp/inn - rot_inbuf (EF) - rot_ppf -+- I - rot_cell I -+
@@ -67,8 +67,8 @@ At slow_cold four of the twenty detect draws read the 0.2 dB down step wrong: th
 | rot_dac | circuits/rot_dac.sp | unit sources, steering pairs, filtered switch drivers, 4-bit gain trim, keep-alive sinks; drawn |
 | rot_sign | circuits/rot_sign.sp | current-switched loads under cascodes with keep-alive, filtered gate drivers, quad bases; drawn |
 | rot_load | circuits/rot_load.sp | two coils (40 pH, Q 12 at 40 GHz) and the tank capacitor |
-| rot_det | circuits/rot_det.sp | tapped squaring detector on a PTAT tail, level shift |
-| rot_cmp | circuits/rot_cmp.sp | hold, HBT preamplifier with its offset stored at the collectors, collector equaliser, latched comparator, output latch |
+| rot_det | circuits/rot_det.sp | two squarer quads on full and half taps, one PTAT tail steered between them by rng, level shift |
+| rot_cmp | circuits/rot_cmp.sp | hold, signal-check and range thresholds, HBT preamplifier with its offset stored at the collectors, collector equaliser, latched comparator, output latch |
 | rot_bias | circuits/rot_bias.sp | npn reference from ibias, DAC references, PTAT branch |
 | rot_cal | rtl/rot_cal.sv | calibration controller and word mux |
 
@@ -84,10 +84,24 @@ The core is drawn by layout/rot_vm.py, one klayout.db script that reads the devi
 | ibias | in | 100 uA from the bench into the pin |
 | isgn, im4..im0, qsgn, qm4..qm0 | in | words from rot_cal, CMOS levels on vddd |
 | trim3..trim0 | in | Q gain trim, 0.2 dB a step, 1000 is nominal |
-| det_en, sample, strobe, chk | in | detector enable, hold (1 tracks), comparator strobe, signal-check offset |
+| det_en, sample, strobe | in | detector enable, hold (1 tracks), comparator strobe |
+| chk, rchk | in | signal-check threshold (about 28 mV at the hold plates), range threshold (about 70 mV) |
+| rng | in | detector range: 1 selects the half-tap quad |
 | cmp | out | 1 when the live detector level is above the held one |
 
-The controller (rtl/rot_cal.sv) runs from a 500 MHz clock. Each trim bit test lasts BIT_CYCLES cycles (8 in silicon, so the strobe comes 15 ns after a trim step); the whole-circuit bench runs it with 8 as well and with a settle count of 4. After reset, or on a rising edge of cal_req held for at least two clock cycles, it holds the no-signal level, checks that the I-only level lies above it by a threshold (chk), holds the I-only level and tests the four trim bits from the top with the Q-only level. It then passes the pins to the DACs without a register and raises cal_done. With no tone it stops with trim 1000, switches the detector off, passes the pins and raises cal_fail.
+The controller (rtl/rot_cal.sv) runs from a 500 MHz clock. After reset, or on a rising edge of cal_req held for at least two clock cycles, it runs a fixed sequence of SETTLE + 10 + 4 BIT_CYCLES cycles (58 cycles, 116 ns, in silicon):
+
+| step | cycles | words | rng | action |
+|---|---|---|---|---|
+| settle | SETTLE (16) | I 0, Q 0 | 1 | detector on, hold tracks |
+| zero hold | 2 | I 0, Q 0 | 1 | no-signal level of the half-tap quad held |
+| range | 2 | I +31, Q 0 | 1 | strobe with rchk; cmp high keeps the half-tap quad |
+| zero hold | 2 | I 0, Q 0 | range | no-signal level of the chosen quad held |
+| signal check | 2 | I +31, Q 0 | range | strobe with chk; cmp low stops with cal_fail |
+| hold I | 2 | I +31, Q 0 | range | I-only level held |
+| bit tests | 4 x BIT_CYCLES (8) | I 0, Q +31 | range | trim bits from the top; cmp high (Q above I) clears the bit |
+
+A level is only ever judged against a zero held on the same quad, because the two quads' no-signal outputs differ by their mismatch. Each trim bit test lasts BIT_CYCLES cycles, so the strobe comes 15 ns after a trim step; the whole-circuit bench runs it with 8 as well and with a settle count of 4. When done the controller passes the pins to the DACs without a register, switches the detector off and raises cal_done. With no tone it stops with trim 1000, switches the detector off, passes the pins and raises cal_fail.
 
 ## Tools and commands
 
@@ -98,7 +112,7 @@ On a fresh machine:
 - `make sim` simulates the whole rotator at the typical corner (calibration and stepped states in transient, 64 states by .ac, .noise) and prints its table.
 - `make check` is the test command: unit tests of the measurements, the controller's sequence test in Icarus, the core's layout and its merged extraction (`make extracted`), then `signoff run signoff/rot_vm.toml` (the drawn core) and `signoff run signoff/rotator.toml` (every locked row), and the pending list. `.ci/run` installs what it needs and calls it.
 - `make layout` draws the core into build/layout/ (`make layout-picture` also renews doc/rot_vm_layout.png).
-- `make tone-window` runs the detect bench's nominal draw at every corner with the tone from -35 to -14 dBm in 3 dB steps (about 45 CPU-minutes, outside sign-off) and writes build/tone-window.txt.
+- `make tone-window` runs the detect bench's nominal draw at every corner with the tone from -35 to -14 dBm in 3 dB steps (32 runs of about 0.8 CPU-minutes, outside sign-off) and writes build/tone-window.txt.
 - `make blocks` runs the block benches of benches/blocks at the typical corner, and `make crossings` at the crossings of the ranges that the locked corners leave out (fast and hot at the low supply, fast and cold at the low supply, slow and cold at the high supply, fast transistors with worst-case passives, slow transistors with best-case passives). They are design benches, not part of sign-off; benches/blocks/corner.py runs any of them at any named corner.
 
 ## Bench cost
