@@ -75,7 +75,9 @@ def deck(corner, nets):
     lines += [
         f".save {saved}",
         ".control",
-        f"tran 0.5p {stop_ns:.4g}n 0 0.5p",
+        # 0.4 ps: with 0.5 ps steps the tt run stopped on a time step at the Q sign change, where the
+        # sign sink saturates and its self-heating node ran into a NaN.
+        f"tran 0.4p {stop_ns:.4g}n 0 0.4p",
         f"wrdata stress.txt {saved}",
         ".endc",
         ".end",

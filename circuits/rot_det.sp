@@ -19,9 +19,13 @@ xmg3 vtail den_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrfr rng rngf vss rppd w=0.5u l=16u
 xcfr rngf vss cap_cmim w=3u l=3u
 xmr1 rng_b rngf vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmr2 rng_b rngf vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1
+xmr2 rng_b rngf vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1
 xmr3 rng_h rng_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmr4 rng_h rng_b vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1
+xmr4 rng_h rng_b vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1
+* The steering switches' gates carry the emitter nodes' swing when the tail or the tone starts,
+* which pushed them 30 mV above vddd at fast_cold.
+xcrb rng_b vss cap_cmim w=4u l=4u
+xcrh rng_h vss cap_cmim w=4u l=4u
 xms1 e rng_b et vss sg13_lv_nmos w=40u l=0.13u ng=8        ; a few mV at the tail current
 xms2 e2 rng_h et vss sg13_lv_nmos w=40u l=0.13u ng=8
 

@@ -107,6 +107,13 @@ Detector, comparator and bias
 - **Tail current short by a quarter.** The emitter switches (20 um, about 60 ohm at slow_hot) and the smaller keep-alive lowered the tail current by about 27%, and the slow_hot check at -23 dBm kept only 2.0 mV. The switches are now 40 um and the tails Nx=10, which gives 8.4 mV (nominal draws).
 - **Range read ahead of a late decision.** At slow_cold and -23 dBm the range step is close to its threshold, the comparator decided after the bench had read it at 0.9 ns past the strobe, and the bench's own read disagreed with the register. The bench now takes the range from the register, as the controller does, and fails only if the register ends between levels.
 - **Range against the other quad's zero** (found by the reviewer of the range step, never built). Comparing the high-range level with the zero held on the full-tap quad puts the two quads' mismatch (about 5% of full scale a quad with the kit's 10% area sigma) on the range threshold. The sequence now holds the zero on each quad before that quad's level is judged.
+- **Emitter switches still starved the quads.** With every tail base on vtail and rng switching the tails' emitters, a change to the full-tap quad still left x and y at 1.35 V a nanosecond later: the tails' emitters fell from about 0.6 V to vss when their switch closed and pulled vtail 80 mV down through the base-emitter capacitance of two Nx=10 devices (detect bench's decision deck at slow_cold, -20 dBm). One tail pair now stays on, and an NMOS pair between its collector node and the two quads' emitter nodes steers its current. vtail then moves by less than 3 mV at a range change.
+- **Signal check at the range threshold.** The first comparator raised its threshold whenever chk and rng were both high, so in the high range the signal check repeated the range decision at the same threshold and could fail a tone that had just passed it: at slow_cold with 2.625 V and -23 dBm the check kept -0.38 mV. The range threshold now has its own input rchk, high in the range step only.
+- **Range kick divided the held signal.** A 5 um kick capacitor on h alone set the range threshold but added 37 fF to a plate of about 100 fF, and the level margins fell by about 12% (tt, -20 dBm, from 5.50 to 4.88 mV). The kick now moves h up and r down through 1.75 um capacitors, about 5 fF a plate.
+- **Range threshold not linear in its capacitor.** Kick capacitors of 2.4, 3.5 and 5 um on h gave 48, 64 and 83 mV at the strobe (no tone, tt), because the preamplifier saturates on the kick and its base current discharges h during the range step. The threshold is therefore set from a no-tone run of the decision deck, which reads 69 mV for the range step and 28.6 mV for the signal check at tt.
+- **Slow_cold on the full-tap quad at its top** (not kept). With the range threshold at 113 mV slow_cold took the full-tap quad at -20 dBm, whose follower is then near 90 mV, and 6 of 20 detect draws read the down step wrong (margins down to -2.15 mV). At 69 mV slow_cold takes the half-tap quad in every draw and all 20 decide right (least margin 2.69 mV).
+- **Range drivers past vddd.** The steering switches' gates (40 um NMOS) carry the emitter nodes' swing when the tail or the tone starts, and rose to 1.2915 V at fast_cold (stress bench). Larger driver PMOS and 24 fF on each gate bring them under the comparator's own devices.
+- **Comparator offset with the range kick.** The plates now carry the two kick capacitors and the comparator offset bench reads 0.60 mV sigma at the detector outputs, worst 1.22 mV and mean 0.04 mV (tt, seeds 1 to 20, schematic), against 0.48 mV before.
 
 Whole circuit and benches
 -------------------------
@@ -126,6 +133,7 @@ Whole circuit and benches
 - **Detector wrong in 4 of 20 draws at slow_cold with the extracted core** (not fixed). In the .ci/run of commit 273c27d the detect bench decided right in 20 of 20 draws at tt, slow_hot and fast_cold and in 16 of 20 at slow_cold. The four wrong draws read the 0.2 dB down step as up. Their detector and comparator draws are the ones that decided right with the schematic core (margins 1.4 to 3.4 mV), but the extracted core has about 0.6 dB more gain at slow_cold (average gain 3.62 against 3.06 dB), so the I-only level rose from 110 to 117 mV to 123 to 130 mV. That puts the -20 dBm tone at the top of the slow_cold tone window, where the down decision's margin falls fast (nominal draw: 4.3 mV at -20 dBm, -5.1 mV at -17 dBm). The held difference before the down strobe was +3.6 to -1.7 mV in the wrong draws against about -5 mV in a right one. A smaller detector tap, or the coarse level step before the search that the window calls for, is the next step.
 - **Stepped states settle in about 1 ns** (quad base RC of 1.6 kohm and 0.6 pF), so the whole-circuit bench holds each state 2 ns and measures the last 0.5 ns. With the extracted core the states bench at tt read 4.63 deg on the function row (limit 2.8 deg at tt), while the 64 states by .ac gave 0.68 deg RMS: the states with a sign change or a large magnitude step were still moving in the last 0.5 ns of their 2 ns (signoff sim at tt). A 4 ns transient of the change from state 16 to state 31 shows why: the I sign shifter's output starts to move 0.7 ns after the pin edge instead of 0.2 ns with the schematic, and the output settles 2.2 ns after the edge instead of 1.5 ns (ngspice outside signoff, extracted against schematic with wire loads). The wiring of the sign and bit drivers slows their small inverters. At slow_hot the output starts to move about 1.5 ns after the pins change at the controller's input (the path through the co-simulated controller was not timed apart) and settles within about 3 ns (states bench at slow_hot, 2 ns states, function row 46 deg). The bench now holds each state 4 ns and measures the last 0.5 ns, which makes the transient 124.5 ns long.
 - **Noise figure 16 dB at tt** against 13 dB. The cells carry three quarters of the output noise at the highest-gain state: the signal pairs, the quads of both cells, and the bleed cascodes of the weaker cell, whose noise enters the quad emitter node directly. The buffer's 5.4 dB loss ahead of the cells multiplies their share. Not fixed in the first cut; the row is pending.
+- **Stress transient stopped at a sign change.** With the two-range detector in the netlist, the stress bench at tt stopped on a time step at 3.77 ns, where the Q word changes sign while the sign shifter's sink sits in saturation (0.17 V from collector to emitter at tt and 2.625 V); ngspice reported a NaN from the sink's self-heating node first. The sink's saturation is the core's own and was not changed here. Gear with a maximum order of 2, rshunt and a run without KLU stopped at the same point, and 0.4 ps steps in place of 0.5 ps ran through (stress bench at tt, extracted core). The bench now uses 0.4 ps.
 
 Core layout
 -----------
@@ -365,6 +373,8 @@ Modulator core (vm block bench: core and load driven in quadrature through 50 oh
      - 1.48 / 1.28
 
 Nothing stopped working at a crossing. The trim's largest step comes within 4 mdB of the 0.3 dB row at slow_hot, the tightest margin seen. The detector and comparator bench (detcmp) was not run at the crossings, because its timing predates the comparator's offset store. In its place the comparator offset bench ran three fixed seeds (1 to 3) at each crossing with the present comparator (schematic): the comparator decided at every bisection step, with offsets within 1.03 mV and sigmas of 0.47 mV (slow_cold_high), 0.57 (slow_passive_bcs), 0.75 (fast_cold_low), 0.76 (fast_passive_wcs) and 1.03 mV (fast_hot_low, seeds +1.03, -1.03 and +0.09 mV). Three seeds do not make a sigma, so these only show that the store works there. The detect bench, which drives the detector from the whole rotator, runs only at the locked corners through signoff and was not run at the crossings.
+
+With the two-range detector, the detect bench's nominal draw (whole rotator for the level, then the detector and comparator through the whole calibration sequence) ran at the three crossings that `signoff sim` can reach with --at: fast_hot_low, fast_cold_low and slow_cold_high, with the tone at -23, -20 and -17 dBm (commit 43a00d9, extracted core). The passive crossings need their own corner sections and were not run with this bench. Eight of the nine decided every step right, with level margins from 2.41 to 6.60 mV. At fast_cold_low and -17 dBm the down decision read wrong (-15.2 mV). The chain's gain is highest there (312 mV of I-only output) while the low supply leaves the detector rail at about 1.48 V, so the half-tap quad steers so much of its tail into x that x falls to 0.74 V and the vdet follower is left at 5 mV, the failure that the range step mends at the locked corners. The top of the window there asks for fast_cold's drive on the low supply's rail, which the half-tap quad cannot take without a third range or more follower headroom at the low supply, and neither was built. The case stays on the pending list.
 
 With 25 ohm stoppers the chain block bench had found +0.05 ohm of differential Re(Zin) at fast_hot_low and -0.18 ohm common mode at fast_passive_wcs, with the extracted core. 36 ohm stoppers mend both (see the input buffer notes).
 

@@ -313,3 +313,78 @@ The calibration as built (offset stored at the preamplifier's output, the store'
      - threatens stability
      - Already 36 ohm (as-built review, U3).
      - stability row at every corner (16.8 to 23.4 ohm, .ci/run of commit 545ff48); chain block bench at the five crossings
+
+Review of the drawn core
+------------------------
+
+The landed tree with the core drawn and extracted under every bench was read on a clean clone, with its .ci/run and runs of the reviewer's own (another fixed seed of the detect bench, a calibration at -26 dBm, stage gains at every corner). The findings W1 to W4 follow, with the runs that cover them now. Detector figures are from `signoff sim` of the detect bench on commit 43a00d9 (extracted core, schematic detector and comparator).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The tone window does not follow the chain's gain. The -20 dBm tone sits at the top of the window at slow_cold and fast_cold and 3 dB above its bottom at slow_hot; the corners share only -23 to -20 dBm. 16 of 20 draws right at slow_cold in CI, 17 and 19 of 20 at slow_cold and fast_cold with another seed.
+     - fails detector
+     - A second squarer quad on half taps and a range step before the search, which picks the quad from the I-only level against its own held zero (plan revision, "Range step in the calibration").
+     - detector_window row, nominal draw at -23 and -17 dBm at every corner: all right, least level margins 1.23 mV (slow_hot, -23 dBm) and 2.71 mV (fast_cold, -17 dBm). detector row, 20 draws at -20 dBm: 80 of 80 right, least margins 5.30, 1.81, 2.69 and 5.05 mV at tt, slow_hot, slow_cold and fast_cold. `make tone-window` for each corner's whole window (README)
+   * - W2
+     - The largest sg13_lv terminal voltage is 1.295 V at fast_cold (rot_det xmi2), 5 mV under the limit; the largest VCE is 1.555 V.
+     - margin on lv_stress
+     - RC filters of 16 um rppd on det_en and rng in the detector and comparator, loads of about 14 fF on the lightly loaded inverter outputs, a larger load on the kick delay's last stage, and wider range drivers.
+     - stress rows at every corner at 2.625 V, with the detector on in both ranges (README results)
+   * - W3
+     - No planted layout fault.
+     - a layout check without a fault that it must catch
+     - The I DAC's trim rails swapped in the assembly (trim code 0111 drawn where the schematic ties 1000), a slip that happened while the core was drawn, as a patch applied to a copy.
+     - [[fault]] i_trim_rails_swapped in the drawn core's configuration, caught by lvs:rot_vm
+   * - W4
+     - `make sim` in a fresh clone stops at once because the drawn core and its extraction are not built.
+     - the first command of the README fails
+     - `make sim` depends on `make extracted`.
+     - `make sim` in a fresh clone with an empty HOME: layout, extraction and the states bench at tt ran (README)
+
+Review of the range step
+------------------------
+
+The range step was read before it was built by one reviewer who had only the specification and the plan with its revision. The reviewer ran no simulation and computed each case by hand from the step law of the squarer, the kit's npn13G2 mismatch and the figures in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The range decision compares the half-tap quad's level with the zero held on the full-tap quad, so the two quads' offsets (about 0.07 of full scale, 46 to 65 mV) land on the range threshold. 7 to 14% of draws would take the wrong range at slow_hot and slow_cold.
+     - breaks the calibration
+     - The zero is held on each quad before its level is judged: settle and the first zero hold run with rng high, and a second zero hold follows the range step on the quad that it chose.
+     - controller sequence test (each strobe's held level taken with the same rng); detect bench, which runs the whole sequence on every draw with the range register's decision
+   * - S2
+     - Both thresholds are fixed voltages while the squarer's level scales with temperature, so the switch-over moves with the corner, and at slow_cold it lies above the top of the full-tap quad's range.
+     - margin, fails with S1 at cold
+     - The range threshold was placed from the decision deck with the range held at either value at every corner: the full-tap quad keeps its margin to about -20 dBm at the cold corners, the half-tap quad is better above. With T2 near 70 mV, slow_cold and fast_cold take the half-tap quad at -20 dBm in every draw, slow_hot the full-tap quad. A PTAT-driven kick was not needed.
+     - detector row (range 1 in all 20 draws at tt, slow_cold and fast_cold, range 0 at slow_hot); detector_window row
+   * - S3
+     - After rng changes the detector has at most 3 ns to settle before a hold opens.
+     - breaks the calibration unless shown
+     - The tail and its PTAT bias no longer switch: one tail is steered between the quads by an NMOS pair. Switching the tails' bias or emitters had starved the quads for several nanoseconds (design notes). The second zero hold follows the range change.
+     - detect bench (range change at 9 ns, then zero hold, check, hold and decisions on every draw); states bench at every corner
+   * - S4
+     - Lowering the check's threshold by 30% puts its edge where the step for 0.2 dB is under three offset sigma.
+     - margin
+     - T1 went from 34 to about 28 mV (16%). At slow_hot and -23 dBm the check passes by 7.1 mV and the level decisions keep 1.23 mV, at an offset of 0.48 mV sigma.
+     - detector_window row at slow_hot
+   * - S5
+     - The stress bench does not cover either range with the detector on.
+     - note
+     - The stress bench steps through both ranges with the detector on.
+     - stress rows at every corner
