@@ -5,7 +5,7 @@ PYTHON  ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 BUILD   := build
 
-.PHONY: all rtl test sim blocks crossings tone-window layout layout-picture extracted check signoff pending clean
+.PHONY: all rtl test sim blocks crossings detect-crossings tone-window layout layout-picture extracted check signoff pending clean
 
 all: rtl
 
@@ -40,6 +40,21 @@ crossings:
 	for deck in $(BLOCK_DECKS); do \
 		$(PYTHON) benches/blocks/corner.py benches/blocks/$$deck.sp crossings --build $(BUILD)/crossings/$$deck \
 			| tee $(BUILD)/crossings-$$deck.txt; done
+
+# DETECTOR AT THE CROSSINGS
+# The detect bench's nominal draw at the supply and temperature crossings that --at reaches, outside sign-off
+detect-crossings: extracted
+	mkdir -p $(BUILD)/detect-crossings
+	for level in -23 -20 -17; do \
+		for crossing in "fast_hot_low fast_cold --at temp=85 --at vdd=2.375 --at vddd=1.14" \
+				"fast_cold_low fast_cold --at vdd=2.375 --at vddd=1.14" \
+				"slow_cold_high slow_cold --at vdd=2.625 --at vddd=1.26"; do \
+			set -- $$crossing; name=$$1; corner=$$2; shift 2; \
+			signoff sim $(CONFIG) detect --corner $$corner --samples 0 --at tone_dbm=$$level "$$@" \
+				--out $(BUILD)/detect-crossings/$$name$$level > $(BUILD)/detect-crossings/$$name$$level.log 2>&1; \
+			echo "$$name $$level dBm: $$(grep '^detect' $(BUILD)/detect-crossings/$$name$$level.log)"; \
+		done; \
+	done | tee $(BUILD)/detect-crossings.txt
 
 # TONE WINDOW
 # The detect bench's nominal draw at each corner with the tone stepped, outside sign-off

@@ -77,7 +77,7 @@ xmoh h en_b vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 xmor r en_b vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 xckh kick h cap_cmim w=1.6u l=1.6u               ; signal-check threshold, about 28 mV at the plates
 xckr vss r cap_cmim w=1.6u l=1.6u                  ; matches the kick load on h
-* The range step kicks both plates, h up and r down (about 110 mV in all), so the threshold puts half
+* The range step kicks both plates, h up and r down (about 70 mV in all), so the threshold puts half
 * the capacitance on each plate, where it divides the held signal.
 xckh2 kick2 h cap_cmim w=1.75u l=1.75u
 xckr2 kick2_b r cap_cmim w=1.75u l=1.75u

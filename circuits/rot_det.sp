@@ -71,8 +71,8 @@ xqt2 et vtail vss vss npn13G2 Nx=10
 xrk e vss vss rppd w=0.5u l=300u
 
 * HALF-TAP QUAD
-* The same squarer on smaller taps, about half the drive, for the high range. Its taps load the
-* output but not the full-tap quad's bases.
+* The same squarer on smaller taps, about 0.7 of the drive and half the detected level, for the high
+* range. Its taps load the output but not the full-tap quad's bases.
 xcp2 outp b5 cap_cmim w=2.4u l=2.4u
 xcn2 outn b6 cap_cmim w=2.4u l=2.4u
 xcp7 vdd b7 cap_cmim w=2.4u l=2.4u

@@ -337,7 +337,7 @@ The landed tree with the core drawn and extracted under every bench was read on 
      - The largest sg13_lv terminal voltage is 1.295 V at fast_cold (rot_det xmi2), 5 mV under the limit; the largest VCE is 1.555 V.
      - margin on lv_stress
      - RC filters of 16 um rppd on det_en and rng in the detector and comparator, loads of about 14 fF on the lightly loaded inverter outputs, a larger load on the kick delay's last stage, and wider range drivers.
-     - stress rows at every corner at 2.625 V, with the detector on in both ranges (README results)
+     - stress rows at every corner at 2.625 V, with the detector on in both ranges: VCE at most 1.555 V, sg13_lv at most 1.282 V (fast_cold, the comparator's first sample delay node sd1, 18 mV under the limit; README results)
    * - W3
      - No planted layout fault.
      - a layout check without a fault that it must catch
@@ -388,3 +388,8 @@ The range step was read before it was built by one reviewer who had only the spe
      - note
      - The stress bench steps through both ranges with the detector on.
      - stress rows at every corner
+
+Crossed corners
+---------------
+
+Every block bench ran once, outside CI, at the five crossings of the supply, temperature and process ranges that the locked corners leave out (design notes, "Crossed corners"), and nothing stopped working there. After the range step, the detect bench's nominal draw ran at the three crossings that `signoff sim` reaches with --at (fast_hot_low, fast_cold_low, slow_cold_high) with the tone at -23, -20 and -17 dBm. One case failed: at fast_cold_low and -17 dBm the down decision reads wrong (-15.2 mV), because the half-tap quad's follower runs out of headroom at the low supply. It stands on the pending list with its fix (a third range or more follower headroom), not built. The passive crossings were not run with the detect bench.

@@ -110,6 +110,17 @@ module rot_cal_tb;
     int chk_pulses, rchk_pulses, check_strobes, range_strobes, holds;
     logic range_decision;
 
+    // Waits for the words of the settle step after a request, then starts the counts afresh.
+    task automatic wait_restart();
+        cycles = 0;
+        do begin
+            @(posedge clk);
+            #0.2;
+            cycles++;
+        end while (!(i_word == 6'd0 && q_word == 6'd0) && cycles < 10);
+        clear_counts();
+    endtask
+
     task automatic clear_counts();
         first_zero_cycles = 0;
         range_cycles = 0;
@@ -298,13 +309,7 @@ module rot_cal_tb;
         tone = 1'b1;
         @(posedge clk);
         cal_req = 1'b1;
-        cycles = 0;
-        do begin
-            @(posedge clk);
-            #0.2;
-            cycles++;
-        end while (!(i_word == 6'd0 && q_word == 6'd0) && cycles < 10);
-        clear_counts();
+        wait_restart();
         expect_true(!cal_done && !cal_fail, "cal_req restarts the calibration");
         finish_run(RANGE_HIGH, "held cal_req");
         expect_true(cal_done, "held cal_req: calibration finishes");
@@ -317,13 +322,7 @@ module rot_cal_tb;
         #0.5;
         expect_true(!rng && q_word == WORD_FULL, "cal_req restart: rng low in the search before it");
         cal_req = 1'b1;
-        cycles = 0;
-        do begin
-            @(posedge clk);
-            #0.2;
-            cycles++;
-        end while (!(i_word == 6'd0 && q_word == 6'd0) && cycles < 10);
-        clear_counts();
+        wait_restart();
         expect_true(rng && dut.range_reg, "cal_req restart: rng and its register high at once");
         finish_run(RANGE_LOW, "cal_req restart");
         cal_req = 1'b0;

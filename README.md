@@ -1,6 +1,6 @@
 # 40 GHz 6-bit vector-sum phase rotator
 
-A 6-bit active phase rotator for the receive path of a Q-band phased array, in IHP SG13G2 at transistor level. An emitter-follower buffer drives a two-stage 100 ohm RC polyphase filter, whose quadrature outputs are resonated by coils and feed two Gilbert cells. Each cell is weighted by a 5-bit binary current-steering DAC and signed by switching its quad, and both sum into one LC load. Bits that are off steer their current into the quad through a bleed cascode, so the quad carries full scale in every state. At start-up a SystemVerilog controller balances the Q path against the I path with a 4-bit gain trim, using one squaring detector shared in time and a latched comparator. The detector has two squarer quads, on full and on half taps, and the controller picks one from the tone's level before the search, so one tone window serves every corner.
+A 6-bit active phase rotator for the receive path of a Q-band phased array, in IHP SG13G2 at transistor level. An emitter-follower buffer drives a two-stage 100 ohm RC polyphase filter, whose quadrature outputs are resonated by coils and feed two Gilbert cells. Each cell is weighted by a 5-bit binary current-steering DAC and signed by switching its quad, and both sum into one LC load. Bits that are off steer their current into the quad through a bleed cascode, so the quad carries full scale in every state. At start-up a SystemVerilog controller balances the Q path against the I path with a 4-bit gain trim, using one squaring detector shared in time and a latched comparator. The detector has two squarer quads, one on smaller taps that give half the detected level, and the controller picks one from the tone's level before the search, so one tone window serves every corner.
 
 ```
  inp/inn - rot_inbuf (EF) - rot_ppf -+- I - rot_cell I -+
@@ -42,18 +42,16 @@ Figures from the `signoff run` of both configurations in the .ci/run of commit 2
 
 Mismatch at tt (mismatch bench, five draws, same run): the trim covers each draw's I/Q imbalance with 1.50 to 1.73 dB to spare, and the 64 states at each draw's balance code give 0.82 to 1.22 deg and 0.14 to 0.18 dB RMS (0.82 to 1.03 deg at 1000). The detector margin is the smallest live-minus-held difference, taken in the right direction, ahead of the level decisions. Compression and power are held at the typical corner only, the no-tone check and the reset test run once. The comparator's offset is 0.48 mV sigma at the detector outputs (comparator offset bench, tt, seeds 1 to 20, schematic).
 
-The calibration's tone window, from `make tone-window` (the detect bench's nominal draw with the tone stepped in 3 dB steps from -35 to -14 dBm, extracted core, outside sign-off, on the tree of commit 9bcdd38, before the stress fixes changed the DAC drivers and the sign swing), is the range over which the signal check passes and every 0.2 dB decision is right:
+The calibration's tone window, from `make tone-window` (the detect bench's nominal draw with the tone stepped in 3 dB steps from -35 to -14 dBm, extracted core, outside sign-off, on commit 4981dd2), is the range over which the signal check passes and every 0.2 dB decision is right. The range column gives the quad that the range step chose (0 full tap, 1 half tap).
 
-| corner | window | signal check fails at | first wrong decision above |
-|---|---|---|---|
-| tt | -29 to -17 dBm | -32 dBm | -14 dBm |
-| slow_hot | -23 to -14 dBm (top not reached) | -26 dBm | none up to -14 dBm |
-| slow_cold | -29 to -20 dBm | -32 dBm | -17 dBm |
-| fast_cold | -35 to -20 dBm (bottom not reached) | none down to -35 dBm | -17 dBm |
+| corner | window | signal check fails at | first wrong decision | range over the window |
+|---|---|---|---|---|
+| tt | -29 to -17 dBm | -32 dBm | -14 dBm | 0 up to -26, 1 from -23 dBm |
+| slow_hot | -23 to -14 dBm (top not reached) | -26 dBm | none up to -14 dBm | 0 up to -17, 1 at -14 dBm |
+| slow_cold | -29 to -17 dBm | -32 dBm | -14 dBm | 0 up to -23, 1 from -20 dBm |
+| fast_cold | -35 to -17 dBm (bottom not reached) | none down to -35 dBm | -14 dBm | 0 up to -29, 1 from -26 dBm |
 
-The -20 dBm tone of the benches lies inside every window, and the window common to all four corners is -23 to -20 dBm. Below a window the signal check fails and the calibration stops with cal_fail; above it the squarer compresses and a down decision reads wrong. No coarse level step was built.
-
-At slow_cold four of the twenty detect draws read the 0.2 dB down step wrong: the extracted core's gain puts the -20 dBm tone at the top of that corner's window (pending list). The noise figure at slow_hot stays above 13 dB after three recorded attempts (doc/design_notes.rst).
+The window common to the four corners is -23 to -17 dBm, 3 dB either side of the benches' -20 dBm tone, and the detector_window row holds its ends at every corner. Below a window the signal check fails and the calibration stops with cal_fail. Above it the half-tap quad steers so much of its tail that the detector's follower runs out of headroom, and a down decision reads wrong. At one crossing outside the locked corners, fast transistors at -40 C and 2.375 V, the top of the window is -20 dBm (pending list).
 
 ## Blocks
 
@@ -67,7 +65,7 @@ At slow_cold four of the twenty detect draws read the 0.2 dB down step wrong: th
 | rot_dac | circuits/rot_dac.sp | unit sources, steering pairs, filtered switch drivers, 4-bit gain trim, keep-alive sinks; drawn |
 | rot_sign | circuits/rot_sign.sp | current-switched loads under cascodes with keep-alive, filtered gate drivers, quad bases; drawn |
 | rot_load | circuits/rot_load.sp | two coils (40 pH, Q 12 at 40 GHz) and the tank capacitor |
-| rot_det | circuits/rot_det.sp | two squarer quads on full and half taps, one PTAT tail steered between them by rng, level shift |
+| rot_det | circuits/rot_det.sp | two squarer quads (full taps, and smaller taps for half the detected level), one PTAT tail steered between them by rng, level shift |
 | rot_cmp | circuits/rot_cmp.sp | hold, signal-check and range thresholds, HBT preamplifier with its offset stored at the collectors, collector equaliser, latched comparator, output latch |
 | rot_bias | circuits/rot_bias.sp | npn reference from ibias, DAC references, PTAT branch |
 | rot_cal | rtl/rot_cal.sv | calibration controller and word mux |
@@ -113,6 +111,7 @@ On a fresh machine:
 - `make check` is the test command: unit tests of the measurements, the controller's sequence test in Icarus, the core's layout and its merged extraction (`make extracted`), then `signoff run signoff/rot_vm.toml` (the drawn core) and `signoff run signoff/rotator.toml` (every locked row), and the pending list. `.ci/run` installs what it needs and calls it.
 - `make layout` draws the core into build/layout/ (`make layout-picture` also renews doc/rot_vm_layout.png).
 - `make tone-window` runs the detect bench's nominal draw at every corner with the tone from -35 to -14 dBm in 3 dB steps (32 runs of about 0.8 CPU-minutes, outside sign-off) and writes build/tone-window.txt.
+- `make detect-crossings` runs the detect bench's nominal draw at -23, -20 and -17 dBm at the three supply and temperature crossings that `signoff sim --at` reaches (fast and hot at 2.375 V, fast and cold at 2.375 V, slow and cold at 2.625 V), outside sign-off, and writes build/detect-crossings.txt.
 - `make blocks` runs the block benches of benches/blocks at the typical corner, and `make crossings` at the crossings of the ranges that the locked corners leave out (fast and hot at the low supply, fast and cold at the low supply, slow and cold at the high supply, fast transistors with worst-case passives, slow transistors with best-case passives). They are design benches, not part of sign-off; benches/blocks/corner.py runs any of them at any named corner.
 
 ## Bench cost
