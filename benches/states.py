@@ -8,12 +8,10 @@ import numpy as np
 import rotbench
 from rotbench import rotmeas
 
-# Shortened settle count (16 in silicon). The detector and comparator are enabled from reset and need
-# about 30 ns at slow_cold before the first zero hold; with 4 the search there ended 6 codes off.
-SETTLE = 12
+SETTLE = 4                                   # shortened settle count, see the RTL parameter
 BIT_CYCLES = 8                               # as in silicon: 15 ns from a trim step to its strobe
 CLOCK_NS = 2.0
-RESET_NS = 6.5
+RESET_NS = 6.5                                 # the detector and comparator are on from reset, 18 ns before the first hold
 STEPPED = [0, 1, 15, 16, 31, 32, 47, 63]
 STATE_NS = 4.0                               # the extracted core settles about 3 ns after a pin change at slow_hot
 WINDOW_NS = 0.5

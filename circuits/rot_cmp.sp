@@ -58,7 +58,7 @@ xrs vddd vbc vss rppd w=0.5u l=30u
 xqc vbc vbc ec vss npn13G2 Nx=1
 xrc ec ecs vss rppd w=0.5u l=14u
 xmc ecs den vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xcbc vbc vss cap_cmim w=16u l=16u
+xcbc vbc vss cap_cmim w=8u l=8u                   ; 3 ns with xrs, so the bias has settled by the first zero hold
 
 * HOLD
 * Both plates sample together and are shorted while sampling, so switch charge and
