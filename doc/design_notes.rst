@@ -133,7 +133,8 @@ Whole circuit and benches
 - **Detector wrong in 4 of 20 draws at slow_cold with the extracted core** (not fixed). In the .ci/run of commit 273c27d the detect bench decided right in 20 of 20 draws at tt, slow_hot and fast_cold and in 16 of 20 at slow_cold. The four wrong draws read the 0.2 dB down step as up. Their detector and comparator draws are the ones that decided right with the schematic core (margins 1.4 to 3.4 mV), but the extracted core has about 0.6 dB more gain at slow_cold (average gain 3.62 against 3.06 dB), so the I-only level rose from 110 to 117 mV to 123 to 130 mV. That puts the -20 dBm tone at the top of the slow_cold tone window, where the down decision's margin falls fast (nominal draw: 4.3 mV at -20 dBm, -5.1 mV at -17 dBm). The held difference before the down strobe was +3.6 to -1.7 mV in the wrong draws against about -5 mV in a right one. A smaller detector tap, or the coarse level step before the search that the window calls for, is the next step.
 - **Stepped states settle in about 1 ns** (quad base RC of 1.6 kohm and 0.6 pF), so the whole-circuit bench holds each state 2 ns and measures the last 0.5 ns. With the extracted core the states bench at tt read 4.63 deg on the function row (limit 2.8 deg at tt), while the 64 states by .ac gave 0.68 deg RMS: the states with a sign change or a large magnitude step were still moving in the last 0.5 ns of their 2 ns (signoff sim at tt). A 4 ns transient of the change from state 16 to state 31 shows why: the I sign shifter's output starts to move 0.7 ns after the pin edge instead of 0.2 ns with the schematic, and the output settles 2.2 ns after the edge instead of 1.5 ns (ngspice outside signoff, extracted against schematic with wire loads). The wiring of the sign and bit drivers slows their small inverters. At slow_hot the output starts to move about 1.5 ns after the pins change at the controller's input (the path through the co-simulated controller was not timed apart) and settles within about 3 ns (states bench at slow_hot, 2 ns states, function row 46 deg). The bench now holds each state 4 ns and measures the last 0.5 ns, which makes the transient 124.5 ns long.
 - **Noise figure 16 dB at tt** against 13 dB. The cells carry three quarters of the output noise at the highest-gain state: the signal pairs, the quads of both cells, and the bleed cascodes of the weaker cell, whose noise enters the quad emitter node directly. The buffer's 5.4 dB loss ahead of the cells multiplies their share. Not fixed in the first cut; the row is pending.
-- **Search 6 codes off at slow_cold in the whole-circuit bench.** The first .ci/run with the two-range detector (commit 4981dd2) met every other row, but at slow_cold the states bench's calibration took the half-tap quad and ended at 0011 against a balance at 1001 (RMS 3.39 deg and 0.515 dB at that code). The bench shortens the settle count to 4 cycles, so the first zero hold, which also closes the comparator's offset store, came about 18 ns after the detector was enabled. A decision deck with det_en rising at the start showed the cause at slow_cold, -20 dBm: the tail turns on only 8 to 12 ns after det_en, and with the first hold 11.5 or 19.5 ns after det_en the range, check and level decisions read wrong, while with 27.5 or 35.5 ns they read right with +5.3 and -2.8 to -3.0 mV. A PTAT bias three times as strong did not help at 11.5 and 19.5 ns, so the tail bias is not the only slow part; the comparator's sampling bias (about 6 ns) and the squarer's thermal settling were not separated. The silicon settle count of 16 cycles gives 32 ns after reset. The bench now runs 12, which puts the first hold about 34 ns after det_en, for 16 ns more transient.
+- **Search 6 codes off at slow_cold in the whole-circuit bench.** The first .ci/run with the two-range detector (commit 4981dd2) met every other row, but at slow_cold the states bench's calibration took the half-tap quad and ended at 0011 against a balance at 1001 (RMS 3.39 deg and 0.515 dB at that code). The detector and comparator are on from reset, and with the bench's settle count of 4 the first zero hold, which also closes the comparator's offset store, comes 18 ns later. A decision deck with det_en rising at its start showed it at slow_cold, -20 dBm: with the first hold 11.5 or 19.5 ns after det_en the range, check and level decisions read wrong, and with 27.5 or 35.5 ns they read right (+5.3 and -2.8 to -3.0 mV). A PTAT bias three times as strong did not help, and a larger detector keep-alive made it worse. The comparator's sampling bias was the slow part: its 385 fF capacitor behind 16 kohm settles in about 6 ns a time constant. Half the capacitor gives right decisions at 11.5 and 19.5 ns (+6.0 and -2.8 mV, +5.8 and -2.5 mV). A states bench with a settle count of 12 was tried first and stopped on a time step at slow_cold at 45 ns (a NaN of an HBT self-heating node, as in the stress bench), so the bench keeps 4. The smaller capacitor cost margin at slow_hot: the detect bench's least margin over 20 draws there fell from 1.81 to 0.70 mV, every draw still right (.ci/run of commit cdd0396). That was not looked into further.
+- **Search 2 codes off at slow_cold** (not fixed). With the sampling bias capacitor halved, the .ci/run of commit cdd0396 calibrated at every corner, but at slow_cold the search on the half-tap quad ended at 0111 against a balance at 1001, so the trim_search row (at most 1 code) failed there; RMS phase and gain at that code were 1.05 deg and 0.18 dB. The first bit test read Q above I where Q was 0.17 dB below it, an error of about 2.5 mV toward "up", and every later test read right. A drift of the detector level between the hold of the I-only level and the first Q strobe 16 ns later is the likely cause: after the detector is enabled at slow_cold its I-only output still rises by about 1.6 mV between 20 and 40 ns (decision deck with det_en rising at its start, tone on from 10 ns), which reads as Q stronger. It was not confirmed, and nothing was changed for it in this tree.
 - **Stress transient stopped at a sign change.** With the two-range detector in the netlist, the stress bench at tt stopped on a time step at 3.77 ns, where the Q word changes sign while the sign shifter's sink sits in saturation (0.17 V from collector to emitter at tt and 2.625 V); ngspice reported a NaN from the sink's self-heating node first. The sink's saturation is the core's own and was not changed here. Gear with a maximum order of 2, rshunt and a run without KLU stopped at the same point, and 0.4 ps steps in place of 0.5 ps ran through (stress bench at tt, extracted core). The bench now uses 0.4 ps.
 
 Core layout

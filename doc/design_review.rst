@@ -317,7 +317,7 @@ The calibration as built (offset stored at the preamplifier's output, the store'
 Review of the drawn core
 ------------------------
 
-The landed tree with the core drawn and extracted under every bench was read on a clean clone, with its .ci/run and runs of the reviewer's own (another fixed seed of the detect bench, a calibration at -26 dBm, stage gains at every corner). The findings W1 to W4 follow, with the runs that cover them now. Detector figures are from `signoff sim` of the detect bench on commit 43a00d9 (extracted core, schematic detector and comparator).
+The landed tree with the core drawn and extracted under every bench was read on a clean clone, with its .ci/run and runs of the reviewer's own (another fixed seed of the detect bench, a calibration at -26 dBm, stage gains at every corner). The findings W1 to W4 follow, with the runs that cover them now. Detector and stress figures are from the .ci/run of commit cdd0396 (extracted core, schematic detector and comparator).
 
 .. list-table::
    :header-rows: 1
@@ -332,12 +332,12 @@ The landed tree with the core drawn and extracted under every bench was read on 
      - The tone window does not follow the chain's gain. The -20 dBm tone sits at the top of the window at slow_cold and fast_cold and 3 dB above its bottom at slow_hot; the corners share only -23 to -20 dBm. 16 of 20 draws right at slow_cold in CI, 17 and 19 of 20 at slow_cold and fast_cold with another seed.
      - fails detector
      - A second squarer quad on half taps and a range step before the search, which picks the quad from the I-only level against its own held zero (plan revision, "Range step in the calibration").
-     - detector_window row, nominal draw at -23 and -17 dBm at every corner: all right, least level margins 1.23 mV (slow_hot, -23 dBm) and 2.71 mV (fast_cold, -17 dBm). detector row, 20 draws at -20 dBm: 80 of 80 right, least margins 5.30, 1.81, 2.69 and 5.05 mV at tt, slow_hot, slow_cold and fast_cold. `make tone-window` for each corner's whole window (README)
+     - detector_window row, nominal draw at -23 and -17 dBm at every corner: all right, least level margins 1.25 mV (slow_hot, -23 dBm) and 1.69 mV (fast_cold, -17 dBm). detector row, 20 draws at -20 dBm: 80 of 80 right, least margins 4.41, 0.70, 1.45 and 4.03 mV at tt, slow_hot, slow_cold and fast_cold. `make tone-window` for each corner's whole window (README, on commit 4981dd2)
    * - W2
      - The largest sg13_lv terminal voltage is 1.295 V at fast_cold (rot_det xmi2), 5 mV under the limit; the largest VCE is 1.555 V.
      - margin on lv_stress
      - RC filters of 16 um rppd on det_en and rng in the detector and comparator, loads of about 14 fF on the lightly loaded inverter outputs, a larger load on the kick delay's last stage, and wider range drivers.
-     - stress rows at every corner at 2.625 V, with the detector on in both ranges: VCE at most 1.555 V, sg13_lv at most 1.282 V (fast_cold, the comparator's first sample delay node sd1, 18 mV under the limit; README results)
+     - stress rows at every corner at 2.625 V, with the detector on in both ranges: VCE at most 1.555 V, sg13_lv at most 1.283 V (fast_cold, the comparator's first sample delay node sd1, 17 mV under the limit; README results)
    * - W3
      - No planted layout fault.
      - a layout check without a fault that it must catch
@@ -381,7 +381,7 @@ The range step was read before it was built by one reviewer who had only the spe
    * - S4
      - Lowering the check's threshold by 30% puts its edge where the step for 0.2 dB is under three offset sigma.
      - margin
-     - T1 went from 34 to about 28 mV (16%). At slow_hot and -23 dBm the check passes by 7.1 mV and the level decisions keep 1.23 mV, at an offset of 0.48 mV sigma.
+     - T1 went from 34 to about 28 mV (16%). At slow_hot and -23 dBm the check passes by 7.1 mV and the level decisions keep 1.25 mV, against a comparator offset of 0.60 mV sigma (offset bench, tt, before the sampling bias capacitor was halved).
      - detector_window row at slow_hot
    * - S5
      - The stress bench does not cover either range with the detector on.

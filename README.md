@@ -14,33 +14,35 @@ The 64 states are 5.625 degrees apart and the output phase falls by one step a s
 
 ## Results
 
-Figures from the `signoff run` of both configurations in the .ci/run of commit 273c27d on a clean clone with an empty HOME. Every whole-circuit bench simulates the drawn core extracted (Magic's netlist of rot_vm with its parallel MOS fingers merged) and the other blocks as schematic transistors; signoff labels that mix "schematic". The core gain row of signoff/rot_vm.toml is the extracted core alone. Nothing comes from a model yet. That run ended SIGNOFF PASS for the drawn core and SIGNOFF FAIL for the rotator, only because the detector row at slow_cold was not yet in `signoff/pending`, where it now stands with every other row that is not met. A second .ci/run, on commit d15c78d (the pending list and documents changed), gave the same figures to the last digit, SIGNOFF PASS for the drawn core, SIGNOFF OPEN for the rotator and exit 0, with the planted fault caught; only documents changed after it.
+Figures from the `signoff run` of both configurations in the .ci/run of commit cdd0396 on a clean clone with an empty HOME. Every whole-circuit bench simulates the drawn core extracted (Magic's netlist of rot_vm with its parallel MOS fingers merged) and the other blocks as schematic transistors; signoff labels that mix "schematic". Nothing comes from a model yet. The drawn core's configuration ended SIGNOFF PASS with its layout fault caught. The rotator's ended SIGNOFF FAIL: besides the rows on the pending list, the trim search at slow_cold ended 2 codes from the balance code where the row allows 1 (design notes, "Search 2 codes off at slow_cold"), so that .ci/run exited non-zero. Only documents changed after it.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | bench |
 |---|---|---|---|---|---|---|
 | calibration completes | 1 | 1 | 1 | 1 | 1 | states |
-| trim code found / balance code by .ac | within 1 code | 1000 / 1000 | 0111 / 1000 | 1000 / 1001 | 0111 / 1000 | states |
-| average gain of the 64 states after trim | at least -4 dB | 6.69 | 0.86 | 3.62 | 8.47 | states |
-| RMS phase error after trim | at most 2.8 deg | 0.68 | 0.95 | 0.87 | 1.07 | states |
-| RMS gain error after trim | at most 0.5 dB | 0.13 | 0.13 | 0.15 | 0.13 | states |
-| noise figure, highest-gain state | at most 13 dB | 11.34 | 14.56 (missed) | 11.38 | 9.26 | states (.noise) |
-| largest phase error of eight stepped states, transient | at most 5.625 deg (2.8 at tt) | 0.49 | 0.78 | 0.58 | 0.94 | states |
-| detector decisions right, of 20 draws | every draw | 20 | 20 | 16 (missed) | 20 | detect |
-| detector margin, least to greatest | | 5.43 to 8.92 mV | 1.35 to 3.31 mV | -3.63 to 5.22 mV | 1.53 to 3.54 mV | detect |
-| I-only output for the -20 dBm tone | | 171 to 189 mV | 83 to 98 mV | 120 to 136 mV | 212 to 233 mV | detect |
+| detector range in the calibration (1 half tap) | | 1 | 0 | 1 | 1 | states |
+| trim code found / balance code by .ac | within 1 code | 1000 / 1000 | 0111 / 1000 | 0111 / 1001 | 1000 / 1000 | states |
+| average gain of the 64 states after trim | at least -4 dB | 6.58 | 0.39 | 3.02 | 8.85 | states |
+| RMS phase error after trim | at most 2.8 deg | 0.65 | 0.95 | 1.05 | 0.98 | states |
+| RMS gain error after trim | at most 0.5 dB | 0.13 | 0.13 | 0.18 | 0.10 | states |
+| noise figure, highest-gain state | at most 13 dB | 11.34 | 14.57 (missed) | 11.35 | 8.91 | states (.noise) |
+| largest phase error of eight stepped states, transient | at most 5.625 deg (2.8 at tt) | 0.43 | 0.79 | 0.39 | 0.85 | states |
+| detector decisions right at -20 dBm, of 20 draws | every draw | 20 | 20 | 20 | 20 | detect |
+| detector margin at -20 dBm, least to greatest | | 4.41 to 6.92 mV | 0.70 to 3.37 mV | 1.45 to 3.49 mV | 4.03 to 6.79 mV | detect |
+| detector range at -20 dBm | | 1 | 0 | 1 | 1 | detect |
+| I-only output for the -20 dBm tone | | 170 to 188 mV | 79 to 94 mV | 113 to 130 mV | 219 to 241 mV | detect |
+| nominal draw right at -23 / -17 dBm (margin, range) | 1 | 1 / 1 (3.64, 1 / 6.81, 1) | 1 / 1 (1.25, 0 / 4.42, 0) | 1 / 1 (3.20, 0 / 3.55, 1) | 1 / 1 (5.61, 1 / 1.69, 1) | detect |
 | input 1-dB compression | at least -15 dBm | -12.76 | | | | p1db |
-| supply power | at most 65 mW | 58.9 | | | | power |
-| largest npn13G2 VCE at 2.625 V | at most 1.6 V | 1.55 | 1.52 | 1.49 | 1.55 | stress |
-| largest sg13_lv terminal pair at 2.625 V | at most 1.3 V | 1.23 | 1.18 | 1.20 | 1.29 (1.295) | stress |
+| supply power | at most 65 mW | 58.8 | | | | power |
+| largest npn13G2 VCE at 2.625 V | at most 1.6 V | 1.545 | 1.524 | 1.489 | 1.555 | stress |
+| largest sg13_lv terminal pair at 2.625 V | at most 1.3 V | 1.222 | 1.163 | 1.175 | 1.283 | stress |
 | least Re(Zin), 1 to 100 GHz | at least 0 ohm | 17.1 | 19.6 | 23.4 | 17.5 | stability |
-| trim steps, least to largest | 0.1 to 0.3 dB | 0.237 to 0.246 | 0.241 to 0.295 | 0.264 to 0.275 | 0.189 to 0.198 | trim |
-| trim ends against 1000 | at most -1.4 / at least +1.2 dB | -1.94 / +1.69 | -2.30 / +1.84 | -2.16 / +1.88 | -1.54 / +1.36 | trim |
+| trim steps, least to largest | 0.1 to 0.3 dB | 0.238 to 0.247 | 0.240 to 0.295 | 0.264 to 0.275 | 0.189 to 0.198 | trim |
+| trim ends against 1000 | at most -1.4 / at least +1.2 dB | -1.94 / +1.69 | -2.30 / +1.83 | -2.16 / +1.88 | -1.54 / +1.36 | trim |
 | no tone: cal_fail | 1 | 1 | | | | notone |
 | vbn loop: peaking / step overshoot | at most 1 dB / 10% | 0 / 1.2 | 0 / 2.7 | 0 / 2.0 | 0 / 0.4 | vbn_loop |
 | controller outputs unknown after reset | 0 | 0 | | | | logic (Icarus) |
-| extracted core gain at 40 GHz, I-only | at least 6 dB | 11.41 | 8.90 | | 11.38 | vm_core (rot_vm.toml) |
 
-Mismatch at tt (mismatch bench, five draws, same run): the trim covers each draw's I/Q imbalance with 1.50 to 1.73 dB to spare, and the 64 states at each draw's balance code give 0.82 to 1.22 deg and 0.14 to 0.18 dB RMS (0.82 to 1.03 deg at 1000). The detector margin is the smallest live-minus-held difference, taken in the right direction, ahead of the level decisions. Compression and power are held at the typical corner only, the no-tone check and the reset test run once. The comparator's offset is 0.48 mV sigma at the detector outputs (comparator offset bench, tt, seeds 1 to 20, schematic).
+Mismatch at tt (mismatch bench, five draws, same run): the trim covers each draw's I/Q imbalance with 1.50 to 1.73 dB to spare, and the 64 states at each draw's balance code give 0.81 to 1.22 deg and 0.15 to 0.18 dB RMS. The detector margin is the smallest live-minus-held difference, taken in the right direction, ahead of the level decisions. The largest sg13_lv voltage at fast_cold (1.283 V) is on the comparator's first sample delay stage (node sd1), which sample's 20 ps edge kicks 23 mV above vddd; a load there would move the hold switches' timing, so it was left 17 mV under the limit. The comparator's offset is 0.60 mV sigma at the detector outputs (comparator offset bench, tt, seeds 1 to 20, schematic, before the sampling bias capacitor was halved).
 
 The calibration's tone window, from `make tone-window` (the detect bench's nominal draw with the tone stepped in 3 dB steps from -35 to -14 dBm, extracted core, outside sign-off, on commit 4981dd2), is the range over which the signal check passes and every 0.2 dB decision is right. The range column gives the quad that the range step chose (0 full tap, 1 half tap).
 
@@ -116,18 +118,18 @@ On a fresh machine:
 
 ## Bench cost
 
-Wall time of each bench in the .ci/run of commit 273c27d, on 8 cores with the benches side by side (one ngspice thread each, so wall time is close to CPU time on a loaded machine), from the times of the files each run wrote. The whole run took 44 minutes and 258 CPU-minutes (the second run 43 minutes and 250 CPU-minutes), over the 150 CPU-minutes that CI may spend (pending list).
+Wall time of each bench in the .ci/run of commit cdd0396, on 8 cores with the benches side by side (one ngspice thread each, so wall time is close to CPU time on a loaded machine), from the times of the files each run wrote. The benches took 282 minutes in all, over the 150 CPU-minutes that CI may spend (pending list); the whole .ci/run took about 49 minutes of wall time.
 
 | bench | what runs | time |
 |---|---|---|
-| states | 124.5 ns transient with the controller in d_cosim (trapezoidal, 1 ps steps, KLU), then 81 .ac points and .noise | 35 to 40 min a corner, 147 in all |
-| detect | one .ac run for the whole rotator's output level and impedance, then a 27 ns transient of detector and comparator, per draw | 0.5 to 0.8 min a draw, 51 for 80 draws |
-| mismatch | 17 .ac points and one or two 64-state .ac sweeps, per draw | 2.3 to 5.8 min a draw, 19 for 5 draws |
-| stress | 5.25 ns transient at 0 dBm (gear, 0.5 ps steps, KLU) | 3.5 to 4.6 min a corner, 16 in all |
+| states | 132.5 ns transient with the controller in d_cosim (trapezoidal, 1 ps steps, KLU), then 81 .ac points and .noise | 37.5 to 43.7 min a corner, 160 in all |
+| detect | one .ac run for the whole rotator's output level and impedance, then a 29.5 ns transient of detector and comparator through the whole calibration sequence, per draw | 0.6 to 1.1 min a run, 66 for 80 draws and the 8 nominal window runs |
+| mismatch | 17 .ac points and one or two 64-state .ac sweeps, per draw | 2.2 to 4.7 min a draw, 17 for 5 draws |
+| stress | 5.25 ns transient at 0 dBm (gear, 0.4 ps steps, KLU) | 3.7 to 5.3 min a corner, 19 in all |
 | p1db | 16 transients of 0.75 ns | 13 min |
-| notone | 17 ns transient without a tone, 5 ps steps | 1.8 min, and again for the planted fault |
+| notone | 21 ns transient without a tone, 5 ps steps | 2.2 min, and again for the planted fault |
 | trim, power, stability, vbn_loop, logic | .ac, short transients, Icarus | about 1 min or less each |
-| rot_vm.toml | DRC, LVS, extraction, core gain | about 3 min |
+| rot_vm.toml | DRC, LVS, extraction, core gain, and LVS again for the layout fault | about 3 min |
 
 ## Documents
 
