@@ -118,7 +118,7 @@ On a fresh machine:
 
 ## Bench cost
 
-Wall time of each bench in the .ci/run of commit cdd0396, on 8 cores with the benches side by side (one ngspice thread each, so wall time is close to CPU time on a loaded machine), from the times of the files each run wrote. The benches took 282 minutes in all, over the 150 CPU-minutes that CI may spend (pending list); the whole .ci/run took about 49 minutes of wall time.
+Wall time of each bench in the .ci/run of commit cdd0396, on 8 cores with the benches side by side (one ngspice thread each, so wall time is close to CPU time on a loaded machine), from the times of the files each run wrote. The benches took 282 minutes in all, and the whole .ci/run 284 CPU-minutes and 48 minutes of wall time, over the 150 CPU-minutes that CI may spend (pending list).
 
 | bench | what runs | time |
 |---|---|---|
