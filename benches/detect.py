@@ -15,12 +15,13 @@ CLOCK_NS = 2.0
 # move on falling edges, and the controller reads cmp on the rising edge after each strobe.
 # The operating point already has the detector on, on the half-tap quad, and tracking, so the first
 # zero hold ends at 4 ns. The range step follows, then the second zero hold on the quad that the range
-# chose, the signal check, the hold of the I-only level, and one up and one down decision.
+# chose, the signal check, the two holds of the I-only level that the controller makes, and one up and
+# one down decision.
 RANGE_STROBE_NS = 8.0
 RANGE_READ_NS = 9.0
-STROBE_AT_NS = [16.0, 24.0, 28.0]
+STROBE_AT_NS = [16.0, 28.0, 32.0]
 EXPECTED = [1, 1, 0]
-STOP_NS = 29.5
+STOP_NS = 33.5
 
 
 def i_only(corner):
@@ -74,7 +75,7 @@ def envelope():
     """Tone envelope relative to the I-only level, changing on rising clock edges."""
     up = 10 ** (STEP_DB / 20)
     down = 1 / up
-    steps = [(0, 0), (5, 1), (9, 0), (13, 1), (21, up), (25, down)]
+    steps = [(0, 0), (5, 1), (9, 0), (13, 1), (25, up), (29, down)]
     points = []
     previous = 0
     for start, value in steps:
@@ -96,7 +97,7 @@ def pulses(spans, high):
 
 def controls(corner):
     high = corner.vddd
-    sample = pulses([(0, 4), (10, 12), (18, 20)], high)
+    sample = pulses([(0, 4), (10, 12), (18, 20), (22, 24)], high)
     strobe = pulses([(edge, edge + 1.98) for edge in [RANGE_STROBE_NS] + STROBE_AT_NS], high)
     chk = pulses([(13, 17)], high)
     rchk = pulses([(5, 9)], high)

@@ -8,14 +8,24 @@ import numpy as np
 import rotbench
 from rotbench import rotmeas
 
-SETTLE = 4                                   # shortened settle count, see the RTL parameter
+# Shortened settle count (16 in silicon). The first zero hold also closes the comparator's offset store, which
+# must wait for the sampling bias vbc: at slow_cold it settles about 20 ns after det_en, and a store closed at
+# 16 ns (settle count 4) left the preamplifier's collectors near 0.17 V, where the latch could not decide;
+# closed at 24 ns (settle count 8) it keeps them near 0.59 V.
+SETTLE = 8
 BIT_CYCLES = 8                               # as in silicon: 15 ns from a trim step to its strobe
+HOLD_CYCLES = 4                              # as in the RTL: two holds of the I-only level, 4 and 8 ns after the check strobe
 CLOCK_NS = 2.0
-RESET_NS = 6.5                                 # the detector and comparator are on from reset, 18 ns before the first hold
+RESET_NS = 6.5                                 # the detector and comparator are on from reset, 24 ns before the first hold
 STEPPED = [0, 1, 15, 16, 31, 32, 47, 63]
 STATE_NS = 4.0                               # the extracted core settles about 3 ns after a pin change at slow_hot
 WINDOW_NS = 0.5
 TRANSIENT_OPTIONS = "method=trap reltol=1e-3 klu"
+# At slow_cold the trapezoidal run stops on a time step at the word change 1 -> 15 of the stepped states
+# (120.5 ns, "trouble with" the bias reference's xq1, whose saved nodes do not move there); moving the
+# change by 0.5 ns, a capacitor on the mirror gate, rshunt and selft=0 in the detector and comparator did
+# not help, and gear runs through it at about 2.5 times the CPU time.
+SLOW_COLD_TRANSIENT_OPTIONS = "method=gear reltol=1e-3 klu"
 TONE_DBM = -20.0
 K_BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -29,7 +39,7 @@ def emf_peak(power_dbm):
 
 def calibration_cycles():
     # settle, zero hold, range, zero hold, check, hold of the I-only level, four bit tests
-    return SETTLE + 2 + 2 + 2 + 2 + 2 + 4 * BIT_CYCLES
+    return SETTLE + 2 + 2 + 2 + 2 + HOLD_CYCLES + 4 * BIT_CYCLES
 
 
 def timeline():
@@ -70,7 +80,8 @@ def transient_deck(corner, vvp, stimulus_file, tone_dbm=TONE_DBM, stop_ns=None, 
     # Trapezoidal steps of the maximum length: with gear at reltol 1e-4 the higher-gain chain held
     # the steps near 0.35 ps (50 CPU-minutes a corner). The stepped states' phase errors stay within
     # 0.2 deg of the .ac figures.
-    lines = rotbench.head(corner, "states: calibration and stepped states in transient", TRANSIENT_OPTIONS)
+    options = SLOW_COLD_TRANSIENT_OPTIONS if corner.name == "slow_cold" else TRANSIENT_OPTIONS
+    lines = rotbench.head(corner, "states: calibration and stepped states in transient", options)
     lines += rotbench.supplies(corner) + rotbench.load()
     lines += [
         "* SOURCE",

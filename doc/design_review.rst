@@ -291,7 +291,7 @@ The calibration as built (offset stored at the preamplifier's output, the store'
    * - R8
      - The I-only level is held after 2 ns of tracking while the Q-only level is judged live, which biases every decision one way unless the hold tracks with 0.53 ns or less.
      - threatens detector
-     - None beyond the runs listed.
+     - The I-only level is held twice, each time after one cycle of tracking. With one hold right after the check the plates held 2.9 mV toward "Q stronger" at slow_cold, because the sample switches' own kick on the detector output had not settled in 2 ns, and the search ended 2 codes off there; the second hold starts with the plates near vbc and kicks little (design notes, "Search 2 codes off at slow_cold").
      - detector row: an up and a down decision against the held level, 20 draws at every corner (20 of 20 right at each corner, least margins 5.60, 0.92, 1.43 and 1.92 mV at tt, slow_hot, slow_cold and fast_cold, .ci/run of commit 545ff48)
    * - R9
      - The chain's figures were taken at trim 1000, not at the code found.

@@ -167,7 +167,7 @@ Change, as read by a reviewer with only the specification and this plan, and the
 
 - **Second squarer quad.** rot_det gets a second quad on the same loads, with taps that give about 0.7 of the drive and half the detected level (2.4 um tap capacitors, no switch on any RF node). The first quad and its taps stay as they are, so the bottom of the window keeps its sensitivity. One tail current (two Nx=10 devices on the PTAT bias) is steered to the quad that the range input rng selects, through a pair of 40 um NMOS between the tail and the quads' emitter nodes. The tail and its bias never switch. Each quad's emitter node has a keep-alive of a few uA, which holds the quad that is not selected, and both when the detector is off.
 - **Two thresholds.** The comparator's signal check keeps its kick on the held plate, now about 28 mV at the plates at tt (T1, 34 mV in the first cut). A second kick, driven by a new input rchk, moves h up and r down by about 70 mV in all at the strobe (T2). Kicking both plates halves the capacitance that the threshold adds to each, because that capacitance divides the held signal.
-- **Sequence.** The two quads' no-signal outputs differ by tens of mV of mismatch, so a level is only ever judged against a zero held on the same quad. The controller runs a fixed sequence: settle and the first zero hold with rng high, a range step of 2 cycles (words I +31, rchk and rng high, strobe on the falling edge of its second cycle) whose cmp the range register takes, a second zero hold and the signal check (chk high) on the quad that the range chose, then the hold of the I-only level and the search as before. No tone reads low in the range step and fails the check on the full-tap quad. The calibration is 58 cycles (116 ns) with the silicon bit test of 8 cycles.
+- **Sequence.** The two quads' no-signal outputs differ by tens of mV of mismatch, so a level is only ever judged against a zero held on the same quad. The controller runs a fixed sequence: settle and the first zero hold with rng high, a range step of 2 cycles (words I +31, rchk and rng high, strobe on the falling edge of its second cycle) whose cmp the range register takes, a second zero hold and the signal check (chk high) on the quad that the range chose, then the hold of the I-only level and the search as before. No tone reads low in the range step and fails the check on the full-tap quad. The hold of the I-only level lasts 4 cycles and holds twice, each time after one cycle of tracking: turning the sample switches on kicks the detector output through the plates, and the second hold, which starts with the plates near vbc, kicks it little. The calibration is 60 cycles (120 ns) with the silicon bit test of 8 cycles.
 - **Pins.** The analog top and the controller get rng (high from reset) and rchk.
 
 T2 was placed from runs of the detect bench's decision deck with the range held at either value: the full-tap quad holds its margin up to about -20 dBm at slow_cold and fast_cold, where its follower runs out of headroom, and the half-tap quad is the better one above that. At slow_hot the range step stays low across the window.

@@ -39,7 +39,14 @@ module rot_cal #(
     localparam logic [5:0] WORD_ZERO = 6'b000000;
     localparam logic [5:0] WORD_FULL = 6'b011111;   // +31
     localparam logic [3:0] TRIM_MID  = 4'b1000;
-    localparam int         LONGEST    = (SETTLE > BIT_CYCLES) ? SETTLE : BIT_CYCLES;
+    // The I-only level is held twice, each time after one cycle of tracking. When the sample switches turn on
+    // they pull the plates back to vbc and kick the detector output through the plates' coupling capacitors,
+    // and at slow_cold the output had not settled 2 ns later: one hold right after the check stored 2.9 mV
+    // toward "Q stronger". The first hold brings the plates near vbc, so the second kicks little. A single
+    // longer track would close the offset store, whose ramp closes after 3.5 to 5.4 ns of tracking.
+    localparam int         HOLD_CYCLES = 4;
+    localparam int         LONG_STEP  = (SETTLE > BIT_CYCLES) ? SETTLE : BIT_CYCLES;
+    localparam int         LONGEST    = (LONG_STEP > HOLD_CYCLES) ? LONG_STEP : HOLD_CYCLES;
     localparam int         COUNT_BITS = $clog2(LONGEST + 1) + 1;
 
     state_t               state;
@@ -118,10 +125,12 @@ module rot_cal #(
                 end
 
                 HOLD_I: begin
-                    phase <= ~phase;
-                    if (phase) begin
+                    if (count == COUNT_BITS'(HOLD_CYCLES - 1)) begin
                         state    <= SEARCH;
+                        count    <= '0;
                         trim_reg <= TRIM_MID;
+                    end else begin
+                        count <= count + 1'b1;
                     end
                 end
 
@@ -164,7 +173,7 @@ module rot_cal #(
             HOLD_ZERO: sample_next = ~phase;
             RANGE:     strobe_next = phase;
             CHECK:     strobe_next = phase;
-            HOLD_I:    sample_next = ~phase;
+            HOLD_I:    sample_next = ~count[0];
             SEARCH:    strobe_next = phase;
             default:   ;
         endcase

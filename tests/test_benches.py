@@ -16,7 +16,7 @@ import states  # noqa: E402
 # DETECTOR DECISIONS
 def comparator_trace(reads, margins_mv, high=1.2):
     """A cmp waveform that holds each read from just after its strobe, and the input difference before it."""
-    time = np.arange(0, 30e-9, 10e-12)
+    time = np.arange(0, detect.STOP_NS * 1e-9, 10e-12)
     cmp = np.zeros_like(time)
     difference = np.zeros_like(time)
     for edge, read, margin in zip(detect.STROBE_AT_NS, reads, margins_mv):

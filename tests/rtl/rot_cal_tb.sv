@@ -15,7 +15,7 @@ module rot_cal_tb;
 
     localparam int SETTLE = 16;
     localparam int BIT_CYCLES = 8;
-    localparam int CAL_CYCLES = SETTLE + 10 + 4 * BIT_CYCLES;
+    localparam int CAL_CYCLES = SETTLE + 12 + 4 * BIT_CYCLES;
     localparam int FAIL_CYCLES = SETTLE + 8;
     localparam logic [5:0] WORD_FULL = 6'b011111;
 
@@ -254,9 +254,9 @@ module rot_cal_tb;
                         $sformatf("%s: trim %0d against %0d", name, trim, expected));
             expect_true(i_word == i_pin && q_word == q_pin, {name, ": pins pass when done"});
             expect_true(!det_en, {name, ": detector off when done"});
-            expect_true(hold_cycles == 2 && search_cycles == 4 * BIT_CYCLES,
+            expect_true(hold_cycles == 4 && search_cycles == 4 * BIT_CYCLES,
                         $sformatf("%s: %0d hold and %0d search cycles", name, hold_cycles, search_cycles));
-            expect_true(holds == 3, $sformatf("%s: %0d held levels", name, holds));
+            expect_true(holds == 4, $sformatf("%s: %0d held levels (two zero holds, two holds of I)", name, holds));
         end else begin
             expect_true(!cal_done && cal_fail, {name, ": cal_fail after the signal check"});
             expect_true(cycles == FAIL_CYCLES, $sformatf("%s: %0d cycles to the failure", name, cycles));
@@ -318,7 +318,7 @@ module rot_cal_tb;
         // Restart by cal_req in the search with rng low, then the same weak tone
         tone_db = -50.0;
         start_run(0.5, 0.0, 1'b1);
-        repeat (SETTLE + 10 + BIT_CYCLES) @(posedge clk);
+        repeat (SETTLE + 12 + BIT_CYCLES) @(posedge clk);
         #0.5;
         expect_true(!rng && q_word == WORD_FULL, "cal_req restart: rng low in the search before it");
         cal_req = 1'b1;
@@ -329,7 +329,7 @@ module rot_cal_tb;
 
         // Reset in the search with rng low, then the same weak tone
         start_run(0.5, 0.0, 1'b1);
-        repeat (SETTLE + 10 + BIT_CYCLES) @(posedge clk);
+        repeat (SETTLE + 12 + BIT_CYCLES) @(posedge clk);
         #0.5;
         expect_true(!rng && q_word == WORD_FULL, "reset restart: rng low in the search before it");
         start_run(0.5, 0.0, 1'b1);

@@ -89,7 +89,7 @@ The core is drawn by layout/rot_vm.py, one klayout.db script that reads the devi
 | rng | in | detector range: 1 selects the half-tap quad |
 | cmp | out | 1 when the live detector level is above the held one |
 
-The controller (rtl/rot_cal.sv) runs from a 500 MHz clock. After reset, or on a rising edge of cal_req held for at least two clock cycles, it runs a fixed sequence of SETTLE + 10 + 4 BIT_CYCLES cycles (58 cycles, 116 ns, in silicon):
+The controller (rtl/rot_cal.sv) runs from a 500 MHz clock. After reset, or on a rising edge of cal_req held for at least two clock cycles, it runs a fixed sequence of SETTLE + 12 + 4 BIT_CYCLES cycles (60 cycles, 120 ns, in silicon):
 
 | step | cycles | words | rng | action |
 |---|---|---|---|---|
@@ -98,10 +98,10 @@ The controller (rtl/rot_cal.sv) runs from a 500 MHz clock. After reset, or on a 
 | range | 2 | I +31, Q 0 | 1 | strobe with rchk; cmp high keeps the half-tap quad |
 | zero hold | 2 | I 0, Q 0 | range | no-signal level of the chosen quad held |
 | signal check | 2 | I +31, Q 0 | range | strobe with chk; cmp low stops with cal_fail |
-| hold I | 2 | I +31, Q 0 | range | I-only level held |
+| hold I | 4 | I +31, Q 0 | range | I-only level held twice, each after one cycle of tracking |
 | bit tests | 4 x BIT_CYCLES (8) | I 0, Q +31 | range | trim bits from the top; cmp high (Q above I) clears the bit |
 
-A level is only ever judged against a zero held on the same quad, because the two quads' no-signal outputs differ by their mismatch. Each trim bit test lasts BIT_CYCLES cycles, so the strobe comes 15 ns after a trim step; the whole-circuit bench runs it with 8 as well and with a settle count of 4. When done the controller passes the pins to the DACs without a register, switches the detector off and raises cal_done. With no tone it stops with trim 1000, switches the detector off, passes the pins and raises cal_fail.
+A level is only ever judged against a zero held on the same quad, because the two quads' no-signal outputs differ by their mismatch. Each trim bit test lasts BIT_CYCLES cycles, so the strobe comes 15 ns after a trim step; the whole-circuit bench runs it with 8 as well and with a settle count of 8, which the comparator's offset store needs at slow_cold (16 in silicon). When done the controller passes the pins to the DACs without a register, switches the detector off and raises cal_done. With no tone it stops with trim 1000, switches the detector off, passes the pins and raises cal_fail.
 
 ## Tools and commands
 
