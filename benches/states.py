@@ -8,10 +8,9 @@ import numpy as np
 import rotbench
 from rotbench import rotmeas
 
-# Shortened settle count (16 in silicon). The first zero hold also closes the comparator's offset store, which
-# must wait for the sampling bias vbc: at slow_cold it settles about 20 ns after det_en, and a store closed at
-# 16 ns (settle count 4) left the preamplifier's collectors near 0.17 V, where the latch could not decide;
-# closed at 24 ns (settle count 8) it keeps them near 0.59 V.
+# Shortened settle count (16 in silicon). The offset store is taken in the first zero hold, so it must wait for
+# the sampling bias vbc, which settles about 20 ns after det_en at slow_cold. Taken at 16 ns (settle count 4)
+# it left the preamplifier's collectors near 0.15 V, where the latch cannot decide, and at 24 ns near 0.59 V.
 SETTLE = 8
 BIT_CYCLES = 8                               # as in silicon: 15 ns from a trim step to its strobe
 HOLD_CYCLES = 4                              # as in the RTL: two holds of the I-only level, 4 and 8 ns after the check strobe
@@ -79,7 +78,7 @@ def transient_deck(corner, vvp, stimulus_file, tone_dbm=TONE_DBM, stop_ns=None, 
     controls = rotbench.WORD_PINS + rotbench.TRIM_PINS + rotbench.CONTROL_PINS + ["cal_done", "cal_fail"]
     # Trapezoidal steps of the maximum length: with gear at reltol 1e-4 the higher-gain chain held
     # the steps near 0.35 ps (50 CPU-minutes a corner). The stepped states' phase errors stay within
-    # 0.2 deg of the .ac figures.
+    # 0.2 deg of the .ac figures. Gear at slow_cold was not compared with the .ac figures.
     options = SLOW_COLD_TRANSIENT_OPTIONS if corner.name == "slow_cold" else TRANSIENT_OPTIONS
     lines = rotbench.head(corner, "states: calibration and stepped states in transient", options)
     lines += rotbench.supplies(corner) + rotbench.load()

@@ -133,14 +133,14 @@ Whole circuit and benches
 - **Detector wrong in 4 of 20 draws at slow_cold with the extracted core** (not fixed). In the .ci/run of commit 273c27d the detect bench decided right in 20 of 20 draws at tt, slow_hot and fast_cold and in 16 of 20 at slow_cold. The four wrong draws read the 0.2 dB down step as up. Their detector and comparator draws are the ones that decided right with the schematic core (margins 1.4 to 3.4 mV), but the extracted core has about 0.6 dB more gain at slow_cold (average gain 3.62 against 3.06 dB), so the I-only level rose from 110 to 117 mV to 123 to 130 mV. That puts the -20 dBm tone at the top of the slow_cold tone window, where the down decision's margin falls fast (nominal draw: 4.3 mV at -20 dBm, -5.1 mV at -17 dBm). The held difference before the down strobe was +3.6 to -1.7 mV in the wrong draws against about -5 mV in a right one. A smaller detector tap, or the coarse level step before the search that the window calls for, is the next step.
 - **Stepped states settle in about 1 ns** (quad base RC of 1.6 kohm and 0.6 pF), so the whole-circuit bench holds each state 2 ns and measures the last 0.5 ns. With the extracted core the states bench at tt read 4.63 deg on the function row (limit 2.8 deg at tt), while the 64 states by .ac gave 0.68 deg RMS: the states with a sign change or a large magnitude step were still moving in the last 0.5 ns of their 2 ns (signoff sim at tt). A 4 ns transient of the change from state 16 to state 31 shows why: the I sign shifter's output starts to move 0.7 ns after the pin edge instead of 0.2 ns with the schematic, and the output settles 2.2 ns after the edge instead of 1.5 ns (ngspice outside signoff, extracted against schematic with wire loads). The wiring of the sign and bit drivers slows their small inverters. At slow_hot the output starts to move about 1.5 ns after the pins change at the controller's input (the path through the co-simulated controller was not timed apart) and settles within about 3 ns (states bench at slow_hot, 2 ns states, function row 46 deg). The bench now holds each state 4 ns and measures the last 0.5 ns, which makes the transient 124.5 ns long.
 - **Noise figure 16 dB at tt** against 13 dB. The cells carry three quarters of the output noise at the highest-gain state: the signal pairs, the quads of both cells, and the bleed cascodes of the weaker cell, whose noise enters the quad emitter node directly. The buffer's 5.4 dB loss ahead of the cells multiplies their share. Not fixed in the first cut; the row is pending.
-- **Search 6 codes off at slow_cold in the whole-circuit bench.** The first .ci/run with the two-range detector (commit 4981dd2) met every other row, but at slow_cold the states bench's calibration took the half-tap quad and ended at 0011 against a balance at 1001 (RMS 3.39 deg and 0.515 dB at that code). The detector and comparator are on from reset, and with the bench's settle count of 4 the first zero hold, which also closes the comparator's offset store, comes 18 ns later. A decision deck with det_en rising at its start showed it at slow_cold, -20 dBm: with the first hold 11.5 or 19.5 ns after det_en the range, check and level decisions read wrong, and with 27.5 or 35.5 ns they read right (+5.3 and -2.8 to -3.0 mV). A PTAT bias three times as strong did not help, and a larger detector keep-alive made it worse. The comparator's sampling bias was the slow part: its 385 fF capacitor behind 16 kohm settles in about 6 ns a time constant. Half the capacitor gives right decisions at 11.5 and 19.5 ns (+6.0 and -2.8 mV, +5.8 and -2.5 mV). A states bench with a settle count of 12 was tried first and stopped on a time step at slow_cold at 45 ns (a NaN of an HBT self-heating node, as in the stress bench), so the bench keeps 4. The smaller capacitor cost margin at slow_hot: the detect bench's least margin over 20 draws there fell from 1.81 to 0.70 mV, every draw still right (.ci/run of commit cdd0396). That was not looked into further.
+- **Search 6 codes off at slow_cold in the whole-circuit bench.** The first .ci/run with the two-range detector (commit 4981dd2) met every other row, but at slow_cold the states bench's calibration took the half-tap quad and ended at 0011 against a balance at 1001 (RMS 3.39 deg and 0.515 dB at that code). The detector and comparator are on from reset, and with the bench's settle count of 4 the first zero hold, in which the comparator's offset store is taken, ends 16 ns after det_en. A decision deck with det_en rising at its start showed it at slow_cold, -20 dBm: with the first hold 11.5 or 19.5 ns after det_en the range, check and level decisions read wrong, and with 27.5 or 35.5 ns they read right (+5.3 and -2.8 to -3.0 mV). A PTAT bias three times as strong did not help, and a larger detector keep-alive made it worse. The comparator's sampling bias was the slow part: its 385 fF capacitor behind 16 kohm settles in about 6 ns a time constant. Half the capacitor gives right decisions at 11.5 and 19.5 ns (+6.0 and -2.8 mV, +5.8 and -2.5 mV). A states bench with a settle count of 12 was tried first and stopped on a time step at slow_cold at 45 ns (a NaN of an HBT self-heating node, as in the stress bench), so the bench keeps 4. The smaller capacitor cost margin at slow_hot: the detect bench's least margin over 20 draws there fell from 1.81 to 0.70 mV, every draw still right (.ci/run of commit cdd0396). That was not looked into further.
 - **Search 2 codes off at slow_cold.** With the sampling bias capacitor halved, the .ci/run of commit cdd0396 calibrated at every corner, but at slow_cold the search on the half-tap quad ended at 0111 against a balance at 1001, so the trim_search row (at most 1 code) failed there; RMS phase and gain at that code were 1.05 deg and 0.18 dB. The first bit test read Q above I where Q was 0.17 dB below it. A drift of the detector level after the detector is enabled was suspected first and was not the cause. The states run's own rotator output, replayed through the detector and comparator from a file source (ngspice outside signoff, slow_cold, the controller's edges rebuilt from the RTL), repeated the wrong first decision: the plates read -0.2 mV before the first strobe where about +2.5 mV was due. The detect bench's decision deck on the states timeline, with the Q-only level equal to the I-only level, showed the cause without the rotator: the plates held -1.6 mV while tracking and -2.9 mV at the first strobe, toward "Q stronger", and the preamplifier's collectors stood 113 mV apart. When the sample switches turn on they pull the plates back to vbc, and through the 8 um coupling capacitors that kicks the detector outputs apart by about 8 mV; at slow_cold they had not settled when the 2 ns hold ended. The check's kick before it is not the cause: with two idle cycles between the check and the hold the residue was the same.
 
-  - A hold that tracks for 6 ns (not kept) left 0.2 mV at the plates, but then the offset store's ramp, which closes after 3.5 to 5.4 ns of tracking, closed in the hold of the I-only level and stored the preamplifier's recovery from the check. The states bench at slow_cold then read "Q stronger" at three bit tests, one with 11 mV the other way, and ended at 0001.
+  - A hold that tracks for 6 ns (not kept) left 0.2 mV at the plates, but then the offset store's ramp, which turns the store on after 3.5 to 5.4 ns of tracking, turned it on in the hold of the I-only level, and it stored the preamplifier's recovery from the check. The states bench at slow_cold then read "Q stronger" at three bit tests, one with 11 mV the other way, and ended at 0001.
 
   - The controller now holds the I-only level twice, each time after one cycle of tracking (4 cycles in all, 60 cycles for the whole calibration in silicon). The first hold brings the plates near vbc, so the second kicks the detector little. On the same deck the residue at the first strobe fell to -0.5 mV at the plates and 12 mV at the collectors (three holds: -0.14 mV and 1.6 mV). The detect bench's nominal draws on that timeline decide every step right at -23, -20 and -17 dBm at every corner (least margins 3.64, 1.55, 3.52 and 2.39 mV at tt, slow_hot, slow_cold and fast_cold; extracted core through `signoff sim`, outside CI).
 
-  - The states bench at slow_cold with the two holds still ended at 0001: the comparator did not decide at all at the first two bit tests, though the plates read +1.1 and +11 mV the right way, and decided late at the third. Both collectors of the preamplifier sat near 0.15 V, where the latch's NMOS inputs are off. The bench's settle count of 4 closes the offset store 16 ns after det_en, while the sampling bias vbc was still rising (0.896 V then, 0.923 V from about 20 ns). The pair's resistor tail follows the plates' common mode, so 27 mV more on the plates added tail current that the stored PMOS loads did not carry, and the collectors fell by 0.75 V. The commit cdd0396 run had the same fault in part (collectors near 0.27 V). On the decision deck with det_en rising at its start, a store closed at 24 ns (settle count 8) keeps the collectors near 0.59 V, as with 32 ns. The states bench now runs a settle count of 8; silicon's 16 (32 ns) leaves about 12 ns beyond vbc's settling at slow_cold. The comparator's collector common mode still depends on the plates' common mode at the gain of the loads over the tail resistor, which a settled vbc hides but does not remove. With a settle count of 8 the trapezoidal states transient at slow_cold stopped on a time step at 120.5 ns, at the word change from state 1 to state 15 ("trouble with" the bias reference's xq1; the bias nodes saved up to that instant do not move). The same deck with the change 0.5 ns later, with rshunt, with a capacitor on the reference mirror's gate, and with selft=0 in the detector's and comparator's HBTs stopped the same way; with gear at reltol 1e-3 it ran through, and the calibration ended at 1000 (ngspice outside signoff, slow_cold, extracted core). The states bench now runs gear at slow_cold only, at about 2.5 times the CPU time of that corner; the cause of the stop was not found.
+  - The states bench at slow_cold with the two holds still ended at 0001: the comparator did not decide at all at the first two bit tests, though the plates read +1.1 and +11 mV the right way, and decided late at the third. Both collectors of the preamplifier sat near 0.15 V, where the latch's NMOS inputs are off. The bench's settle count of 4 takes the offset store 16 ns after det_en, while the sampling bias vbc was still rising (0.896 V then, 0.923 V from about 20 ns). The pair's resistor tail follows the plates' common mode, so 27 mV more on the plates added tail current that the stored PMOS loads did not carry, and the collectors fell by 0.75 V. The commit cdd0396 run had the same fault in part (collectors near 0.27 V). On the decision deck with det_en rising at its start, a store taken at 24 ns (settle count 8) keeps the collectors near 0.59 V, as with 32 ns. The states bench now runs a settle count of 8; silicon's 16 (32 ns) leaves about 12 ns beyond vbc's settling at slow_cold. The comparator's collector common mode still depends on the plates' common mode at the gain of the loads over the tail resistor, which a settled vbc hides but does not remove. With a settle count of 8 the trapezoidal states transient at slow_cold stopped on a time step at 120.5 ns, at the word change from state 1 to state 15 ("trouble with" the bias reference's xq1; the bias nodes saved up to that instant do not move). The same deck with the change 0.5 ns later, with rshunt, with a capacitor on the reference mirror's gate, and with selft=0 in the detector's and comparator's HBTs stopped the same way; with gear at reltol 1e-3 it ran through, and the calibration ended at 1000 (ngspice outside signoff, slow_cold, extracted core). The states bench now runs gear at slow_cold only, at about 2.5 times the CPU time of that corner; the cause of the stop was not found. In the .ci/run of commit 03fe44b the search ended at 1000 against a balance code of 1001 at slow_cold (0.87 deg and 0.15 dB RMS), and at 1000, 0111 and 1000 at tt, slow_hot and fast_cold, one code or none from the balance. The detect bench's 20 draws at every corner on the two-hold timeline all decided right, with least margins of 4.51, 1.30, 2.48 and 4.41 mV at tt, slow_hot, slow_cold and fast_cold (extracted core). The slow_cold states run took 61.5 CPU-minutes against 35 to 37.5 at the other corners.
 
 - **Stress transient stopped at a sign change.** With the two-range detector in the netlist, the stress bench at tt stopped on a time step at 3.77 ns, where the Q word changes sign while the sign shifter's sink sits in saturation (0.17 V from collector to emitter at tt and 2.625 V); ngspice reported a NaN from the sink's self-heating node first. The sink's saturation is the core's own and was not changed here. Gear with a maximum order of 2, rshunt and a run without KLU stopped at the same point, and 0.4 ps steps in place of 0.5 ps ran through (stress bench at tt, extracted core). The bench now uses 0.4 ps.
 

@@ -292,7 +292,7 @@ The calibration as built (offset stored at the preamplifier's output, the store'
      - The I-only level is held after 2 ns of tracking while the Q-only level is judged live, which biases every decision one way unless the hold tracks with 0.53 ns or less.
      - threatens detector
      - The I-only level is held twice, each time after one cycle of tracking. With one hold right after the check the plates held 2.9 mV toward "Q stronger" at slow_cold, because the sample switches' own kick on the detector output had not settled in 2 ns, and the search ended 2 codes off there; the second hold starts with the plates near vbc and kicks little (design notes, "Search 2 codes off at slow_cold").
-     - detector row: an up and a down decision against the held level, 20 draws at every corner (20 of 20 right at each corner, least margins 5.60, 0.92, 1.43 and 1.92 mV at tt, slow_hot, slow_cold and fast_cold, .ci/run of commit 545ff48)
+     - detector row on the two-hold timeline, 20 draws at every corner (20 of 20 right at each corner, least margins 4.51, 1.30, 2.48 and 4.41 mV at tt, slow_hot, slow_cold and fast_cold); states calibration at every corner (codes found 1000, 0111, 1000 and 1000 against balance codes 1000, 1000, 1001 and 1000); both from the .ci/run of commit 03fe44b, extracted core
    * - R9
      - The chain's figures were taken at trim 1000, not at the code found.
      - threatens gain_avg, rms_phase

@@ -39,11 +39,9 @@ module rot_cal #(
     localparam logic [5:0] WORD_ZERO = 6'b000000;
     localparam logic [5:0] WORD_FULL = 6'b011111;   // +31
     localparam logic [3:0] TRIM_MID  = 4'b1000;
-    // The I-only level is held twice, each time after one cycle of tracking. When the sample switches turn on
-    // they pull the plates back to vbc and kick the detector output through the plates' coupling capacitors,
-    // and at slow_cold the output had not settled 2 ns later: one hold right after the check stored 2.9 mV
-    // toward "Q stronger". The first hold brings the plates near vbc, so the second kicks little. A single
-    // longer track would close the offset store, whose ramp closes after 3.5 to 5.4 ns of tracking.
+    // The I-only level is held twice, after one cycle of tracking each. Turning the sample switches on kicks
+    // the detector output through the plates, and the second hold, which starts near vbc, kicks it little.
+    // A single longer track would let the offset store's ramp take the store.
     localparam int         HOLD_CYCLES = 4;
     localparam int         LONG_STEP  = (SETTLE > BIT_CYCLES) ? SETTLE : BIT_CYCLES;
     localparam int         LONGEST    = (LONG_STEP > HOLD_CYCLES) ? LONG_STEP : HOLD_CYCLES;

@@ -14,23 +14,23 @@ The 64 states are 5.625 degrees apart and the output phase falls by one step a s
 
 ## Results
 
-Figures from the `signoff run` of both configurations in the .ci/run of commit cdd0396 on a clean clone with an empty HOME. Every whole-circuit bench simulates the drawn core extracted (Magic's netlist of rot_vm with its parallel MOS fingers merged) and the other blocks as schematic transistors; signoff labels that mix "schematic". Nothing comes from a model yet. The drawn core's configuration ended SIGNOFF PASS with its layout fault caught. The rotator's ended SIGNOFF FAIL: besides the rows on the pending list, the trim search at slow_cold ended 2 codes from the balance code where the row allows 1 (design notes, "Search 2 codes off at slow_cold"), so that .ci/run exited non-zero. Only documents changed after it.
+Figures from the `signoff run` of both configurations in the .ci/run of commit 03fe44b on a clean clone with an empty HOME. Every whole-circuit bench simulates the drawn core extracted (Magic's netlist of rot_vm with its parallel MOS fingers merged) and the other blocks as schematic transistors; signoff labels that mix "schematic". Nothing comes from a model yet. The drawn core's configuration ended SIGNOFF PASS with its layout fault caught. The rotator's ended SIGNOFF OPEN: every row that failed stands on the pending list (noise figure at slow_hot, and the model, logic bench and flow rows not built yet). Only comments, documents and the pending list changed after it.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | bench |
 |---|---|---|---|---|---|---|
 | calibration completes | 1 | 1 | 1 | 1 | 1 | states |
 | detector range in the calibration (1 half tap) | | 1 | 0 | 1 | 1 | states |
-| trim code found / balance code by .ac | within 1 code | 1000 / 1000 | 0111 / 1000 | 0111 / 1001 | 1000 / 1000 | states |
-| average gain of the 64 states after trim | at least -4 dB | 6.58 | 0.39 | 3.02 | 8.85 | states |
-| RMS phase error after trim | at most 2.8 deg | 0.65 | 0.95 | 1.05 | 0.98 | states |
-| RMS gain error after trim | at most 0.5 dB | 0.13 | 0.13 | 0.18 | 0.10 | states |
-| noise figure, highest-gain state | at most 13 dB | 11.34 | 14.57 (missed) | 11.35 | 8.91 | states (.noise) |
-| largest phase error of eight stepped states, transient | at most 5.625 deg (2.8 at tt) | 0.43 | 0.79 | 0.39 | 0.85 | states |
+| trim code found / balance code by .ac | within 1 code | 1000 / 1000 | 0111 / 1000 | 1000 / 1001 | 1000 / 1000 | states |
+| average gain of the 64 states after trim | at least -4 dB | 6.58 | 0.39 | 3.15 | 8.85 | states |
+| RMS phase error after trim | at most 2.8 deg | 0.65 | 0.95 | 0.87 | 0.98 | states |
+| RMS gain error after trim | at most 0.5 dB | 0.13 | 0.13 | 0.15 | 0.10 | states |
+| noise figure, highest-gain state | at most 13 dB | 11.34 | 14.57 (missed) | 11.36 | 8.91 | states (.noise) |
+| largest phase error of eight stepped states, transient | at most 5.625 deg (2.8 at tt) | 0.43 | 0.79 | 0.55 | 0.85 | states |
 | detector decisions right at -20 dBm, of 20 draws | every draw | 20 | 20 | 20 | 20 | detect |
-| detector margin at -20 dBm, least to greatest | | 4.41 to 6.92 mV | 0.70 to 3.37 mV | 1.45 to 3.49 mV | 4.03 to 6.79 mV | detect |
+| detector margin at -20 dBm, least to greatest | | 4.51 to 6.93 mV | 1.30 to 3.69 mV | 2.48 to 4.06 mV | 4.41 to 7.07 mV | detect |
 | detector range at -20 dBm | | 1 | 0 | 1 | 1 | detect |
 | I-only output for the -20 dBm tone | | 170 to 188 mV | 79 to 94 mV | 113 to 130 mV | 219 to 241 mV | detect |
-| nominal draw right at -23 / -17 dBm (margin, range) | 1 | 1 / 1 (3.64, 1 / 6.81, 1) | 1 / 1 (1.25, 0 / 4.42, 0) | 1 / 1 (3.20, 0 / 3.55, 1) | 1 / 1 (5.61, 1 / 1.69, 1) | detect |
+| nominal draw right at -23 / -17 dBm (margin, range) | 1 | 1 / 1 (3.64, 1 / 7.15, 1) | 1 / 1 (1.55, 0 / 4.94, 0) | 1 / 1 (3.78, 0 / 4.83, 1) | 1 / 1 (5.55, 1 / 2.39, 1) | detect |
 | input 1-dB compression | at least -15 dBm | -12.76 | | | | p1db |
 | supply power | at most 65 mW | 58.8 | | | | power |
 | largest npn13G2 VCE at 2.625 V | at most 1.6 V | 1.545 | 1.524 | 1.489 | 1.555 | stress |
@@ -118,16 +118,16 @@ On a fresh machine:
 
 ## Bench cost
 
-Wall time of each bench in the .ci/run of commit cdd0396, on 8 cores with the benches side by side (one ngspice thread each, so wall time is close to CPU time on a loaded machine), from the times of the files each run wrote. The benches took 282 minutes in all, and the whole .ci/run 284 CPU-minutes and 48 minutes of wall time, over the 150 CPU-minutes that CI may spend (pending list).
+Wall time of each bench in the .ci/run of commit 03fe44b, on 8 cores with the benches side by side (one ngspice thread each, so wall time is close to CPU time on a loaded machine), from the times of the files each run wrote. The benches took 285 minutes in all, and the whole .ci/run 290 CPU-minutes and 66 minutes of wall time, over the 150 CPU-minutes that CI may spend (pending list). The slow_cold states run, with gear, sets the wall time.
 
 | bench | what runs | time |
 |---|---|---|
-| states | 132.5 ns transient with the controller in d_cosim (trapezoidal, 1 ps steps, KLU), then 81 .ac points and .noise | 37.5 to 43.7 min a corner, 160 in all |
-| detect | one .ac run for the whole rotator's output level and impedance, then a 29.5 ns transient of detector and comparator through the whole calibration sequence, per draw | 0.6 to 1.1 min a run, 66 for 80 draws and the 8 nominal window runs |
-| mismatch | 17 .ac points and one or two 64-state .ac sweeps, per draw | 2.2 to 4.7 min a draw, 17 for 5 draws |
-| stress | 5.25 ns transient at 0 dBm (gear, 0.4 ps steps, KLU) | 3.7 to 5.3 min a corner, 19 in all |
-| p1db | 16 transients of 0.75 ns | 13 min |
-| notone | 21 ns transient without a tone, 5 ps steps | 2.2 min, and again for the planted fault |
+| states | 144.5 ns transient with the controller in d_cosim (1 ps steps, KLU; trapezoidal, gear at slow_cold), then 81 .ac points and .noise | 35.0 to 37.5 min a corner with trapezoidal steps, 61.5 at slow_cold, 173 in all |
+| detect | one .ac run for the whole rotator's output level and impedance, then a 33.5 ns transient of detector and comparator through the whole calibration sequence, per draw | 0.5 to 1.1 min a run, 60 for 80 draws and the 8 nominal window runs |
+| mismatch | 17 .ac points and one or two 64-state .ac sweeps, per draw | 2.2 to 4.4 min a draw, 16 for 5 draws |
+| stress | 5.25 ns transient at 0 dBm (gear, 0.4 ps steps, KLU) | 3.3 to 4.7 min a corner, 16 in all |
+| p1db | 16 transients of 0.75 ns | 12 min |
+| notone | 41.5 ns transient without a tone, 5 ps steps | 2.5 min, and again for the planted fault |
 | trim, power, stability, vbn_loop, logic | .ac, short transients, Icarus | about 1 min or less each |
 | rot_vm.toml | DRC, LVS, extraction, core gain, and LVS again for the layout fault | about 3 min |
 
