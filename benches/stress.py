@@ -15,6 +15,9 @@ STEP_NS = 0.75
 SEQUENCE = [(0, 1, 1), (32, 1, 1), (16, 1, 0), (48, 1, 0), (8, 0, 0), (40, 0, 0), (None, 0, 0)]
 EDGE_NS = 0.02                               # the controller's output edges, as in the states bench
 TRIM_CODE = 15                               # the top trim code gives the largest swing
+# After the calibration the detector stays off for the whole of normal operation. Its nodes settle over
+# microseconds once det_en falls, far beyond the transient, so that state is read from an operating point.
+IDLE = (0, 0, 0)
 
 
 def kit_devices(corner):
@@ -42,16 +45,19 @@ def levels_at(entry):
 
 
 def pin_sources(corner):
+    """Pins of the transient's sequence; their DC values are the idle state of the operating point."""
     lines = []
     # The hold tracks whenever the detector is on, as the controller has it outside its short holds.
     pins = rotbench.WORD_PINS + rotbench.TRIM_PINS + ["det_en", "sample", "rng"]
     for pin in pins:
+        key = "det_en" if pin == "sample" else pin
         points = []
         for n, entry in enumerate(SEQUENCE):
-            level = levels_at(entry)["det_en" if pin == "sample" else pin] * corner.vddd
+            level = levels_at(entry)[key] * corner.vddd
             start = n * STEP_NS
             points += [(start + (EDGE_NS if n else 0.0), level), (start + STEP_NS, level)]
-        lines.append(f"v{pin} {pin} 0 pwl(" + " ".join(f"{t:.4g}n {v:.4g}" for t, v in points) + ")")
+        idle = levels_at(IDLE)[key] * corner.vddd
+        lines.append(f"v{pin} {pin} 0 dc {idle:.4g} pwl(" + " ".join(f"{t:.4g}n {v:.4g}" for t, v in points) + ")")
     for pin in ("strobe", "chk", "rchk"):
         lines.append(f"v{pin} {pin} 0 0")
     return lines
@@ -75,6 +81,9 @@ def deck(corner, nets):
     lines += [
         f".save {saved}",
         ".control",
+        "op",
+        f"wrdata idle.txt {saved}",
+        "destroy",
         # 0.4 ps: with 0.5 ps steps the tt run stopped on a time step at the Q sign change, where the
         # sign sink saturates and its self-heating node ran into a NaN.
         f"tran 0.4p {stop_ns:.4g}n 0 0.4p",
@@ -100,15 +109,31 @@ def worst(found, waveform):
     return vce, max(pairs)
 
 
+def worst_of_runs(found, runs):
+    """Worst VCE and lv pair over every run (name -> waveform), each run's own worst, and a line for each."""
+    figures, report = {}, []
+    for name, waveform in runs.items():
+        (vce, vce_device), (lv, lv_device) = worst(found, waveform)
+        figures[f"vce_{name}_v"], figures[f"lv_{name}_v"] = vce, lv
+        report += [f"{name} vce {vce:.4f} {vce_device}", f"{name} lv {lv:.4f} {lv_device}"]
+    figures["vce_max_v"] = max(figures[f"vce_{name}_v"] for name in runs)
+    figures["lv_max_v"] = max(figures[f"lv_{name}_v"] for name in runs)
+    return figures, report
+
+
 def measure(corner):
     found = kit_devices(corner)
     nets = sorted({net for _, _, terminals in found for net in terminals.values() if net != "0"})
-    rotbench.run(deck(corner, nets), "stress", corner.folder)
-    _, values = rotmeas.read_table(corner.folder / "stress.txt", len(nets))
-    waveform = {net: values[:, n] for n, net in enumerate(nets)}
-    (vce, vce_device), (lv, lv_device) = worst(found, waveform)
-    (corner.folder / "worst.txt").write_text(f"vce {vce:.4f} {vce_device}\nlv {lv:.4f} {lv_device}\n")
-    return {"vce_max_v": vce, "lv_max_v": lv, "devices": len(found)}
+    log = rotbench.run(deck(corner, nets), "stress", corner.folder)
+    if "Transient op started" in log:
+        raise rotmeas.MeasurementError("an operating point fell back to a transient one")
+    runs = {}
+    for name, table in (("idle", "idle.txt"), ("swing", "stress.txt")):
+        _, values = rotmeas.read_table(corner.folder / table, len(nets))
+        runs[name] = {net: values[:, n] for n, net in enumerate(nets)}
+    figures, report = worst_of_runs(found, runs)
+    (corner.folder / "worst.txt").write_text("\n".join(report) + "\n")
+    return {**figures, "devices": len(found)}
 
 
 if __name__ == "__main__":

@@ -48,3 +48,17 @@ def test_worst_picks_the_largest_either_way():
     # MOS: largest of |d-g|, |g-s| and the rest, whatever its sign.
     _, lv = stress.worst(devices, waveforms([2.5], [-1.25], [1.0], [0.25]))
     assert lv[0] == pytest.approx(1.5) and lv[1].endswith("dg")
+
+
+def test_worst_of_runs_takes_the_larger_run_either_way():
+    devices = found()
+    # The idle operating point puts 1.5 V on the MOS (d-g), the swing 1.2 V; then the other way round.
+    idle = waveforms([2.5], [-0.25], [1.0], [1.25])
+    swing = waveforms([2.5, 2.5], [1.0, 1.0], [1.2, 1.2], [1.2, 0.9])
+    figures, report = stress.worst_of_runs(devices, {"idle": idle, "swing": swing})
+    assert figures["lv_max_v"] == pytest.approx(1.5) and figures["lv_idle_v"] == pytest.approx(1.5)
+    assert figures["lv_swing_v"] == pytest.approx(1.2)
+    assert figures["vce_max_v"] == pytest.approx(1.6) and figures["vce_idle_v"] == pytest.approx(1.25)
+    assert report[1].startswith("idle lv 1.5000 xrot.xmid.x")
+    figures, _ = stress.worst_of_runs(devices, {"idle": swing, "swing": idle})
+    assert figures["lv_max_v"] == pytest.approx(1.5) and figures["lv_swing_v"] == pytest.approx(1.5)
