@@ -36,10 +36,11 @@ xrr vdd rr vss rppd w=2u l=0.8u
 xqr rr rr rail vss npn13G2 Nx=2
 
 * BASE BIAS
+* Stays on with the detector off. Switched off, it let vbs and every emitter below it float up towards
+* the rail, which put up to 1.63 V across the switch and 1.31 V on the range switches at the high supply.
 xrs rail vbs vss rppd w=0.5u l=40u
 xqb vbs vbs eb vss npn13G2 Nx=1
-xrbe eb ebs vss rppd w=0.5u l=40u
-xmbe ebs det_en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xrbe eb vss vss rppd w=0.5u l=40u
 xcbs vbs vss cap_cmim w=3u l=3u
 
 * INPUT TAPS
@@ -66,8 +67,8 @@ xq4 y b4 e vss npn13G2 Nx=1
 xce e vss cap_cmim w=4u l=4u
 xqt1 et vtail vss vss npn13G2 Nx=10
 xqt2 et vtail vss vss npn13G2 Nx=10
-* Keep-alive of a few uA: it holds e near 1 V when the detector is off, so the tails stay under 1.6 V,
-* and keeps the quad of the other range alive.
+* Keep-alive of a few uA: it holds e about one VBE under vbs when the detector is off, so neither the
+* tails nor the range switches float, and keeps the quad of the other range alive.
 xrk e vss vss rppd w=0.5u l=300u
 
 * HALF-TAP QUAD
