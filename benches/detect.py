@@ -15,13 +15,20 @@ CLOCK_NS = 2.0
 # move on falling edges, and the controller reads cmp on the rising edge after each strobe.
 # The operating point already has the detector on, on the half-tap quad, and tracking, so the first
 # zero hold ends at 4 ns. The range step follows, then the second zero hold on the quad that the range
-# chose, the signal check, the two holds of the I-only level that the controller makes, and one up and
-# one down decision.
+# chose, the signal check and the two holds of the I-only level, the last ending at 24 ns. The four bit
+# tests of the search follow as the controller makes them (8 cycles each), so the level decisions come
+# 16, 32, 48 and 64 ns after the hold. Each draw runs the search twice, with the Q-only level 0.2 dB
+# above and below the held level in turn, starting once each way, so every bit test sees both orders.
 RANGE_STROBE_NS = 8.0
 RANGE_READ_NS = 9.0
-STROBE_AT_NS = [16.0, 28.0, 32.0]
-EXPECTED = [1, 1, 0]
-STOP_NS = 33.5
+CHECK_STROBE_NS = 16.0
+SEARCH_START_NS = 25.0
+BIT_TEST_NS = 16.0
+BITS = 4
+LEVEL_STROBES_NS = [SEARCH_START_NS - 1 + BIT_TEST_NS * (n + 1) for n in range(BITS)]
+STROBE_AT_NS = [CHECK_STROBE_NS] + LEVEL_STROBES_NS
+ORDERS = {"up_first": [1, 0, 1, 0], "down_first": [0, 1, 0, 1]}     # 1: Q above the held level
+STOP_NS = LEVEL_STROBES_NS[-1] + 1.5
 
 
 def i_only(corner):
@@ -71,11 +78,11 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.5g}n {v:.6g}" for t, v in points) + ")"
 
 
-def envelope():
-    """Tone envelope relative to the I-only level, changing on rising clock edges."""
+def envelope(order):
+    """Tone envelope relative to the I-only level, changing on rising clock edges, for one order of steps."""
     up = 10 ** (STEP_DB / 20)
-    down = 1 / up
-    steps = [(0, 0), (5, 1), (9, 0), (13, 1), (25, up), (29, down)]
+    steps = [(0, 0), (5, 1), (9, 0), (13, 1)]
+    steps += [(SEARCH_START_NS + BIT_TEST_NS * n, up if above else 1 / up) for n, above in enumerate(order)]
     points = []
     previous = 0
     for start, value in steps:
@@ -124,6 +131,7 @@ def decision_deck(corner, level, impedance):
     if impedance.real < 1.0:
         raise rotmeas.MeasurementError(f"output impedance {impedance:.3g} ohm has no usable real part")
     resistance = impedance.real / 2
+    first_name, second_name = ORDERS
     lines = [
         "detect: detector, hold and comparator at the rotator's output level",
         f".include {corner.header}",
@@ -141,8 +149,15 @@ def decision_deck(corner, level, impedance):
         "vloadq iref_q 0 0.4",
         "",
         "* OUTPUT OF THE ROTATOR: its real output impedance, a side each, to vdd as the coils are",
-        f"venvelope envelope 0 {pwl(envelope())}",
+        "* The first run takes the first order's envelope, the second run the other's.",
+    ]
+    first, second = ORDERS.values()
+    lines += [
+        f"venvelope1 envelope1 0 {pwl(envelope(first))}",
+        f"venvelope2 envelope2 0 {pwl(envelope(second))}",
+        "vorder order 0 dc 1",
         "vscale scale 0 dc 1",
+        "benvelope envelope 0 v = v(order) * v(envelope1) + (1 - v(order)) * v(envelope2)",
         "* Each half carries half of the differential EMF, as the .ac sources below do.",
         "bdrivep ap vdd v = 0.5 * v(scale) * v(envelope) * sin(2 * pi * 40e9 * time)",
         "bdriven an vdd v = -0.5 * v(scale) * v(envelope) * sin(2 * pi * 40e9 * time)",
@@ -163,7 +178,10 @@ def decision_deck(corner, level, impedance):
         f"let drive = {level:.6g} / transfer",
         "alter vscale dc = $&drive",
         f"tran 5p {STOP_NS:g}n 0 5p",
-        "wrdata decisions.txt v(cmp) v(xcmp.r) v(xcmp.h) v(outp) v(outn) v(rng)",
+        f"wrdata decisions_{first_name}.txt v(cmp) v(xcmp.r) v(xcmp.h) v(outp) v(outn) v(rng)",
+        "alter vorder dc = 0",
+        f"tran 5p {STOP_NS:g}n 0 5p",
+        f"wrdata decisions_{second_name}.txt v(cmp) v(xcmp.r) v(xcmp.h) v(outp) v(outn) v(rng)",
         ".endc",
         ".end",
     ]
@@ -183,11 +201,29 @@ def decisions(time, cmp, difference, high, strobes_ns=STROBE_AT_NS):
     return read, margin
 
 
-def judge(read, margin, expected=EXPECTED):
+def signed_margins(margin, expected):
+    """Each level decision's margin in mV, positive in the right direction; the check is left out."""
+    return [1e3 * (m if want else -m) for m, want in zip(margin[1:], expected[1:])]
+
+
+def judge(read, margin, expected):
     """1 when every decision is right; the smallest margin in the right direction of the level decisions, mV."""
-    correct = int(read == expected)
-    signed = [m if want else -m for m, want in zip(margin[1:], expected[1:])]
-    return correct, 1e3 * min(signed)
+    return int(read == expected), min(signed_margins(margin, expected))
+
+
+def combine(results):
+    """Figures of both orders: every decision right, least margins overall and at each bit test."""
+    figures = {"correct": 1, "margin_mv": math.inf, "check_margin_mv": math.inf}
+    bits = [math.inf] * BITS
+    for name, (read, margin, expected) in results.items():
+        correct, least = judge(read, margin, expected)
+        figures["correct"] &= correct
+        figures["margin_mv"] = min(figures["margin_mv"], least)
+        figures["check_margin_mv"] = min(figures["check_margin_mv"], 1e3 * margin[0])
+        bits = [min(old, new) for old, new in zip(bits, signed_margins(margin, expected))]
+        figures[f"decisions_{name}"] = int("".join(str(bit) for bit in read), 2)
+    figures.update({f"margin_bit{n + 1}_mv": value for n, value in enumerate(bits)})
+    return figures
 
 
 def measure(corner):
@@ -196,23 +232,22 @@ def measure(corner):
     level = figures["level"]
     impedance = complex(figures["z_re"], figures["z_im"])
     rotbench.run(decision_deck(corner, level, impedance), "decisions", corner.folder)
-    time, values = rotmeas.read_table(corner.folder / "decisions.txt", 6)
-    read, margin = decisions(time, values[:, 0], values[:, 1] - values[:, 2], corner.vddd,
-                             [RANGE_STROBE_NS] + STROBE_AT_NS)
-    # The range is what the register took on its clock edge, which a late decision can still reach.
-    range_level = float(np.interp(STOP_NS * 1e-9, time, values[:, 5])) / corner.vddd
-    if 0.2 < range_level < 0.8:
-        raise rotmeas.MeasurementError(f"the range register ends at {range_level:.2f} of vddd")
-    range_read = int(range_level > 0.5)
-    correct, margin_mv = judge(read[1:], margin[1:])
-    return {
-        "correct": correct,
-        "margin_mv": margin_mv,
-        "check_margin_mv": 1e3 * margin[1],
-        "range": range_read,
-        "level_mv": 1e3 * level,
-        "decisions": int("".join(str(bit) for bit in read[1:]), 2),
-    }
+    results, ranges = {}, set()
+    for name, order in ORDERS.items():
+        time, values = rotmeas.read_table(corner.folder / f"decisions_{name}.txt", 6)
+        read, margin = decisions(time, values[:, 0], values[:, 1] - values[:, 2], corner.vddd,
+                                 [RANGE_STROBE_NS] + STROBE_AT_NS)
+        # The range is what the register took on its clock edge, which a late decision can still reach.
+        range_level = float(np.interp(STOP_NS * 1e-9, time, values[:, 5])) / corner.vddd
+        if 0.2 < range_level < 0.8:
+            raise rotmeas.MeasurementError(f"the range register ends at {range_level:.2f} of vddd ({name})")
+        ranges.add(int(range_level > 0.5))
+        results[name] = (read[1:], margin[1:], [1] + order)
+    if len(ranges) != 1:
+        raise rotmeas.MeasurementError("the two runs took different ranges before their searches")
+    figures = combine(results)
+    figures.update({"range": ranges.pop(), "level_mv": 1e3 * level})
+    return figures
 
 
 if __name__ == "__main__":

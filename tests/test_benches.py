@@ -14,6 +14,10 @@ import states  # noqa: E402
 
 
 # DETECTOR DECISIONS
+UP_FIRST = [1] + detect.ORDERS["up_first"]              # the check, then the four bit tests
+DOWN_FIRST = [1] + detect.ORDERS["down_first"]
+
+
 def comparator_trace(reads, margins_mv, high=1.2):
     """A cmp waveform that holds each read from just after its strobe, and the input difference before it."""
     time = np.arange(0, detect.STOP_NS * 1e-9, 10e-12)
@@ -25,43 +29,75 @@ def comparator_trace(reads, margins_mv, high=1.2):
     return time, cmp, difference
 
 
+def test_level_decisions_come_at_the_controllers_bit_tests():
+    # Last hold at 24 ns, then four bit tests of 8 cycles of 2 ns, each strobed in its last cycle.
+    assert detect.LEVEL_STROBES_NS == [40.0, 56.0, 72.0, 88.0]
+    assert detect.STOP_NS > detect.LEVEL_STROBES_NS[-1] + 0.9
+    assert sorted(map(tuple, detect.ORDERS.values())) == [(0, 1, 0, 1), (1, 0, 1, 0)]
+
+
+def test_envelope_steps_at_each_bit_test():
+    points = detect.envelope([1, 0, 1, 0])
+    level = dict(points)
+    up = 10 ** (0.2 / 20)
+    assert level[25.02] == pytest.approx(up) and level[41.02] == pytest.approx(1 / up)
+    assert level[57.02] == pytest.approx(up) and level[73.02] == pytest.approx(1 / up)
+    assert dict(detect.envelope([0, 1, 0, 1]))[25.02] == pytest.approx(1 / up)
+
+
 def test_decisions_known_answer():
-    time, cmp, difference = comparator_trace([1, 1, 0], [60, 7, -3])
+    time, cmp, difference = comparator_trace(UP_FIRST, [60, 7, -3, 5, -4])
     read, margin = detect.decisions(time, cmp, difference, 1.2)
-    assert read == [1, 1, 0]
-    correct, margin_mv = detect.judge(read, margin)
+    assert read == UP_FIRST
+    correct, margin_mv = detect.judge(read, margin, UP_FIRST)
     assert correct == 1
     assert margin_mv == pytest.approx(3.0, abs=1e-6)
 
 
 def test_judge_picks_the_smallest_margin_either_way():
-    up_small = detect.judge([1, 1, 0], [0.06, 0.002, -0.009])
-    down_small = detect.judge([1, 1, 0], [0.06, 0.009, -0.002])
+    up_small = detect.judge(UP_FIRST, [0.06, 0.002, -0.009, 0.009, -0.009], UP_FIRST)
+    down_small = detect.judge(UP_FIRST, [0.06, 0.009, -0.009, 0.009, -0.002], UP_FIRST)
     assert up_small == (1, pytest.approx(2.0))
     assert down_small == (1, pytest.approx(2.0))
 
 
 def test_judge_leaves_the_check_out_of_the_level_margin():
-    assert detect.judge([1, 1, 0], [0.001, 0.009, -0.008]) == (1, pytest.approx(8.0))
+    assert detect.judge(UP_FIRST, [0.001, 0.009, -0.008, 0.009, -0.009], UP_FIRST) == (1, pytest.approx(8.0))
 
 
 def test_wrong_decision_and_wrong_sign_margin_fail():
-    time, cmp, difference = comparator_trace([1, 1, 1], [60, 7, 4])
+    time, cmp, difference = comparator_trace([1, 1, 0, 1, 1], [60, 7, -3, 5, 4])
     read, margin = detect.decisions(time, cmp, difference, 1.2)
-    correct, margin_mv = detect.judge(read, margin)
+    correct, margin_mv = detect.judge(read, margin, UP_FIRST)
     assert correct == 0
     assert margin_mv == pytest.approx(-4.0, abs=1e-6)
 
 
 def test_failed_check_is_wrong():
-    time, cmp, difference = comparator_trace([0, 1, 0], [-5, 7, -3])
+    time, cmp, difference = comparator_trace([0, 1, 0, 1, 0], [-5, 7, -3, 5, -4])
     read, margin = detect.decisions(time, cmp, difference, 1.2)
-    assert detect.judge(read, margin)[0] == 0
+    assert detect.judge(read, margin, UP_FIRST)[0] == 0
+
+
+def test_combine_needs_both_orders_right_and_keeps_each_bit_tests_worst():
+    up_first = (UP_FIRST, [0.03, 0.005, -0.002, 0.006, -0.001], UP_FIRST)
+    down_first = (DOWN_FIRST, [0.02, -0.004, 0.003, -0.0015, 0.007], DOWN_FIRST)
+    for results in ({"up_first": up_first, "down_first": down_first},
+                    {"down_first": down_first, "up_first": up_first}):
+        figures = detect.combine(results)
+        assert figures["correct"] == 1
+        assert figures["margin_mv"] == pytest.approx(1.0)
+        assert figures["check_margin_mv"] == pytest.approx(20.0)
+        assert [figures[f"margin_bit{n}_mv"] for n in (1, 2, 3, 4)] == pytest.approx([4.0, 2.0, 1.5, 1.0])
+    wrong = (DOWN_FIRST[:4] + [0], [0.02, -0.004, 0.003, -0.0015, -0.001], DOWN_FIRST)
+    figures = detect.combine({"up_first": up_first, "down_first": wrong})
+    assert figures["correct"] == 0
+    assert figures["margin_bit4_mv"] == pytest.approx(-1.0)
 
 
 def test_decisions_need_the_whole_sequence():
-    time, cmp, difference = comparator_trace([1, 1, 0], [0] * 3)
-    short = time < 26e-9
+    time, cmp, difference = comparator_trace(UP_FIRST, [0] * 5)
+    short = time < 80e-9
     with pytest.raises(rotmeas.MeasurementError):
         detect.decisions(time[short], cmp[short], difference[short], 1.2)
 
