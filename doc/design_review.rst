@@ -389,6 +389,29 @@ The range step was read before it was built by one reviewer who had only the spe
      - The stress bench steps through both ranges with the detector on.
      - stress rows at every corner
 
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - With the detector off, rot_det's unbiased base chain floated to 1.63 V on its switch at slow_hot and 2.625 V.
+     - fails lv_stress
+     - The base bias stays on, without a switch.
+     - stress bench's idle operating point, every corner
+   * - L2
+     - Mismatched preamplifier base currents moved the held level over the 64 ns search; 3 of 20 draws wrong at slow_hot.
+     - fails detector
+     - 0.2 pF plates, pair at half current.
+     - detect bench at the bit-test times, every corner
+
 Crossed corners
 ---------------
 
