@@ -13,12 +13,9 @@ xmi2n smp_b smpf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmi2p smp_b smpf vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
 xmi3n chk_b chk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmi3p chk_b chk vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
-xmi4n en_b den vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmi4p en_b den vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
 xmi5n rchk_b rchkf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmi5p rchk_b rchkf vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
-* Loads on the lightly loaded outputs, which their inputs otherwise kicked 30 to 50 mV past a rail at fast_cold.
-xcen en_b vss cap_cmim w=3u l=3u
+* Load on the lightly loaded output, which its input otherwise kicked 30 to 50 mV past a rail at fast_cold.
 xcrb rchk_b vss cap_cmim w=3u l=3u
 
 * KICK DELAY
@@ -65,8 +62,8 @@ xcbc vbc vss cap_cmim w=8u l=8u                   ; 3 ns with xrs, so the bias h
 * a slow vbc land as common mode.
 * After the hold the plates float on the preamplifier's bases, whose currents differ with the kit's
 * area mismatch, so the held difference drifts until the last bit test, 64 ns after the hold.
-* About 0.2 pF a plate, with the pair at half the current of a faster pair, keeps that drift within
-* about 0.04 mV/ns at slow_hot. Larger plates track too slowly at the top of the tone window, where
+* About 0.2 pF a plate, with the pair at low current (PREAMPLIFIER), keeps that drift within about
+* 0.04 mV/ns at slow_hot. Larger plates track too slowly at the top of the tone window, where
 * the vdet follower pulls its side down through its resistor alone.
 xch vdet h cap_cmim w=11.3u l=11.3u
 xcr vref r cap_cmim w=11.3u l=11.3u
@@ -78,9 +75,11 @@ xmnh h sd1 vbc vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmnr r sd1 vbc vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmeq h smp_b r vddd sg13_lv_pmos w=4u l=0.13u ng=1   ; wide, so base current after the check drops little across it
 xmeqn h sd1 r vss sg13_lv_nmos w=2u l=0.13u ng=1
-* Clamps hold both plates at vss while the block is off, so they never float.
-xmoh h en_b vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-xmor r en_b vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+* Clamps hold both plates at vddd while the block is off, so they never float. vbc also sits at vddd
+* then, so at turn-on the vbc diode pulls plates and vbc down together. Plates held at vss had to be
+* charged through xrs, which left vbc 45 mV short when the offset store was taken at slow_cold.
+xmoh h den vddd vddd sg13_lv_pmos w=0.5u l=0.5u ng=1
+xmor r den vddd vddd sg13_lv_pmos w=0.5u l=0.5u ng=1
 xckh kick h cap_cmim w=2.26u l=2.26u             ; signal-check threshold, about 28 mV at the plates
 xckr vss r cap_cmim w=2.26u l=2.26u                ; matches the kick load on h
 * The range step kicks both plates, h up and r down (about 70 mV in all), so the threshold puts half
