@@ -13,9 +13,12 @@ xmi2n smp_b smpf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmi2p smp_b smpf vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
 xmi3n chk_b chk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmi3p chk_b chk vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+xmi4n en_b den vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmi4p en_b den vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
 xmi5n rchk_b rchkf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmi5p rchk_b rchkf vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
-* Load on the lightly loaded output, which its input otherwise kicked 30 to 50 mV past a rail at fast_cold.
+* Loads on the lightly loaded outputs, which their inputs otherwise kicked 30 to 50 mV past a rail at fast_cold.
+xcen en_b vss cap_cmim w=3u l=3u
 xcrb rchk_b vss cap_cmim w=3u l=3u
 
 * KICK DELAY
@@ -60,43 +63,33 @@ xcbc vbc vss cap_cmim w=8u l=8u                   ; 3 ns with xrs, so the bias h
 * HOLD
 * Both plates sample together and are shorted while sampling, so switch charge and
 * a slow vbc land as common mode.
-* After the hold the plates float on the preamplifier's bases, whose currents differ with the kit's
-* area mismatch, so the held difference drifts until the last bit test, 64 ns after the hold.
-* About 0.2 pF a plate, with the pair at low current (PREAMPLIFIER), keeps that drift within about
-* 0.04 mV/ns at slow_hot. Larger plates track too slowly at the top of the tone window, where
-* the vdet follower pulls its side down through its resistor alone.
-xch vdet h cap_cmim w=11.3u l=11.3u
-xcr vref r cap_cmim w=11.3u l=11.3u
-* Gates pass vbc from 0.75 V to 1.15 V across corners. The switches scale with the plates, so their
-* charge stays the same share of the held level.
-xmsh h smp_b vbc vddd sg13_lv_pmos w=2u l=0.13u ng=1
-xmsr r smp_b vbc vddd sg13_lv_pmos w=2u l=0.13u ng=1
-xmnh h sd1 vbc vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmnr r sd1 vbc vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmeq h smp_b r vddd sg13_lv_pmos w=4u l=0.13u ng=1   ; wide, so base current after the check drops little across it
-xmeqn h sd1 r vss sg13_lv_nmos w=2u l=0.13u ng=1
-* Clamps hold both plates at vddd while the block is off, so they never float. vbc also sits at vddd
-* then, so at turn-on the vbc diode pulls plates and vbc down together. Plates held at vss had to be
-* charged through xrs, which left vbc 45 mV short when the offset store was taken at slow_cold.
-xmoh h den vddd vddd sg13_lv_pmos w=0.5u l=0.5u ng=1
-xmor r den vddd vddd sg13_lv_pmos w=0.5u l=0.5u ng=1
-xckh kick h cap_cmim w=2.26u l=2.26u             ; signal-check threshold, about 28 mV at the plates
-xckr vss r cap_cmim w=2.26u l=2.26u                ; matches the kick load on h
+xch vdet h cap_cmim w=8u l=8u
+xcr vref r cap_cmim w=8u l=8u
+* Gates pass vbc from 0.75 V to 1.15 V across corners.
+xmsh h smp_b vbc vddd sg13_lv_pmos w=1u l=0.13u ng=1
+xmsr r smp_b vbc vddd sg13_lv_pmos w=1u l=0.13u ng=1
+xmnh h sd1 vbc vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmnr r sd1 vbc vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmeq h smp_b r vddd sg13_lv_pmos w=2u l=0.13u ng=1   ; wide, so base current after the check drops little across it
+xmeqn h sd1 r vss sg13_lv_nmos w=1u l=0.13u ng=1
+* Clamps hold both plates at vss while the block is off, so they never float.
+xmoh h en_b vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+xmor r en_b vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+xckh kick h cap_cmim w=1.6u l=1.6u               ; signal-check threshold, about 28 mV at the plates
+xckr vss r cap_cmim w=1.6u l=1.6u                  ; matches the kick load on h
 * The range step kicks both plates, h up and r down (about 70 mV in all), so the threshold puts half
 * the capacitance on each plate, where it divides the held signal.
-xckh2 kick2 h cap_cmim w=2.47u l=2.47u
-xckr2 kick2_b r cap_cmim w=2.47u l=2.47u
+xckh2 kick2 h cap_cmim w=1.75u l=1.75u
+xckr2 kick2_b r cap_cmim w=1.75u l=1.75u
 
 * PREAMPLIFIER
-* The tail copies the vbc diode at twice its current. The pair's base currents discharge the floating
-* plates (see HOLD), so the pair runs at low current, with loads long enough for a gain of about 25
-* from the plates to the collectors at fast_cold.
+* The tail copies the vbc diode at four times its current.
 xqp1 pa h ep vss npn13G2 Nx=1
 xqp2 pb r ep vss npn13G2 Nx=1
-xrt ep ets vss rppd w=1u l=14u
+xrt ep ets vss rppd w=1u l=7u
 xmt2 ets den vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xrl1 vddd pa vss rppd w=0.5u l=180u
-xrl2 vddd pb vss rppd w=0.5u l=180u
+xrl1 vddd pa vss rppd w=0.5u l=90u
+xrl2 vddd pb vss rppd w=0.5u l=90u
 
 * OFFSET STORE
 * While the plates are shorted in the zero hold, each PMOS is diode-connected in weak inversion and

@@ -108,10 +108,8 @@ xqd2 rail rail rail2 vss npn13G2 Nx=1
 xrk2 rail2 vss vss rppd w=0.5u l=75u            ; keep-alive while the detector is off
 xqe1 rail2 x vdet vss npn13G2 Nx=1
 xqe2 rail2 y vref vss npn13G2 Nx=1
-* About 5 kohm, for a time constant near 1 ns with the comparator's 0.2 pF hold plate, where the tone
-* has cut the follower off and the resistor alone pulls the plate down in the 2 ns track of each hold.
-xre1 vdet se1 vss rppd w=0.5u l=10u
-xre2 vref se2 vss rppd w=0.5u l=10u
-xmse1 se1 det_en vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-xmse2 se2 det_en vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xre1 vdet se1 vss rppd w=0.5u l=20u
+xre2 vref se2 vss rppd w=0.5u l=20u
+xmse1 se1 det_en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmse2 se2 det_en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 .ends rot_det

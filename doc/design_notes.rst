@@ -77,7 +77,7 @@ Detector, comparator and bias
 - **vdd current with the detector off** through junctions of the sampling bias. vbc is now fed from vddd.
 - **Detector step too small** with 13.5 fF taps. 40 fF taps and a larger load doubled it. The step is still 12 mV per 0.2 dB at tt against a 20 mV target.
 - **Random decisions at slow_hot** with PMOS-only sampling switches. Full CMOS gates fixed it.
-- **Hold nodes floating at DC.** With sample low at the operating point, the hold plates had no DC path, and mismatch draws lost the operating point. The plates are clamped while the block is off (to vddd, see "Sampling bias slow at start-up"), and the controller's hold tracks in reset.
+- **Hold nodes floating at DC.** With sample low at the operating point, the hold plates had no DC path, and mismatch draws lost the operating point. The plates are clamped to vss while the block is off, and the controller's hold tracks in reset.
 - **Detector rail diode across vdd.** The diode that makes the detector's local rail sat directly on vdd, and in mismatch draws the operating-point search ran its current away until the self-heating model returned NaN. A small resistor in series limits it.
 - **Detector tail VCE 1.75 to 1.9 V when off**, from a floating emitter node. A keep-alive resistor holds it near 1 V.
 - **Detector follower VCE 1.76 V in overdrive.** At 0 dBm the squarer pulls one load down by twice its normal drop. The followers now hang from a second rail one VBE lower.
@@ -127,7 +127,7 @@ Whole circuit and benches
 - **Whole-circuit transient past its limit with the new chain.** The states transient ran into its 3600 s limit at every corner of the sign-off run. On its first 4 ns at tt ngspice took 10,908 steps (0.35 ps median, never more than 0.56 ps) against the 1 ps maximum, at about 18 ms a step, so the 60.5 ns run needed about 50 CPU-minutes where the first cut took 13.5. A spectrum of the output over those 4 ns shows only the 40 GHz tone and its harmonic, so no oscillation set the steps. Raising trtol changed nothing (the same step count to the step), and Newton rejections cut a quarter of the steps. The transient now runs trapezoidal at reltol 1e-3, which holds the 1 ps maximum step with 33 rejected steps in 60,601 and takes 14.4 CPU-minutes at tt. Its eight stepped states, at the trim code the calibration found (0011), give phase errors within 0.18 deg of an .ac of the same states, and magnitudes 0.15 to 0.42 dB below the .ac (ngspice runs at tt outside signoff, schematic). Gear at reltol 1e-3 lost 1.8 dB and 25 deg of absolute phase on a fixed state, and trapezoidal at reltol 1e-4 had not finished after about 38 CPU-minutes, when it was stopped. Maximum steps of 1.5 and 2 ps ran no faster, because the truncation-error control then rejected a quarter of the steps, and they moved the phase errors by up to 0.4 deg.
 - **A mismatch draw lost its operating point.** The fifth draw at tt (seed 5) failed at the tenth point of the trim sweep, the Q-only state at trim 1000. Plain Newton failed on every point of that sweep, and at the ninth point it failed even when started from that point's own solution, with self-heating on or off, so gmin stepping rescued every point. At that point the Newton run, which starts from the previous point's solution, ran into NaN. ngspice clears a NaN in the HBT temperature limiting only once a run (its message is printed once), and here gmin stepping, source stepping and the transient fallback all failed after it. Started on its own, or straight from gmin stepping after the ninth point, the same point converges. We found no node at fault. Turning self-heating off in any one block, in the zero-current devices of the detector and comparator, or in one of several single devices of the bias and input buffer each let the sequence converge, so the failure follows the Newton path rather than one device. The .ac sweeps now skip plain Newton (`option noopiter`), so every point starts gmin stepping from zero, and a sweep fails if any point falls back to a transient operating point. The first nine points of the draw agree with the old run to eight digits, and its trim sweep takes 32 s instead of 211 s. Draws 1 to 4 give the figures of the sign-off run to the digits it reported.
 - **Slow trim settling, a shorter mirror chain tried** (not kept). After a trim step the Q DAC's tail currents take 12.5 to 20 ns at tt, 9.2 to 17 ns at slow_hot and 5.9 to 11.5 ns at fast_cold to come within 0.3% of their final values (benches/blocks/trim_settle.sp, steps 40 ns apart, schematic), which is why the bit test lasts 8 cycles and the states transient is over 100 ns long. The trim moves iref, then pg (120 um2 of PMOS gate at l=1u on an 83 uA diode), then bg (the unit gates, about 10 pF). A helper's branch shortened the trim and reference mirrors to l=0.5u and xmp1 and xmp2 to l=0.2u at the same W/L, and fed about 1 mA into a 215.6 um xmm, leaving the unit sources alone. The required steps then settled in 2.9 to 3.9 ns at fast_cold, 3.5 to 4.7 ns at tt and 4.2 to 5.7 ns at slow_hot (1100 to 0100 over 6 ns), for 1.9 mW more at tt. Neither a 2-cycle (2.5 ns) nor a 3-cycle (4.5 ns) bit test fits, because bg keeps a time constant near 1 ns, and the change shrank the trim ends at fast_cold to -1.24 and +1.12 dB (rows missed, trim bench) and broke the drawn DAC (n-well of the vddd driver row off vddd, two Via3 end-cap errors). It was not merged. A 4-cycle bit test would fit the faster chain once the fast_cold trim ends and the layout are mended, and a damped feedback drive of bg is the way to 2 cycles.
-- **Search two codes off at slow_hot** (schematic core; met with the extracted core). In the .ci/run of commit 545ff48 the calibration at slow_hot ended at 0110 where .ac puts the balance at 1000. The Q-only output, read from the states transient, shows the first three bit tests right and settled to within about 0.02 dB at their strobes (Q 0.07 dB above the held I-only level at 1000, 1.01 dB below at 0100, 0.52 dB below at 0110). The last test, at 0111, read "Q stronger" with the Q-only output 0.23 dB below the held level, about 5 mV at the detector, 63 ns after the I-only level was held. The detect bench then decided its levels 4 and 8 ns after the hold, and in 20 of 20 draws at slow_hot right, so it could not show a droop of the held level over the long search. The droop was measured on the detect bench's decision deck at slow_hot (tone held at the I-only level for 63 ns after the hold, ngspice outside signoff): with the nominal draw the plates fall together by 40 mV and their difference moves by only 0.33 to 1.0 mV, but the preamplifier's base currents, unequal in mismatch draws, move it by several millivolts, which made mismatch draws of the detect bench misread once it decided at the search's bit-test times (fixed under "Held level drifting with mismatch"). That fix does not move the nominal search at slow_hot, which still ends at 0111 (.ci/run of commit 0c66322), so the nominal droop is not the whole cause of its last misread. A loss of the held difference while a large step sits on the plates is suspected: the pair then splits its base current unequally, and the charge that one plate loses carries into the next bit test. It was not measured. With the extracted core the search at slow_hot ended at 0111, one code from the balance code 1000, and the row is met (.ci/run of commit 273c27d).
+- **Search two codes off at slow_hot** (schematic core; met with the extracted core). In the .ci/run of commit 545ff48 the calibration at slow_hot ended at 0110 where .ac puts the balance at 1000. The Q-only output, read from the states transient, shows the first three bit tests right and settled to within about 0.02 dB at their strobes (Q 0.07 dB above the held I-only level at 1000, 1.01 dB below at 0100, 0.52 dB below at 0110). The last test, at 0111, read "Q stronger" with the Q-only output 0.23 dB below the held level, about 5 mV at the detector, 63 ns after the I-only level was held. The detect bench then decided its levels 4 and 8 ns after the hold, and in 20 of 20 draws at slow_hot right, so it could not show a droop of the held level over the long search. The droop was measured on the detect bench's decision deck at slow_hot (tone held at the I-only level for 63 ns after the hold, ngspice outside signoff): with the nominal draw the plates fall together by 40 mV and their difference moves by only 0.33 to 1.0 mV, but the preamplifier's base currents, unequal in mismatch draws, move it by several millivolts, which makes mismatch draws of the detect bench misread once it decides at the search's bit-test times (see "Held level drifting with mismatch"). With 0.2 pF plates, which cut that drift about threefold, the nominal search at slow_hot still ended at 0111 (.ci/run of commit 0c66322), so the nominal droop is not the whole cause of its last misread. A loss of the held difference while a large step sits on the plates is suspected: the pair then splits its base current unequally, and the charge that one plate loses carries into the next bit test. It was not measured. With the extracted core the search at slow_hot ended at 0111, one code from the balance code 1000, and the row is met (.ci/run of commit 273c27d).
 - **Search with the balance off 1000.** To see the trim settle, a copy of the tree with the Q DAC's reference 12.5% low (xmp2 in rot_bias 35 um wide) was run through the states bench at slow_hot (signoff sim outside CI, schematic). The I/Q imbalance at 1000 was 0.60 dB and the balance code by .ac 1010. The search went 1000, 1100, 1010, 1001 and ended at 1001, one code off, with 1.08 deg and 0.13 dB RMS. The Q-only output rose 0.035 dB in the last 2 ns before the 1100 strobe after a 1.17 dB step, so about 4% of that step was left at the strobe.
 - **Extracted core three times as slow as its schematic.** With the drawn core's netlist as Magic writes it, the first 4 ns of the states transient at tt took 173 s against 52 s for the schematic with wire loads (ngspice outside signoff, the same deck and cells). Magic writes every finger of a drawn MOS as its own instance, so the core came out with 502 PSP instances where the schematic has 160, and the model evaluations took three quarters of the time; the 2,582 wiring capacitors tripled the factor time. The benches now take the core from `make extracted`, which writes Magic's netlist through tools/merge_parallel.py: fingers with the same model, nets, w and l become one instance with m, every capacitor stays. The kit's MOS mismatch scales with 1/sqrt(m l w), so a merged group draws the mismatch of the sum of its fingers (only the absolute 4 nm width draw is shared, which overstates a 2 um finger's width mismatch by sqrt(m)). The same 4 ns then took 97 s, and 72 s with KLU, which the states transient now uses. The trim bench at tt gave the same figures to five digits in 48 s instead of 73 s. KLU stays out of the .ac sweeps: it made their operating points (gmin stepping from zero) three times slower, 222 s against 62 s for the 17-point trim sweep. Plain Newton fails at every operating point of the whole rotator, with self-heating on or off and even when given the operating point's own node voltages as a .nodeset, so gmin stepping (about 350 iterations) remains the cost of every operating point.
 - **Detector wrong in 4 of 20 draws at slow_cold with the extracted core** (not fixed). In the .ci/run of commit 273c27d the detect bench decided right in 20 of 20 draws at tt, slow_hot and fast_cold and in 16 of 20 at slow_cold. The four wrong draws read the 0.2 dB down step as up. Their detector and comparator draws are the ones that decided right with the schematic core (margins 1.4 to 3.4 mV), but the extracted core has about 0.6 dB more gain at slow_cold (average gain 3.62 against 3.06 dB), so the I-only level rose from 110 to 117 mV to 123 to 130 mV. That puts the -20 dBm tone at the top of the slow_cold tone window, where the down decision's margin falls fast (nominal draw: 4.3 mV at -20 dBm, -5.1 mV at -17 dBm). The held difference before the down strobe was +3.6 to -1.7 mV in the wrong draws against about -5 mV in a right one. A smaller detector tap, or the coarse level step before the search that the window calls for, is the next step.
@@ -142,9 +142,13 @@ Whole circuit and benches
 
   - The states bench at slow_cold with the two holds still ended at 0001: the comparator did not decide at all at the first two bit tests, though the plates read +1.1 and +11 mV the right way, and decided late at the third. Both collectors of the preamplifier sat near 0.15 V, where the latch's NMOS inputs are off. The bench's settle count of 4 takes the offset store 16 ns after det_en, while the sampling bias vbc was still rising (0.896 V then, 0.923 V from about 20 ns). The pair's resistor tail follows the plates' common mode, so 27 mV more on the plates added tail current that the stored PMOS loads did not carry, and the collectors fell by 0.75 V. The commit cdd0396 run had the same fault in part (collectors near 0.27 V). On the decision deck with det_en rising at its start, a store taken at 24 ns (settle count 8) keeps the collectors near 0.59 V, as with 32 ns. The states bench now runs a settle count of 8; silicon's 16 (32 ns) leaves about 12 ns beyond vbc's settling at slow_cold. The comparator's collector common mode still depends on the plates' common mode at the gain of the loads over the tail resistor, which a settled vbc hides but does not remove. With a settle count of 8 the trapezoidal states transient at slow_cold stopped on a time step at 120.5 ns, at the word change from state 1 to state 15 ("trouble with" the bias reference's xq1; the bias nodes saved up to that instant do not move). The same deck with the change 0.5 ns later, with rshunt, with a capacitor on the reference mirror's gate, and with selft=0 in the detector's and comparator's HBTs stopped the same way; with gear at reltol 1e-3 it ran through, and the calibration ended at 1000 (ngspice outside signoff, slow_cold, extracted core). The states bench now runs gear at slow_cold only, at about 2.5 times the CPU time of that corner; the cause of the stop was not found. In the .ci/run of commit 03fe44b the search ended at 1000 against a balance code of 1001 at slow_cold (0.87 deg and 0.15 dB RMS), and at 1000, 0111 and 1000 at tt, slow_hot and fast_cold, one code or none from the balance. The detect bench's 20 draws at every corner on the two-hold timeline all decided right, with least margins of 4.51, 1.30, 2.48 and 4.41 mV at tt, slow_hot, slow_cold and fast_cold (extracted core). The slow_cold states run took 61.5 CPU-minutes against 35 to 37.5 at the other corners.
 
-- **Held level drifting with mismatch.** After the hold the plates h and r float and feed the bases of the preamplifier pair. The kit's area mismatch makes the two base currents differ, and on the first cut's 0.1 pF plates, with the pair drawing about 70 nA a base at slow_hot, that moved the held difference by up to about 0.1 mV/ns, several millivolts over the 64 ns of the search and as much as a 0.2 dB step. The detect bench, deciding at the search's four bit-test times in both orders, read wrong in 3 of 20 draws at slow_hot (least margins 0.35, -0.18, -1.36 and -1.63 mV at the four bit tests). The plates are now 0.2 pF, and the pair runs at half its current with loads twice as long, which keeps its gain. The drift is then within about 0.04 mV/ns (slope of the plates' difference from 44 to 55 ns, where the level stands still, in the 20 draws at slow_hot), and all 20 draws there decide right, with least margins of 1.62, 1.55, 0.89 and 0.68 mV at the four bit tests (signoff sim, extracted core). All 20 draws decide right at the other corners too, with least margins of 4.91 mV at tt, 2.97 mV at slow_cold and 5.01 mV at fast_cold. Plates of 0.4 pF cut the drift further but tracked too slowly at the top of the tone window, where the tone cuts the vdet follower off and its resistor alone pulls the plate down. That resistor is now half as long, for a time constant of about 1 ns with the 0.2 pF plate.
+- **Held level drifting with mismatch** (not fixed). After the hold the plates h and r float and feed the bases of the preamplifier pair, which draw about 70 nA each at slow_hot. The kit's area mismatch makes the two base currents differ by 2 to 10 nA, which on the 0.1 pF plates moves the held difference by 0.02 to 0.1 mV/ns, several millivolts over the 64 ns of the search and as much as a 0.2 dB step. The detect bench, with its level decisions at the search's four bit-test times in both orders, decides wrong in 3 of 20 draws at slow_hot (samples 1, 13 and 14), with least margins of 0.35, -0.18, -1.36 and -1.63 mV at the four bit tests (signoff sim, extracted core). Three attempts were not kept.
 
-- **Sampling bias slow at start-up.** With the 0.2 pF plates, the .ci/run of commit 0c66322 read the same way at every bit test at slow_cold and ended the search at 0000 against a balance code of 1001 (trim_search 9 codes). The plates were clamped to vss while the block was off, so at turn-on both had to be charged through xrs, the resistor from vddd that feeds vbc, while the vbc diode was off. The detect bench's decision deck with det_en rising at its start and the first zero hold ending 24 ns later, as the states bench's settle count of 8 has it (ngspice outside signoff, slow_cold, -23 dBm, nominal draw), showed vbc 45 mV short of its final value at the offset store and one preamplifier collector at 0.17 V, where the latch's inputs are off. With the 0.1 pF plates the same deck gave 3 mV and 0.60 V. The plates are now clamped to vddd, where vbc also sits while the block is off, so at turn-on the vbc diode pulls plates and vbc down together. The same deck then gives 7 mV short and collectors at 0.87 and 0.60 V.
+  - An NMOS input pair draws no gate current, and its margins stayed the same at all four bit tests. But its gain into the store's PMOS loads was only 6 to 8 against about 19 for the HBT pair, so the residue at the collectors after the store came to more than 2 mV at the plates, and sample 13 read every level as up.
+
+  - Plates of 0.4 pF, with their switches and kick capacitors four times as large, decided all 20 draws right at every corner, but the nominal draw at -17 dBm read every level as up at slow_cold (-3.57 mV) and fast_cold (-7.20 mV). At the top of the window the tone cuts the vdet follower off, and its 10 kohm emitter resistor alone pulls the plate down, with a time constant near 4 ns against the 2 ns track of each hold. With that resistor halved the top of the window was right, but with 0.36 mV at fast_cold.
+
+  - Plates of 0.2 pF, the pair at half its current with loads twice as long (gain about 25 against 22 at fast_cold, -17 dBm) and the follower resistors halved cut the drift to within about 0.04 mV/ns. The detect bench then decided all 20 draws right at every corner (least margins 4.33, -0.41, 2.62 and 4.65 mV at tt, slow_hot, slow_cold and fast_cold, the slow_hot figure at the plates before the stored offset; .ci/run of commit 52ea7b0). But in the .ci/run of commit 0c66322 the search at slow_cold read the same way at every bit test and ended at 0000 against a balance code of 1001 (trim_search 9 codes, 5.36 deg and 0.81 dB RMS). The plates are clamped to vss while the block is off, so at turn-on the larger plates are charged through xrs, the resistor from vddd that feeds vbc, with the vbc diode off. The detect bench's decision deck with det_en rising at its start and the first zero hold ending 24 ns later, as in the states bench (ngspice outside signoff, slow_cold, -23 dBm, nominal draw), showed vbc 45 mV short at the offset store and one preamplifier collector at 0.17 V, where the latch's inputs are off (3 mV and 0.60 V with the 0.1 pF plates). Clamping the plates to vddd, where vbc sits while the block is off, brought that to 7 mV and 0.60 V, but then det_en's fall lifted vdet and kicked the clamped h plate to 1.51 V on the NMOS hold switch at slow_hot (stress bench, .ci/run of commit 52ea7b0) against 1.3 V. The next step keeps the 0.2 pF plates with the vss clamps and makes vbc charge quickly at turn-on.
 
 - **Detector nodes floating when off.** With det_en low the base-bias chain of rot_det carried no current, so vbs rose to the local rail and the switch's drain ebs floated to 1.63 V at slow_hot and 2.625 V, with the squarer emitters at 1.31 V on the range switches (the stress bench's idle operating point). The chain now stays on (about 20 uA from the rail) and its switch is gone. The emitters then sit near 0.71 V with the detector off.
 

@@ -407,10 +407,10 @@ Later findings
      - The base bias stays on, without a switch.
      - stress bench's idle operating point, every corner
    * - L2
-     - Mismatched preamplifier base currents moved the held level over the 64 ns search; 3 of 20 draws wrong at slow_hot.
+     - Mismatched preamplifier base currents move the held level over the 64 ns search; 3 of 20 draws wrong at slow_hot.
      - fails detector
-     - 0.2 pF plates, pair at half current.
-     - detect bench at the bit-test times, every corner
+     - None kept yet (design notes, "Held level drifting with mismatch").
+     - detect bench at the bit-test times, both orders. Still fails at slow_hot
 
 Crossed corners
 ---------------
