@@ -127,7 +127,7 @@ Whole circuit and benches
 - **Whole-circuit transient past its limit with the new chain.** The states transient ran into its 3600 s limit at every corner of the sign-off run. On its first 4 ns at tt ngspice took 10,908 steps (0.35 ps median, never more than 0.56 ps) against the 1 ps maximum, at about 18 ms a step, so the 60.5 ns run needed about 50 CPU-minutes where the first cut took 13.5. A spectrum of the output over those 4 ns shows only the 40 GHz tone and its harmonic, so no oscillation set the steps. Raising trtol changed nothing (the same step count to the step), and Newton rejections cut a quarter of the steps. The transient now runs trapezoidal at reltol 1e-3, which holds the 1 ps maximum step with 33 rejected steps in 60,601 and takes 14.4 CPU-minutes at tt. Its eight stepped states, at the trim code the calibration found (0011), give phase errors within 0.18 deg of an .ac of the same states, and magnitudes 0.15 to 0.42 dB below the .ac (ngspice runs at tt outside signoff, schematic). Gear at reltol 1e-3 lost 1.8 dB and 25 deg of absolute phase on a fixed state, and trapezoidal at reltol 1e-4 had not finished after about 38 CPU-minutes, when it was stopped. Maximum steps of 1.5 and 2 ps ran no faster, because the truncation-error control then rejected a quarter of the steps, and they moved the phase errors by up to 0.4 deg.
 - **A mismatch draw lost its operating point.** The fifth draw at tt (seed 5) failed at the tenth point of the trim sweep, the Q-only state at trim 1000. Plain Newton failed on every point of that sweep, and at the ninth point it failed even when started from that point's own solution, with self-heating on or off, so gmin stepping rescued every point. At that point the Newton run, which starts from the previous point's solution, ran into NaN. ngspice clears a NaN in the HBT temperature limiting only once a run (its message is printed once), and here gmin stepping, source stepping and the transient fallback all failed after it. Started on its own, or straight from gmin stepping after the ninth point, the same point converges. We found no node at fault. Turning self-heating off in any one block, in the zero-current devices of the detector and comparator, or in one of several single devices of the bias and input buffer each let the sequence converge, so the failure follows the Newton path rather than one device. The .ac sweeps now skip plain Newton (`option noopiter`), so every point starts gmin stepping from zero, and a sweep fails if any point falls back to a transient operating point. The first nine points of the draw agree with the old run to eight digits, and its trim sweep takes 32 s instead of 211 s. Draws 1 to 4 give the figures of the sign-off run to the digits it reported.
 - **Slow trim settling, a shorter mirror chain tried** (not kept). After a trim step the Q DAC's tail currents take 12.5 to 20 ns at tt, 9.2 to 17 ns at slow_hot and 5.9 to 11.5 ns at fast_cold to come within 0.3% of their final values (benches/blocks/trim_settle.sp, steps 40 ns apart, schematic), which is why the bit test lasts 8 cycles and the states transient is over 100 ns long. The trim moves iref, then pg (120 um2 of PMOS gate at l=1u on an 83 uA diode), then bg (the unit gates, about 10 pF). A helper's branch shortened the trim and reference mirrors to l=0.5u and xmp1 and xmp2 to l=0.2u at the same W/L, and fed about 1 mA into a 215.6 um xmm, leaving the unit sources alone. The required steps then settled in 2.9 to 3.9 ns at fast_cold, 3.5 to 4.7 ns at tt and 4.2 to 5.7 ns at slow_hot (1100 to 0100 over 6 ns), for 1.9 mW more at tt. Neither a 2-cycle (2.5 ns) nor a 3-cycle (4.5 ns) bit test fits, because bg keeps a time constant near 1 ns, and the change shrank the trim ends at fast_cold to -1.24 and +1.12 dB (rows missed, trim bench) and broke the drawn DAC (n-well of the vddd driver row off vddd, two Via3 end-cap errors). It was not merged. A 4-cycle bit test would fit the faster chain once the fast_cold trim ends and the layout are mended, and a damped feedback drive of bg is the way to 2 cycles.
-- **Search two codes off at slow_hot** (schematic core; met with the extracted core). In the .ci/run of commit 545ff48 the calibration at slow_hot ended at 0110 where .ac puts the balance at 1000. The Q-only output, read from the states transient, shows the first three bit tests right and settled to within about 0.02 dB at their strobes (Q 0.07 dB above the held I-only level at 1000, 1.01 dB below at 0100, 0.52 dB below at 0110). The last test, at 0111, read "Q stronger" with the Q-only output 0.23 dB below the held level, about 5 mV at the detector, 63 ns after the I-only level was held. The detect bench then decided its levels 4 and 8 ns after the hold, and in 20 of 20 draws at slow_hot right, so it could not show a droop of the held level over the long search. The droop was measured on the detect bench's decision deck at slow_hot (tone held at the I-only level for 63 ns after the hold, ngspice outside signoff): with the nominal draw the plates fall together by 40 mV and their difference moves by only 0.33 to 1.0 mV, but the preamplifier's base currents, unequal in mismatch draws, move it by several millivolts, which makes mismatch draws of the detect bench misread once it decides at the search's bit-test times (see "Held level drifting with mismatch"). With 0.2 pF plates, which cut that drift about threefold, the nominal search at slow_hot still ended at 0111 (.ci/run of commit 0c66322), so the nominal droop is not the whole cause of its last misread. A loss of the held difference while a large step sits on the plates is suspected: the pair then splits its base current unequally, and the charge that one plate loses carries into the next bit test. It was not measured. With the extracted core the search at slow_hot ended at 0111, one code from the balance code 1000, and the row is met (.ci/run of commit 273c27d).
+- **Search two codes off at slow_hot** (schematic core; met with the extracted core). In the .ci/run of commit 545ff48 the calibration at slow_hot ended at 0110 where .ac puts the balance at 1000. The Q-only output, read from the states transient, shows the first three bit tests right and settled to within about 0.02 dB at their strobes (Q 0.07 dB above the held I-only level at 1000, 1.01 dB below at 0100, 0.52 dB below at 0110). The last test, at 0111, read "Q stronger" with the Q-only output 0.23 dB below the held level, about 5 mV at the detector, 63 ns after the I-only level was held. The detect bench then decided its levels 4 and 8 ns after the hold, and in 20 of 20 draws at slow_hot right, so it could not show a droop of the held level over the long search. The droop was measured on the detect bench's decision deck at slow_hot (tone held at the I-only level for 63 ns after the hold, ngspice outside signoff): with the nominal draw the plates fall together by 40 mV and their difference moves by only 0.33 to 1.0 mV, but the preamplifier's base currents, unequal in mismatch draws, move it by several millivolts, which makes mismatch draws of the detect bench misread once it decides at the search's bit-test times (see "Held level drifting with mismatch"). With 0.2 pF plates, which cut that drift about 2.5-fold, the nominal search at slow_hot still ended at 0111 (.ci/run of commit 0c66322), so the nominal droop is not the whole cause of its last misread. A loss of the held difference while a large step sits on the plates is suspected: the pair then splits its base current unequally, and the charge that one plate loses carries into the next bit test. It was not measured. With the extracted core the search at slow_hot ended at 0111, one code from the balance code 1000, and the row is met (.ci/run of commit 273c27d).
 - **Search with the balance off 1000.** To see the trim settle, a copy of the tree with the Q DAC's reference 12.5% low (xmp2 in rot_bias 35 um wide) was run through the states bench at slow_hot (signoff sim outside CI, schematic). The I/Q imbalance at 1000 was 0.60 dB and the balance code by .ac 1010. The search went 1000, 1100, 1010, 1001 and ended at 1001, one code off, with 1.08 deg and 0.13 dB RMS. The Q-only output rose 0.035 dB in the last 2 ns before the 1100 strobe after a 1.17 dB step, so about 4% of that step was left at the strobe.
 - **Extracted core three times as slow as its schematic.** With the drawn core's netlist as Magic writes it, the first 4 ns of the states transient at tt took 173 s against 52 s for the schematic with wire loads (ngspice outside signoff, the same deck and cells). Magic writes every finger of a drawn MOS as its own instance, so the core came out with 502 PSP instances where the schematic has 160, and the model evaluations took three quarters of the time; the 2,582 wiring capacitors tripled the factor time. The benches now take the core from `make extracted`, which writes Magic's netlist through tools/merge_parallel.py: fingers with the same model, nets, w and l become one instance with m, every capacitor stays. The kit's MOS mismatch scales with 1/sqrt(m l w), so a merged group draws the mismatch of the sum of its fingers (only the absolute 4 nm width draw is shared, which overstates a 2 um finger's width mismatch by sqrt(m)). The same 4 ns then took 97 s, and 72 s with KLU, which the states transient now uses. The trim bench at tt gave the same figures to five digits in 48 s instead of 73 s. KLU stays out of the .ac sweeps: it made their operating points (gmin stepping from zero) three times slower, 222 s against 62 s for the 17-point trim sweep. Plain Newton fails at every operating point of the whole rotator, with self-heating on or off and even when given the operating point's own node voltages as a .nodeset, so gmin stepping (about 350 iterations) remains the cost of every operating point.
 - **Detector wrong in 4 of 20 draws at slow_cold with the extracted core** (not fixed). In the .ci/run of commit 273c27d the detect bench decided right in 20 of 20 draws at tt, slow_hot and fast_cold and in 16 of 20 at slow_cold. The four wrong draws read the 0.2 dB down step as up. Their detector and comparator draws are the ones that decided right with the schematic core (margins 1.4 to 3.4 mV), but the extracted core has about 0.6 dB more gain at slow_cold (average gain 3.62 against 3.06 dB), so the I-only level rose from 110 to 117 mV to 123 to 130 mV. That puts the -20 dBm tone at the top of the slow_cold tone window, where the down decision's margin falls fast (nominal draw: 4.3 mV at -20 dBm, -5.1 mV at -17 dBm). The held difference before the down strobe was +3.6 to -1.7 mV in the wrong draws against about -5 mV in a right one. A smaller detector tap, or the coarse level step before the search that the window calls for, is the next step.
@@ -148,7 +148,7 @@ Whole circuit and benches
 
   - Plates of 0.4 pF, with their switches and kick capacitors four times as large, decided all 20 draws right at every corner, but the nominal draw at -17 dBm read every level as up at slow_cold (-3.57 mV) and fast_cold (-7.20 mV). At the top of the window the tone cuts the vdet follower off, and its 10 kohm emitter resistor alone pulls the plate down, with a time constant near 4 ns against the 2 ns track of each hold. With that resistor halved the top of the window was right, but with 0.36 mV at fast_cold.
 
-  - Plates of 0.2 pF, the pair at half its current with loads twice as long (gain about 25 against 22 at fast_cold, -17 dBm) and the follower resistors halved cut the drift to within about 0.04 mV/ns. The detect bench then decided all 20 draws right at every corner (least margins 4.33, -0.41, 2.62 and 4.65 mV at tt, slow_hot, slow_cold and fast_cold, the slow_hot figure at the plates before the stored offset; .ci/run of commit 52ea7b0). But in the .ci/run of commit 0c66322 the search at slow_cold read the same way at every bit test and ended at 0000 against a balance code of 1001 (trim_search 9 codes, 5.36 deg and 0.81 dB RMS). The plates are clamped to vss while the block is off, so at turn-on the larger plates are charged through xrs, the resistor from vddd that feeds vbc, with the vbc diode off. The detect bench's decision deck with det_en rising at its start and the first zero hold ending 24 ns later, as in the states bench (ngspice outside signoff, slow_cold, -23 dBm, nominal draw), showed vbc 45 mV short at the offset store and one preamplifier collector at 0.17 V, where the latch's inputs are off (3 mV and 0.60 V with the 0.1 pF plates). Clamping the plates to vddd, where vbc sits while the block is off, brought that to 7 mV and 0.60 V, but then det_en's fall lifted vdet and kicked the clamped h plate to 1.51 V on the NMOS hold switch at slow_hot (stress bench, .ci/run of commit 52ea7b0) against 1.3 V. The next step keeps the 0.2 pF plates with the vss clamps and makes vbc charge quickly at turn-on.
+  - Plates of 0.2 pF, the pair at half its current with loads twice as long (gain about 25 against 22 at fast_cold, -17 dBm) and the follower resistors halved cut the drift to within about 0.04 mV/ns. The detect bench then decided all 20 draws right at every corner (least margins 4.91, 0.68, 2.97 and 5.01 mV at tt, slow_hot, slow_cold and fast_cold; signoff sim, extracted core, the tree of commit 0c66322). But in the .ci/run of commit 0c66322 the search at slow_cold read the same way at every bit test and ended at 0000 against a balance code of 1001 (trim_search 9 codes, 5.36 deg and 0.81 dB RMS). The plates are clamped to vss while the block is off, so at turn-on the larger plates are charged through xrs, the resistor from vddd that feeds vbc, with the vbc diode off. The detect bench's decision deck with det_en rising at its start and the first zero hold ending 24 ns later, as in the states bench (ngspice outside signoff, slow_cold, -23 dBm, nominal draw), showed vbc 45 mV short at the offset store and one preamplifier collector at 0.17 V, where the latch's inputs are off (3 mV and 0.60 V with the 0.1 pF plates). Clamping the plates to vddd, where vbc sits while the block is off, brought that to 7 mV and 0.60 V, but then det_en's fall lifted vdet and kicked the clamped h plate to 1.51 V on the NMOS hold switch at slow_hot (stress bench, .ci/run of commit 52ea7b0) against 1.3 V. The next step keeps the 0.2 pF plates with the vss clamps and makes vbc charge quickly at turn-on.
 
 - **Detector nodes floating when off.** With det_en low the base-bias chain of rot_det carried no current, so vbs rose to the local rail and the switch's drain ebs floated to 1.63 V at slow_hot and 2.625 V, with the squarer emitters at 1.31 V on the range switches (the stress bench's idle operating point). The chain now stays on (about 20 uA from the rail) and its switch is gone. The emitters then sit near 0.71 V with the detector off.
 

@@ -42,7 +42,7 @@ Figures from the `signoff run` of both configurations in the .ci/run of commit 0
 | vbn loop: peaking / step overshoot | at most 1 dB / 10% | 0 / 1.2 | 0 / 2.7 | 0 / 2.0 | 0 / 0.4 | vbn_loop |
 | controller outputs unknown after reset | 0 | 0 | | | | logic (Icarus) |
 
-Two benches changed after that run, on the same circuits. The detect bench now makes its level decisions at the search's four bit-test times, 16 to 64 ns after the hold, in both orders. At slow_hot it then decides wrong in 3 of 20 draws (least margins 0.35, -0.18, -1.36 and -1.63 mV at the four bit tests), which the pending list holds. Its nominal draw is right at -23 / -17 dBm at every corner, with 3.19 / 6.13 mV at tt, 1.30 / 4.11 mV at slow_hot, 3.55 / 4.37 mV at slow_cold and 5.16 / 2.45 mV at fast_cold. The stress bench also takes an operating point with the detector off, and rot_det's base bias now stays on. It reads 1.222, 1.208, 1.176 and 1.283 V on sg13_lv pairs and 1.545, 1.524, 1.489 and 1.555 V VCE at tt, slow_hot, slow_cold and fast_cold. These figures come from `signoff sim` on the extracted core, outside CI. The 20 draws at the other three corners were not rerun outside CI.
+After that run two benches changed, and rot_det's base bias now stays on with the detector off. The detect bench now makes its level decisions at the search's four bit-test times, 16 to 64 ns after the hold, in both orders. At slow_hot it then decides wrong in 3 of 20 draws (least margins 0.35, -0.18, -1.36 and -1.63 mV at the four bit tests), which the pending list holds. Its nominal draw is right at -23 / -17 dBm at every corner, with 3.19 / 6.13 mV at tt, 1.30 / 4.11 mV at slow_hot, 3.55 / 4.37 mV at slow_cold and 5.16 / 2.45 mV at fast_cold. The stress bench also takes an operating point with the detector off. It reads 1.222, 1.208, 1.176 and 1.283 V on sg13_lv pairs and 1.545, 1.524, 1.489 and 1.555 V VCE at tt, slow_hot, slow_cold and fast_cold. These figures come from `signoff sim` on the extracted core, outside CI. The 20 draws at the other three corners were not rerun outside CI.
 
 Mismatch at tt (mismatch bench, five draws, same run): the trim covers each draw's I/Q imbalance with 1.50 to 1.73 dB to spare, and the 64 states at each draw's balance code give 0.81 to 1.22 deg and 0.15 to 0.18 dB RMS. The detector margin is the smallest live-minus-held difference, taken in the right direction, ahead of the level decisions. The largest sg13_lv voltage at fast_cold (1.283 V) is on the comparator's first sample delay stage (node sd1), which sample's 20 ps edge kicks 23 mV above vddd; a load there would move the hold switches' timing, so it was left 17 mV under the limit. The comparator's offset is 0.60 mV sigma at the detector outputs (comparator offset bench, tt, seeds 1 to 20, schematic, before the sampling bias capacitor was halved).
 
